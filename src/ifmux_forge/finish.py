@@ -1,0 +1,98 @@
+"""Merge each net's shapes, close notches, add pin shapes and labels."""
+
+import klayout.db as db
+
+from .geometry import Rect
+from .place import Shape
+
+SPACE_RULES = {"GatPoly": "gat_b", "Metal1": "m1_b", "Metal2": "m2_b", "Activ": "act_b"}
+
+
+def merged(rects, space=0):
+    region = db.Region()
+    for rect in rects:
+        region.insert(db.Box(rect.left, rect.bottom, rect.right, rect.top))
+    region.merge()
+    if space:
+        # close same-net gaps narrower than the space rule, which the deck reads as notches
+        half = space // 2
+        region = (region.sized(half, half, 2).sized(-half, -half, 2) | region).merged()
+    return region
+
+
+def rects_of(region):
+    found = []
+    for polygon in region.each_merged():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = part.bbox()
+            found.append(Rect(box.left, box.bottom, box.right, box.top))
+    return found
+
+
+def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
+    from .synthesis import Cell
+
+    pins = {net: route.pin for net, route in routes.items() if route.pin is not None}
+    by_layer_net = {}
+    for shape in list(placement.shapes) + [shape for route in routes.values() for shape in route.shapes]:
+        by_layer_net.setdefault((shape.layer, shape.net), []).append(shape)
+
+    final = []
+    for (layer, net), shapes in sorted(by_layer_net.items(), key=lambda item: (item[0][0], item[0][1] or "")):
+        if layer in ("Cont", "Via1", "NWell", "pSD", "prBoundary"):
+            final.append(Shape(layer, merged([shape.rect for shape in shapes]), net, "cut" if layer in ("Cont", "Via1") else "frame"))
+            continue
+        space = getattr(geometry, SPACE_RULES[layer]) if layer in SPACE_RULES and net else 0
+        if layer == "Activ":
+            space = 0
+        region = merged([shape.rect for shape in shapes], space)
+        final.append(Shape(layer, region, net, "merged"))
+
+    metal2 = sum(1 for route in routes.values() for shape in route.shapes if shape.layer == "Metal2" and shape.role == "wire")
+    labels = []
+    for port in subckt.ports:
+        if port == "VDD":
+            labels.append((port, placement.width // 2, geometry.height))
+        elif port == "VSS":
+            labels.append((port, placement.width // 2, 0))
+        else:
+            labels.append((port, *pins[port].centre))
+    for net in entry.inner:
+        spot = next((shape.rect.centre for shape in routes[net].shapes if shape.layer == "Metal1" and shape.role in ("strap", "pad")), None)
+        if spot is None:
+            raise ValueError(f"{subckt.name}: inner node {net} has no Metal1 to label")
+        labels.append((net, *spot))
+
+    stacked = sorted({right.x - left.x - geometry.length for row in placement.junctions.values() for junction in row
+                      if junction.kind == "stacked" for left, right in [neighbours(placement, junction)]})
+    cell = Cell(subckt.name, subckt, entry, placement.width, placement.height, final, labels, dict(pins), directions, metal2,
+                stacked, arrangement)
+    cell.antenna = antenna_areas(subckt, placement, geometry)
+    return cell
+
+
+def antenna_areas(subckt, placement, geometry):
+    """{port: (gate area, diffusion area)} in um2, from the devices and the drawn diffusion of each contact."""
+    found = {}
+    for port in subckt.ports:
+        gate = sum(device.w * device.l * device.m for device in subckt.devices if device.gate == port)
+        diffusion = 0
+        for kind, row in placement.junctions.items():
+            activ = merged([shape.rect for shape in placement.shapes if shape.layer == "Activ" and shape.role in ("device", "diffusion")])
+            for junction in row:
+                if junction.net != port or junction.kind != "contacted":
+                    continue
+                edges = sorted(gate.x for gate in placement.gates)
+                left = max([x + geometry.length // 2 for x in edges if x < junction.x], default=0)
+                right = min([x - geometry.length // 2 for x in edges if x > junction.x], default=placement.width)
+                band = geometry.nmos if kind == "nmos" else geometry.pmos
+                window = db.Region(db.Box(left, band[0], right, band[1]))
+                diffusion += (activ & window).area() / 1e6
+        found[port] = (round(gate, 6), round(diffusion, 6))
+    return found
+
+
+def neighbours(placement, junction):
+    left = max((gate for gate in placement.gates if gate.x < junction.x), key=lambda gate: gate.x)
+    right = min((gate for gate in placement.gates if gate.x > junction.x), key=lambda gate: gate.x)
+    return left, right

@@ -1,0 +1,284 @@
+"""Cell netlists: read one SPICE subcircuit of SG13G2 low-voltage MOSFETs, write it back as CDL for LVS."""
+
+import re
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+from .errors import ForgeError, SourceError
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+BULKS = {"nmos": "VSS", "pmos": "VDD"}
+PARAMETERS = {"w", "l", "ng", "m"}
+IGNORED = {"ad", "as", "pd", "ps"}
+
+# SPICE reads a trailing M as milli, whatever its case; mega is MEG.
+SCALES = {
+    "t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
+    "m": Decimal("1e-3"), "u": Decimal("1e-6"), "n": Decimal("1e-9"), "p": Decimal("1e-12"), "f": Decimal("1e-15"),
+}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+MICRON = Decimal("1e6")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    ng: int = 1
+    m: int = 1
+    line: int = 0
+
+    @property
+    def nodes(self):
+        return self.drain, self.gate, self.source, self.bulk
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    devices: tuple
+    path: Path
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 0.84u, 840n or 8.4e-7, as an exact Decimal."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"unparsable number {text!r}")
+    value = Decimal(match.group(1))
+    if match.group(2):
+        value *= SCALES[match.group(2).lower()]
+    return value
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ForgeError(f"{path}: netlist not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ForgeError(f"{path}: cannot read netlist: {error}") from None
+    return Parser(path).parse(text)
+
+
+class Parser:
+    def __init__(self, path):
+        self.path = path
+        self.name = None
+        self.opened = 0
+        self.ports = ()
+        self.closed = False
+        self.devices = []
+        self.spellings = {}
+
+    def fail(self, line, message):
+        raise SourceError(self.path, line, message)
+
+    def parse(self, text):
+        for tokens in self.statements(text):
+            keyword, line = tokens[0]
+            keyword = keyword.lower()
+            if keyword == ".subckt":
+                self.subckt(tokens)
+            elif keyword == ".ends":
+                self.ends(tokens)
+            elif keyword == ".end":
+                break
+            elif keyword.startswith("."):
+                self.fail(line, f"unsupported statement {tokens[0][0]}")
+            elif keyword.startswith("x"):
+                if self.name is None or self.closed:
+                    self.fail(line, "device line outside a .subckt")
+                self.devices.append(self.device(tokens))
+            else:
+                self.fail(line, f"unsupported element {tokens[0][0]}; transistors are X instances "
+                                f"of {' or '.join(MODELS)}")
+
+        if self.name is None:
+            self.fail(None, "no .subckt in file")
+        if not self.closed:
+            self.fail(self.opened, f".subckt {self.name} has no .ends")
+        self.check_ports()
+        return Subckt(self.name, self.ports, tuple(self.devices), self.path)
+
+    def statements(self, text):
+        """Logical statements as lists of (token, line); '+' lines continue the previous one."""
+        statements = []
+        for number, raw in enumerate(text.splitlines(), 1):
+            line = raw.strip()
+            if not line or line.startswith("*"):
+                continue
+            continued = line.startswith("+")
+            tokens = [(token, number) for token in re.sub(r"\s*=\s*", "=", line.lstrip("+")).split()]
+            if continued:
+                if not statements:
+                    self.fail(number, "continuation line with nothing to continue")
+                statements[-1].extend(tokens)
+            elif tokens:
+                statements.append(tokens)
+        return statements
+
+    def subckt(self, tokens):
+        line = tokens[0][1]
+        if self.name is not None:
+            self.fail(line, f"second .subckt; {self.path} already holds {self.name} (line {self.opened})")
+        if len(tokens) < 2:
+            self.fail(line, ".subckt without a name")
+        for token, where in tokens[1:]:
+            if "=" in token:
+                self.fail(where, f"subcircuit parameter {token} is not supported")
+
+        self.name, self.opened = tokens[1][0], line
+        ports = []
+        for token, where in tokens[2:]:
+            self.spell(token, where)
+            if token in ports:
+                self.fail(where, f"port {token} listed twice")
+            ports.append(token)
+        self.ports = tuple(ports)
+
+    def ends(self, tokens):
+        line = tokens[0][1]
+        if self.name is None or self.closed:
+            self.fail(line, ".ends outside a .subckt")
+        if len(tokens) > 2:
+            self.fail(line, "garbled .ends line")
+        if len(tokens) == 2 and tokens[1][0] != self.name:
+            self.fail(line, f".ends {tokens[1][0]} does not close .subckt {self.name}")
+        self.closed = True
+
+    def spell(self, node, line):
+        # SPICE node names ignore case, the layout's nets do not, so refuse two spellings.
+        first = self.spellings.setdefault(node.lower(), (node, line))
+        if first[0] != node:
+            self.fail(line, f"node {node} differs from {first[0]} (line {first[1]}) only in case")
+
+    def device(self, tokens):
+        name, line = tokens[0]
+        split = next((index for index, (token, _) in enumerate(tokens) if "=" in token), len(tokens))
+        head, parameters = tokens[:split], tokens[split:]
+
+        if len(head) != 6:
+            found = max(len(head) - 2, 0)
+            self.fail(line, f"{name}: expected 4 nodes (D G S B) and a model, found {found} nodes")
+        for other in self.devices:
+            if other.name.lower() == name.lower():
+                self.fail(line, f"device {name} already defined on line {other.line}")
+        model, model_line = head[5]
+        if model.lower() not in MODELS:
+            self.fail(model_line, f"{name}: unknown model {model}; expected {' or '.join(MODELS)}")
+        model = model.lower()
+        kind = MODELS[model]
+        for node, where in head[1:5]:
+            self.spell(node, where)
+
+        values = {}
+        for token, where in parameters:
+            key, _, text = token.partition("=")
+            key = key.lower()
+            if not key or not text:
+                self.fail(where, f"{name}: garbled parameter {token}")
+            if key not in PARAMETERS | IGNORED:
+                self.fail(where, f"{name}: unknown parameter {key}; expected w, l, ng, m")
+            if key in values:
+                self.fail(where, f"{name}: parameter {key} given twice")
+            try:
+                values[key] = (spice_number(text), where)
+            except ValueError as error:
+                self.fail(where, f"{name}: {key}: {error}")
+
+        for key in ("w", "l"):
+            if key not in values:
+                self.fail(line, f"{name}: missing parameter {key}")
+            value, where = values[key]
+            if value <= 0:
+                self.fail(where, f"{name}: {key} must be positive, not {value.normalize():f}")
+        counts = {}
+        for key in ("ng", "m"):
+            value, where = values.get(key, (Decimal(1), line))
+            if value != value.to_integral_value():
+                self.fail(where, f"{name}: {key} must be an integer, not {value.normalize():f}")
+            if value < 1:
+                self.fail(where, f"{name}: {key} must be at least 1, not {value.normalize():f}")
+            counts[key] = int(value)
+
+        drain, gate, source, bulk = (node for node, _ in head[1:5])
+        if bulk != BULKS[kind]:
+            self.fail(head[4][1], f"{name}: {kind} bulk is {bulk}; every {kind.upper()} bulk must be "
+                                  f"{BULKS[kind]}, because the row has one common substrate and NWell")
+        return Device(
+            name=name, kind=kind, model=model, drain=drain, gate=gate, source=source, bulk=bulk,
+            w=float(values["w"][0] * MICRON), l=float(values["l"][0] * MICRON),
+            ng=counts["ng"], m=counts["m"], line=line,
+        )
+
+    def check_ports(self):
+        for supply in ("VDD", "VSS"):
+            if supply not in self.ports:
+                self.fail(self.opened, f".subckt {self.name} has no {supply} port")
+        used = {node for device in self.devices for node in device.nodes}
+        for port in self.ports:
+            if port not in used:
+                self.fail(self.opened, f"port {port} is not connected to any device")
+
+
+# CDL
+
+def write_cdl(subckt, path, directions=None):
+    """CDL in the kit library's style; directions maps every port to I, O or B for *.PININFO."""
+    source = Path(subckt.path)
+    lines = [
+        f"* Generated by ifmux-forge from {source if not source.is_absolute() else source.name}; "
+        "do not edit by hand.",
+        "",
+        f".SUBCKT {subckt.name} {' '.join(subckt.ports)}",
+    ]
+    if directions is not None:
+        lines.append(pininfo(subckt, directions))
+    for device in subckt.devices:
+        lines.append(f"M{device.name[1:]} {' '.join(device.nodes)} {device.model} "
+                     f"m={device.m} w={length(device.w)} l={length(device.l)} ng={device.ng}")
+    lines.append(".ENDS")
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def pininfo(subckt, directions):
+    missing = [port for port in subckt.ports if port not in directions]
+    extra = sorted(set(directions) - set(subckt.ports))
+    wrong = sorted(port for port, direction in directions.items() if direction not in ("I", "O", "B"))
+    if missing or extra or wrong:
+        problems = []
+        if missing:
+            problems.append(f"no direction for {', '.join(missing)}")
+        if extra:
+            problems.append(f"{', '.join(extra)} not a port")
+        if wrong:
+            problems.append(f"{', '.join(wrong)} not I, O or B")
+        raise ForgeError(f"{subckt.path}: pin directions for {subckt.name}: {'; '.join(problems)}")
+
+    # The kit lists inputs, then outputs, then supplies, each group sorted by name.
+    order = sorted(subckt.ports, key=lambda port: ("IOB".index(directions[port]), port))
+    return "*.PININFO " + " ".join(f"{port}:{directions[port]}" for port in order)
+
+
+def length(um):
+    """Kit CDL style: nanometres with two decimals below 1 um (740.00n), micrometres above (1.12u)."""
+    value = Decimal(repr(um))
+    unit = "u"
+    if value < 1:
+        value, unit = value * 1000, "n"
+    digits = max(2, -value.normalize().as_tuple().exponent)
+    return f"{value:.{digits}f}{unit}"

@@ -1,0 +1,277 @@
+"""Gate and contact positions from the arrangement, the rule table and the row template."""
+
+from dataclasses import dataclass, field
+
+from .geometry import Rect, snap, snap_up
+
+SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
+
+
+@dataclass
+class Shape:
+    layer: str
+    rect: Rect
+    net: str = None
+    role: str = ""
+
+
+@dataclass
+class Gate:
+    column: int
+    x: int
+    nets: dict
+    stripes: list
+    bands: dict = field(default_factory=dict)
+
+
+@dataclass
+class Junction:
+    kind: str
+    net: str
+    x: int
+    sites: list
+    row: str = ""
+    band: tuple = None
+
+
+@dataclass
+class Placement:
+    name: str
+    width: int
+    height: int
+    shapes: list
+    gates: list
+    junctions: dict
+    spaces: dict = field(default_factory=dict)
+
+    def of(self, layer, role=None):
+        return [shape for shape in self.shapes if shape.layer == layer and (role is None or shape.role == role)]
+
+
+def um(value):
+    return round(value * 1000)
+
+
+class Geometry:
+    """Rule values in nm, and the row's fixed y ranges."""
+
+    DISTANCES = ("Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+                 "M1.a", "M1.b", "M1.c1", "M1.e", "M1.e_w", "V1.a", "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "M2.c", "M2.c1")
+    AREAS = ("Act.d", "Gat.e", "M1.d", "M2.d")
+
+    def __init__(self, rules, row, length):
+        self.grid = rules.nm("grid")
+        self.length = length
+        for name in self.DISTANCES:
+            setattr(self, name.replace(".", "_").lower().replace("mn_", "m2_"), rules.nm(name))
+        for name in self.AREAS:
+            setattr(self, name.replace(".", "_").lower(), round(rules[name] * 1e6))
+        self.height = um(row.height)
+        self.site = um(row.site_width)
+        self.nmos = (um(row.band.nmos[0]), um(row.band.nmos[1]))
+        self.pmos = (um(row.band.pmos[0]), um(row.band.pmos[1]))
+        self.row = row
+        self.pitch_contacted = self.length + 2 * self.cnt_f + self.cnt_a
+        self.pitch_break = self.length + 2 * (self.cnt_f + self.cnt_a + self.cnt_c) + self.act_b
+        self.pitch_stacked = self.length + self.gat_b
+        self.pitch_stepped = self.length + 2 * self.act_c
+        self.gate_to_contact = self.length // 2 + self.cnt_f + self.cnt_a // 2
+        self.edge = {"Activ": self.act_b // 2, "GatPoly": self.gat_b // 2, "Metal1": self.m1_b // 2, "Cont": self.cnt_b // 2,
+                     "Metal2": self.m2_b // 2, "Via1": self.v1_b // 2}
+
+    def band(self, kind, width):
+        low, high = self.nmos if kind == "nmos" else self.pmos
+        return (low, low + width) if kind == "nmos" else (high - width, high)
+
+
+def usage(fingers, ports):
+    """How many device terminals each net has, ports counted once more."""
+    count = {}
+    for one in fingers:
+        for net in (one.drain, one.gate, one.source):
+            count[net] = count.get(net, 0) + 1
+    for port in ports:
+        count[port] = count.get(port, 0) + 1
+    return count
+
+
+def contact_rows(geometry, low, high):
+    """Contact centres in y over an Activ span, as many as fit and centred."""
+    span = high - low - 2 * geometry.cnt_c
+    pitch = geometry.cnt_a + geometry.cnt_b
+    count = max(1, (span + geometry.cnt_b) // pitch)
+    total = count * geometry.cnt_a + (count - 1) * geometry.cnt_b
+    start = low + geometry.cnt_c + snap((span - total) // 2, geometry.grid)
+    return [start + geometry.cnt_a // 2 + index * pitch for index in range(count)]
+
+
+def place(name, arrangement, fingers, ports, geometry, slack=None):
+    slack = slack or {}
+    uses = usage(fingers, ports)
+    column_of, width_of = {}, {}
+    for index, pair in enumerate(arrangement.columns):
+        for placed in pair:
+            if placed:
+                column_of[placed.finger.name] = index
+                width_of[placed.finger.name] = placed.finger.width
+
+    # junctions between the gates of each row
+    links = {}
+    for kind, items in arrangement.rows.items():
+        links[kind] = walk(items)
+
+    def needed(kind, left, right, between):
+        if between["kind"] == "break":
+            return geometry.pitch_break
+        if between["kind"] == "shared" and uses.get(between["net"], 0) == 2:
+            if width_of[left] != width_of[right]:
+                return geometry.pitch_stepped
+            return geometry.pitch_stacked
+        return geometry.pitch_contacted
+
+    count = len(arrangement.columns)
+    xs = [0] * count
+    for column in range(1, count):
+        x = xs[column - 1] + geometry.pitch_stacked + slack.get(column, 0)
+        for kind, row in links.items():
+            for left, right, between in row["pairs"]:
+                if column_of[right] == column:
+                    x = max(x, xs[column_of[left]] + needed(kind, left, right, between) + slack.get(column, 0))
+        xs[column] = x
+
+    shapes, junctions, gates = [], {"pmos": [], "nmos": []}, []
+
+    # contacts, straps and the diffusion around them
+    for kind, row in links.items():
+        half = geometry.cnt_a // 2
+        enclosure = half + geometry.cnt_c
+        for entry in row["junctions"]:
+            left, right, net = entry["left"], entry["right"], entry["net"]
+            if entry["kind"] == "shared" and uses.get(net, 0) == 2:
+                junctions[kind].append(Junction("stacked", net, (xs[column_of[left]] + xs[column_of[right]]) // 2, [], kind))
+                continue
+            if entry["kind"] == "shared":
+                x = snap((xs[column_of[left]] + xs[column_of[right]]) // 2, geometry.grid)
+            elif left is not None:
+                x = xs[column_of[left]] + geometry.gate_to_contact
+            else:
+                x = xs[column_of[right]] - geometry.gate_to_contact
+            low, high = geometry.band(kind, min(width_of[one] for one in (left, right) if one is not None))
+            shapes.append(Shape("Activ", Rect(x - enclosure, low, x + enclosure, high), None, "diffusion"))
+            junctions[kind].append(Junction("contacted", net, x, contact_rows(geometry, low, high), kind, (low, high)))
+
+        # Each finger's own diffusion reaches Act.c past its gate and on to the near side of its contact,
+        # so that a wider neighbour's diffusion never runs beside a narrower gate's end cap.
+        reach = geometry.length // 2 + geometry.act_c
+        contacted = {}
+        for entry, junction in zip(row["junctions"], junctions[kind]):
+            if junction.kind == "contacted":
+                if entry["left"]:
+                    contacted[(entry["left"], "right")] = junction.x - enclosure
+                if entry["right"]:
+                    contacted[(entry["right"], "left")] = junction.x + enclosure
+        for placed in row["devices"]:
+            finger = placed.finger
+            x = xs[column_of[finger.name]]
+            left_reach = max(reach, x - contacted.get((finger.name, "left"), x))
+            right_reach = max(reach, contacted.get((finger.name, "right"), x) - x)
+            for entry in row["junctions"]:
+                if entry["kind"] != "shared" or uses.get(entry["net"], 0) != 2:
+                    continue
+                if entry["left"] == finger.name and width_of[entry["right"]] == finger.width:
+                    right_reach = max(right_reach, xs[column_of[entry["right"]]] - x)
+                if entry["right"] == finger.name and width_of[entry["left"]] == finger.width:
+                    left_reach = max(left_reach, x - xs[column_of[entry["left"]]])
+            low, high = geometry.band(kind, finger.width)
+            shapes.append(Shape("Activ", Rect(x - left_reach, low, x + right_reach, high), None, "device"))
+
+    # gate stripes
+    for column, (top, bottom) in enumerate(arrangement.columns):
+        x = xs[column]
+        half = geometry.length // 2
+        stripes, nets = [], {}
+        if top and bottom and top.finger.gate == bottom.finger.gate:
+            low = geometry.band("nmos", bottom.finger.width)[0] - geometry.gat_c
+            high = geometry.band("pmos", top.finger.width)[1] + geometry.gat_c
+            stripes.append(Shape("GatPoly", Rect(x - half, low, x + half, high), top.finger.gate, "gate"))
+            nets = {"pmos": top.finger.gate, "nmos": bottom.finger.gate}
+        else:
+            for kind, placed in (("pmos", top), ("nmos", bottom)):
+                if placed:
+                    low, high = geometry.band(kind, placed.finger.width)
+                    stripes.append(Shape("GatPoly", Rect(x - half, low - geometry.gat_c, x + half, high + geometry.gat_c), placed.finger.gate, "gate"))
+                    nets[kind] = placed.finger.gate
+        shapes += stripes
+        bands = {kind: geometry.band(kind, placed.finger.width) for kind, placed in (("pmos", top), ("nmos", bottom)) if placed}
+        gates.append(Gate(column, x, nets, stripes, bands))
+
+    return frame(name, shapes, gates, junctions, geometry, slack.get("left", 0), slack.get("right", 0))
+
+
+def walk(items):
+    """Pairs of consecutive gates in a row, with what lies between them, and every contact position."""
+    pairs, junctions, devices = [], [], []
+    previous, pending, broken = None, [], False
+    for item in items:
+        if item[0] == "gate":
+            placed = item[1]
+            devices.append(placed)
+            if previous is None:
+                junctions.append({"kind": "end", "left": None, "right": placed.finger.name, "net": pending[0]})
+            elif broken:
+                junctions.append({"kind": "end", "left": previous.finger.name, "right": None, "net": pending[0]})
+                junctions.append({"kind": "end", "left": None, "right": placed.finger.name, "net": pending[-1]})
+                pairs.append((previous.finger.name, placed.finger.name, {"kind": "break"}))
+            else:
+                junctions.append({"kind": "shared", "left": previous.finger.name, "right": placed.finger.name, "net": pending[0]})
+                pairs.append((previous.finger.name, placed.finger.name, {"kind": "shared", "net": pending[0]}))
+            previous, pending, broken = placed, [], False
+        elif item[0] == "diff":
+            pending.append(item[1])
+        else:
+            broken = True
+    if previous is not None:
+        junctions.append({"kind": "end", "left": previous.finger.name, "right": None, "net": pending[0]})
+    return {"pairs": pairs, "junctions": junctions, "devices": devices}
+
+
+def frame(name, shapes, gates, junctions, geometry, left=0, right=0):
+    """Move the content into a whole number of sites, with any room asked for at its ends, and add the row's shapes."""
+    margin = {layer: geometry.edge[layer] for layer in geometry.edge}
+    low = min(shape.rect.left - margin.get(shape.layer, 0) for shape in shapes) - left
+    high = max(shape.rect.right + margin.get(shape.layer, 0) for shape in shapes) + right
+    width = snap_up(high - low, geometry.site)
+    shift = snap((width - (high - low)) // 2, geometry.grid) - low
+    moved = [Shape(shape.layer, shape.rect.moved(shift, 0), shape.net, shape.role) for shape in shapes]
+    for gate in gates:
+        gate.x += shift
+        gate.stripes = [Shape(one.layer, one.rect.moved(shift, 0), one.net, one.role) for one in gate.stripes]
+    for row in junctions.values():
+        for junction in row:
+            junction.x += shift
+    return Placement(name, width, geometry.height, moved + row_shapes(width, geometry), gates, junctions)
+
+
+def row_shapes(width, geometry):
+    row = geometry.row
+    shapes = []
+    rail = um(row.rail.x_overhang)
+    shapes.append(Shape("Metal1", Rect(-rail, um(row.rail.vss_y[0]), width + rail, um(row.rail.vss_y[1])), "VSS", "rail"))
+    shapes.append(Shape("Metal1", Rect(-rail, um(row.rail.vdd_y[0]), width + rail, um(row.rail.vdd_y[1])), "VDD", "rail"))
+    tie = um(row.tie.x_overhang)
+    shapes.append(Shape("Activ", Rect(-tie, um(row.tie.substrate_y[0]), width + tie, um(row.tie.substrate_y[1])), "VSS", "tie"))
+    shapes.append(Shape("Activ", Rect(-tie, um(row.tie.nwell_y[0]), width + tie, um(row.tie.nwell_y[1])), "VDD", "tie"))
+    size, pitch, offset = um(row.tie.contact_size), um(row.tie.contact_pitch), um(row.tie.contact_offset)
+    x = offset
+    while x + size // 2 <= width:
+        for y, net in ((um(row.tie.substrate_contact_y), "VSS"), (um(row.tie.nwell_contact_y), "VDD")):
+            shapes.append(Shape("Cont", Rect.around(x, y, size // 2), net, "tie"))
+        x += pitch
+    well = um(row.nwell.x_overhang)
+    shapes.append(Shape("NWell", Rect(-well, um(row.nwell.y[0]), width + well, um(row.nwell.y[1])), "VDD", "well"))
+    implant = um(row.psd.pmos_x_overhang)
+    shapes.append(Shape("pSD", Rect(-implant, um(row.psd.pmos_y[0]), width + implant, um(row.psd.pmos_y[1])), None, "implant"))
+    implant = um(row.psd.tie_x_overhang)
+    shapes.append(Shape("pSD", Rect(-implant, um(row.psd.tie_y[0]), width + implant, um(row.psd.tie_y[1])), None, "implant"))
+    shapes.append(Shape("prBoundary", Rect(0, 0, width, geometry.height), None, "boundary"))
+    return shapes

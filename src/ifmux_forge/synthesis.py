@@ -1,0 +1,245 @@
+"""The synthesis stages in one process: read, fold, order, place, pins, route, finish."""
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import catalogue, netlist, template
+from .errors import ForgeError
+from .fold import fold
+from .geometry import Rect, snap
+from .order import arrange
+from .place import Geometry, Shape, place
+from .route import METAL1, METAL2, POLY, RouteError, Router, rules_from
+from .rules import Rules
+
+SUPPLY_PORTS = ("VDD", "VSS")
+PASSES = 12
+EXTRA_SITES = 3
+
+
+@dataclass
+class Cell:
+    name: str
+    subckt: object
+    entry: object
+    width: int
+    height: int
+    shapes: list
+    labels: list
+    pins: dict
+    directions: dict
+    metal2: int
+    gate_spaces: list
+    arrangement: object = None
+    antenna: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+
+    @property
+    def area_um2(self):
+        return self.width * self.height / 1e6
+
+    def write_gds(self, path):
+        from .draw import write_gds
+
+        write_gds(self, Path(path))
+
+    def write_lef(self, path):
+        from .lef import write_lef
+
+        write_lef(self, Path(path))
+
+    def write_cdl(self, path):
+        netlist.write_cdl(self.subckt, Path(path), self.directions)
+
+    def figures(self):
+        return {"cell": self.name, "width_sites": self.width // 480, "width_um": self.width / 1000, "area_um2": self.area_um2,
+                "metal2_segments": self.metal2, "stack_gate_spaces_nm": sorted(set(self.gate_spaces))}
+
+
+def directions_of(subckt, entry):
+    found = {}
+    for port in subckt.ports:
+        if port in SUPPLY_PORTS:
+            found[port] = "B"
+        elif port == entry.output:
+            found[port] = "O"
+        else:
+            found[port] = "I"
+    if entry.output not in subckt.ports:
+        raise ForgeError(f"{subckt.path}: the catalogue's output {entry.output} is no port of {subckt.name}")
+    return found
+
+
+def grid_of(placement, geometry, rules):
+    """Routing grid: every gate and contact column, midpoints, the pin grid, and a regular mesh."""
+    width, height = placement.width, placement.height
+    step = 85
+    special = sorted({gate.x for gate in placement.gates} | {junction.x for row in placement.junctions.values() for junction in row})
+    xs = set(special) | {snap((a + b) // 2, geometry.grid) for a, b in zip(special, special[1:])}
+    xs |= {index * geometry.site for index in range(1, width // geometry.site)}
+    xs |= set(range(step, width, step))
+    ys = set(range(300, height - 300, step)) | {index * 420 for index in range(1, height // 420 + 1)} | {0, height}
+    reach = geometry.gat_d + geometry.gat_a // 2
+    for low, high in [geometry.nmos, geometry.pmos] + [band for gate in placement.gates for band in gate.bands.values()]:
+        ys |= {low - reach, high + reach, low - geometry.cnt_e - geometry.cnt_a // 2, high + geometry.cnt_e + geometry.cnt_a // 2}
+    for junction in (one for row in placement.junctions.values() for one in row):
+        ys |= set(junction.sites)
+    ys.add(snap((geometry.nmos[1] + geometry.pmos[0]) // 2, geometry.grid))
+    margin = [geometry.edge["GatPoly"], geometry.edge["Metal1"], geometry.edge["Metal2"]]
+    area = [Rect(edge, -10_000, width - edge, height + 10_000) for edge in margin]
+    return sorted(xs), sorted(y for y in ys if 0 <= y <= height), area
+
+
+def terminals(router, placement, net):
+    """Node groups a net must join, and its contact-site nodes."""
+    groups, sites = [], set()
+    for row in placement.junctions.values():
+        for junction in row:
+            if junction.net == net and junction.kind == "contacted":
+                nodes = router.site_nodes(junction, net)
+                groups.append(nodes)
+                sites |= nodes
+    for gate in placement.gates:
+        for stripe in gate.stripes:
+            if stripe.net == net:
+                groups.append(router.nodes_on(POLY, stripe.rect, net))
+    for shape in placement.shapes:
+        if shape.role == "rail" and shape.net == net:
+            groups.append(router.nodes_on(METAL1, shape.rect, net))
+    return groups, sites
+
+
+def pin_candidates(placement, geometry):
+    site, width, height = geometry.site, placement.width, placement.height
+    step = 420
+    candidates = []
+    half_narrow = geometry.v1_a // 2 + geometry.v1_c
+    half_long = geometry.v1_a // 2 + geometry.v1_c1
+    for k in range(1, width // site):
+        x = k * site
+        for j in range(1, height // step):
+            candidates.append(Rect(x - half_narrow, j * step - half_long, x + half_narrow, (j + 1) * step + half_long))
+    for j in range(1, height // step + 1):
+        y = j * step
+        for k in range(1, width // site - 1):
+            candidates.append(Rect(k * site - half_long, y - half_narrow, (k + 1) * site + half_long, y + half_narrow))
+    return candidates
+
+
+def pin_options(router, placement, geometry, net):
+    """Every legal pin bar of a net, with the grid nodes on it."""
+    options = []
+    for bar in pin_candidates(placement, geometry):
+        if router.hard(METAL1, bar, net):
+            nodes = router.nodes_on(METAL1, bar, net)
+            if nodes:
+                options.append((bar, nodes))
+    if not options:
+        raise RouteError(net, "no legal pin position on the 0.48 x 0.42 access grid")
+    return options
+
+
+def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
+    rules = rules_from(geometry)
+    xs, ys, area = grid_of(placement, geometry, rules)
+    router = Router(placement.shapes, rules, xs, ys, area)
+    signals = [port for port in ports if port not in SUPPLY_PORTS]
+    nets = sorted({junction.net for row in placement.junctions.values() for junction in row if junction.kind == "contacted"}
+                  | {stripe.net for gate in placement.gates for stripe in gate.stripes} | set(signals))
+    for net in SUPPLY_PORTS:
+        if any(stripe.net == net for gate in placement.gates for stripe in gate.stripes):
+            raise ForgeError(f"{placement.name}: a gate on {net} is not supported")
+    groups, sites = {}, {}
+    for net in nets:
+        groups[net], sites[net] = terminals(router, placement, net)
+        if any(not group for group in groups[net]):
+            raise RouteError(net, "a terminal has no legal grid point")
+    pins = {net: pin_options(router, placement, geometry, net) for net in signals}
+    order = sorted(nets, key=lambda net: (net in SUPPLY_PORTS, -len(groups[net]), net))
+    routes, found = router.negotiate(order, groups, sites, pins, set(layers), PASSES)
+    if found:
+        worst = max(found, key=lambda net: len(found[net]))
+        raise RouteError(worst, f"still too close to other nets after {PASSES} passes, on {', '.join(sorted(found))}")
+    router.fill([junction for row in placement.junctions.values() for junction in row if junction.kind == "contacted"])
+    return router, routes
+
+
+def widenings(placement, net, geometry):
+    """Room to try: one junction at a time, nearest the failing net first, then at the cell's ends."""
+    spots = [stripe.rect.centre[0] for gate in placement.gates for stripe in gate.stripes if stripe.net == net]
+    spots += [junction.x for row in placement.junctions.values() for junction in row if junction.net == net]
+    middle = sum(spots) / len(spots) if spots else placement.width / 2
+    gates = placement.gates
+    # a stack's gates stay at the poly space, so its junction is never widened
+    stacked = {junction.x for row in placement.junctions.values() for junction in row if junction.kind == "stacked"}
+    columns = sorted((column for column in range(1, len(gates)) if not any(gates[column - 1].x < x < gates[column].x for x in stacked)), key=lambda column: (abs((gates[column - 1].x + gates[column].x) / 2 - middle), column))
+    ends = sorted(["left", "right"], key=lambda side: abs((0 if side == "left" else placement.width) - middle))
+    found = []
+    for amount in (geometry.site, 2 * geometry.site):
+        found += [{column: amount} for column in columns] + [{side: amount} for side in ends]
+    found += [{"left": amount, "right": amount} for amount in range(geometry.site, (EXTRA_SITES + 1) * geometry.site, geometry.site)]
+    return found
+
+
+def synthesise(subckt, entry, rules, row, log=None):
+    lengths = {round(device.l * 1000) for device in subckt.devices}
+    if len(lengths) != 1:
+        raise ForgeError(f"{subckt.path}: every device of a row cell must have one gate length, found {sorted(lengths)}")
+    geometry = Geometry(rules, row, lengths.pop())
+    bands = {"nmos": geometry.nmos[1] - geometry.nmos[0], "pmos": geometry.pmos[1] - geometry.pmos[0]}
+    fingers = fold(subckt, bands, geometry.grid)
+    arrangement = arrange(fingers)
+    directions = directions_of(subckt, entry)
+    # Metal2 only once no placement routes on GatPoly and Metal1
+    tried, result, first = [], None, None
+    for layers in ((POLY, METAL1), (POLY, METAL1, METAL2)):
+        attempts = [{}]
+        while attempts and result is None:
+            slack = attempts.pop(0)
+            placement = place(subckt.name, arrangement, fingers, subckt.ports, geometry, slack=slack)
+            try:
+                router, routes = route_cell(placement, geometry, subckt.ports, layers)
+                result = placement, router, routes
+            except RouteError as error:
+                tried.append((slack, str(error)))
+                if log:
+                    print(f"{subckt.name}: {error} (slack {slack or 'none'})", file=log)
+                if slack == {}:
+                    first = first or error
+                    attempts += widenings(placement, error.net, geometry)
+        if result:
+            break
+    if result is None:
+        raise ForgeError(f"{subckt.path}: {subckt.name} does not route after {len(tried)} placements; first: {first}")
+    placement, router, routes = result
+    from .finish import finish
+
+    return finish(subckt, entry, placement, geometry, routes, directions, arrangement)
+
+
+def synth(path, rules=None, template_file=None, catalogue_file="cells/catalogue.toml"):
+    rules = rules if rules is not None else Rules.load()
+    row = template.load(template_file or "templates/sg13g2_row.toml")
+    subckt = netlist.read(path)
+    entry = catalogue.entry_for(path, catalogue_file)
+    if entry.name != subckt.name:
+        raise ForgeError(f"{path}: the subcircuit is {subckt.name}, and the catalogue names it {entry.name}")
+    return synthesise(subckt, entry, rules, row, log=sys.stderr)
+
+
+def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue.toml"):
+    rules = Rules.load(rules_path)
+    out = Path(out)
+    cells = []
+    for path in paths:
+        cell = synth(path, rules, template_path, catalogue_file)
+        cells.append(cell)
+    for cell in cells:
+        cell.write_gds(out / "gds" / f"{cell.name}.gds")
+        cell.write_lef(out / "lef" / f"{cell.name}.lef")
+        cell.write_cdl(out / "cdl" / f"{cell.name}.cdl")
+        figures = cell.figures()
+        print(f"{cell.name}: {figures['width_sites']} sites, {figures['area_um2']:.4f} um2, "
+              f"{figures['metal2_segments']} Metal2 segments, stack gate spaces {figures['stack_gate_spaces_nm']} nm")
+    return cells

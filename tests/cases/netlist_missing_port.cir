@@ -1,0 +1,5 @@
+* port S is listed but no device reaches it
+.subckt missing_port Y A S VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+.ends missing_port

@@ -1,0 +1,2 @@
+* only comments
+* no subcircuit here

@@ -1,0 +1,5 @@
+* inverter with a thick-oxide NMOS, which the row does not support
+.subckt unknown_model Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+XN0 Y A VSS VSS sg13_hv_nmos w=0.55u l=0.45u
+.ends unknown_model

@@ -1,0 +1,5 @@
+* a PMOS with its bulk on the output
+.subckt wrong_bulk Y A VDD VSS
+XP0 Y A VDD Y sg13_lv_pmos w=0.84u l=0.13u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+.ends wrong_bulk
