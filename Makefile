@@ -1,19 +1,57 @@
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+export PYENV_VERSION := 3.12.1
+
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 FORGE := $(VENV)/bin/ifmux-forge
-export PYENV_VERSION := 3.12.1
+STAGE := scripts/stage
+CONFIG := signoff/ifx.toml
+SOURCES := $(shell sed -n 's/^source = "\(.*\)"/\1/p' cells/catalogue.toml)
 
-.PHONY: all env
+.PHONY: all env rules template cells extract update test check clean
 
-all: env
+all: cells extract
 
 env: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	python3.12 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet uv
-	$(VENV)/bin/uv pip install --python $(PYTHON) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf liberty-parser pytest
-	$(VENV)/bin/uv pip install --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
-	$(VENV)/bin/uv pip install --python $(PYTHON) --no-deps -e .
+	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf liberty-parser pytest
+	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
+	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) --no-deps -e .
 	touch $@
+
+# generated from the kit; commit the result
+rules: env
+	$(FORGE) rules --from-kit
+
+template: env
+	$(FORGE) template --from-kit
+
+# every cell in one process, because gdsfactory with ihp-gdsfactory takes long to import
+cells: env
+	$(FORGE) synth $(SOURCES) --rules rules/sg13g2.toml --template templates/sg13g2_row.toml --out build
+
+extract: cells
+	signoff extract $(CONFIG)
+
+# the only target that writes the committed views
+update:
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+test: env
+	$(VENV)/bin/pytest -q
+
+check: env
+	@$(STAGE) tests $(VENV)/bin/pytest -q
+	@$(STAGE) cells $(MAKE) --no-print-directory cells
+	@$(STAGE) extraction signoff extract $(CONFIG)
+	@$(STAGE) signoff signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d;s/^/  /'
+
+clean:
+	rm -rf build

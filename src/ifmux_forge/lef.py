@@ -44,7 +44,12 @@ def write_lef(cell, path, site="CoreSite"):
             lines.append(f"    ANTENNADIFFAREA {diffusion_area:.4f} LAYER Metal1 ;")
         if gate_area:
             lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;"]
-        lines += ["    PORT", "      LAYER Metal1 ;", *rect_lines(metal(cell, "Metal1", port), "        "), "    END", f"  END {port}"]
+        lines.append("    PORT")
+        for layer in ("Metal1", "Metal2"):
+            region = metal(cell, layer, port)
+            if not region.is_empty():
+                lines += [f"      LAYER {layer} ;", *rect_lines(region, "        ")]
+        lines += ["    END", f"  END {port}"]
     obstructions = []
     for layer in ("Metal1", "Metal2"):
         region = db.Region()

@@ -180,7 +180,7 @@ def arrange(fingers, supplies=("VDD", "VSS")):
             mismatch, pairs = align([one.finger.gate for one in top_gates], [one.finger.gate for one in bottom_gates])
             columns = [(top_gates[i] if i is not None else None, bottom_gates[j] if j is not None else None) for i, j in pairs]
             shared = sum(1 for a, b in columns if a and b and a.finger.gate == b.finger.gate)
-            breaks = len(top) + len(bottom) - 2
+            breaks = max(0, len(top) - 1) + max(0, len(bottom) - 1)
             cost = (breaks, len(columns) - shared, mismatch, spread(columns),
                     tuple((a.finger.name if a else "", b.finger.name if b else "", a.flipped if a else 0, b.flipped if b else 0) for a, b in columns))
             if best is None or cost < best[0]:

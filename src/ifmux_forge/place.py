@@ -14,6 +14,22 @@ class Shape:
     net: str = None
     role: str = ""
 
+    # A merged shape holds a klayout Region, which does not pickle; workers send it as polygon text.
+    def __getstate__(self):
+        rect = self.rect if isinstance(self.rect, Rect) else ("region", [polygon.to_s() for polygon in self.rect.each()])
+        return self.layer, rect, self.net, self.role
+
+    def __setstate__(self, state):
+        layer, rect, net, role = state
+        if isinstance(rect, tuple) and rect and rect[0] == "region":
+            import klayout.db as db
+
+            region = db.Region()
+            for text in rect[1]:
+                region.insert(db.Polygon.from_s(text))
+            rect = region
+        self.layer, self.rect, self.net, self.role = layer, rect, net, role
+
 
 @dataclass
 class Gate:

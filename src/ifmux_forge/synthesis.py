@@ -1,5 +1,7 @@
 """The synthesis stages in one process: read, fold, order, place, pins, route, finish."""
 
+import multiprocessing
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +11,7 @@ from .errors import ForgeError
 from .fold import fold
 from .geometry import Rect, snap
 from .order import arrange
+from .pins import check_pins
 from .place import Geometry, Shape, place
 from .route import METAL1, METAL2, POLY, RouteError, Router, rules_from
 from .rules import Rules
@@ -231,10 +234,17 @@ def synth(path, rules=None, template_file=None, catalogue_file="cells/catalogue.
 def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue.toml"):
     rules = Rules.load(rules_path)
     out = Path(out)
-    cells = []
-    for path in paths:
-        cell = synth(path, rules, template_path, catalogue_file)
-        cells.append(cell)
+    jobs = [(path, rules, template_path, catalogue_file) for path in paths]
+    workers = min(len(jobs), len(os.sched_getaffinity(0)))
+
+    # cells are routed in worker processes and drawn here, so gdsfactory is imported once
+    if workers > 1:
+        with multiprocessing.get_context("fork").Pool(workers) as pool:
+            cells = pool.starmap(synth, jobs)
+    else:
+        cells = [synth(*job) for job in jobs]
+    for cell in cells:
+        check_pins(cell)
     for cell in cells:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_lef(out / "lef" / f"{cell.name}.lef")

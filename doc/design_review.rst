@@ -1,0 +1,165 @@
+Design review
+=============
+
+The architecture went through one review before any design work, for ordinary operation, for limits and
+mode changes, and for budgets. A second review of the plan and the specification added four
+cases, which we simulated at schematic level before entering them here. Each row names the
+failing case, how severe it is, what we did about it, and the test or run that covers it. A row
+whose part is not built yet says "planned" and has a row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - CI overruns 60 minutes on a 2-core machine once the library, its characterisation and the
+       demonstrator are all in it.
+     - high
+     - Budget set per stage for 2 cores in ``doc/ci_budget.rst``; gdsfactory is imported only by
+       the draw stage and all cells are built in one process; the demonstrator and the shuttle
+       run are make targets of their own.
+     - ``.ci/run`` prints each stage's minutes; timed under ``taskset -c 0,1`` with an empty
+       HOME (``doc/ci_budget.rst``).
+   * - 2
+     - Characterising every side state gives ifx_gdimux4_1 64 decks a corner, about twice the
+       characterisation budget.
+     - high
+     - State search at the four table corners; full decks only for the slowest states; decks
+       split by slew.
+     - Planned: a unit test bounding the deck count of every catalogue cell; a timed
+       ``make lib``.
+   * - 3
+     - The SR fault redraws the layout, and a bench may then probe only labelled nets, so a probe
+       of the inner node voids the run instead of failing the swing row.
+     - high
+     - Every inner node that the catalogue names gets a Metal1 text label with no pin shape.
+     - ``tests/test_pins.py`` checks the label of ``x`` in ifx_fsf1_1; planned: the SR fault
+       caught by its swing row.
+   * - 4
+     - A swing bench stepping A, B as 00, 01, 10, 11 leaves the inner node of an SR-less fsf1
+       floating high, and the row passes.
+     - high
+     - Every vector is entered from a vector that holds each inner node at the opposite level.
+     - Planned: a unit test on the step list; the SR-less cell failing with both pin orders.
+   * - 5
+     - A floating Z sits near 68 % of VDD, so an enable edge toward VDD never crosses 50 % and a
+       disable arc never settles.
+     - high
+     - Enable arcs start from Z driven to the opposite rail; the disable method is stated in the
+       specification and one value is checked by hand.
+     - Planned: arcs of TE_B to Z of ifx_einvn_1; a unit test that refuses a floating start.
+   * - 6
+     - The rebuilt check could not fail, because builds overwrote the committed views before
+       the comparison.
+     - high
+     - Builds write under ``build/`` only; ``make update`` alone copies into ``lef/``.
+     - The ``rebuilt`` item of every ``signoff run``; a committed LEF edited by one coordinate in
+       a scratch clone made it fail.
+   * - 7
+     - ``rules --from-kit`` stopped on the installed kit, because unused JSON keys (AFil.b,
+       GFil.j) differ from the maximal deck.
+     - medium
+     - Main-deck rules are read only through keys that a rule script reads; a rule checked by
+       both decks must agree or the command stops.
+     - ``tests/test_rules.py``: the command on the installed kit, and a Gat.b conflict case that
+       stops.
+   * - 8
+     - ``views NAME`` would write specify delays from a Liberty that lacks the cell or is older.
+     - medium
+     - ``views`` characterises a cell whose Liberty is missing or older; ``make lib`` rewrites
+       the Verilog and datasheets.
+     - Planned: the README's commands on a new cell, with every specify value equal to its
+       Liberty entry.
+   * - 9
+     - A real side driver slows gate-input arcs, which Liberty and sign-off time with ideal side
+       inputs.
+     - medium
+     - Side-driver benches measure the penalty and the net excursion; the specification bounds
+       them.
+     - Planned: the side bench at the slow corner. The review simulation below reproduces the
+       case.
+   * - 10
+     - A fixed load axis to 0.3 pF does not fit every drive.
+     - medium
+     - Load axis scaled to the drive, with ``max_capacitance`` at the last index.
+     - Planned: every output transition at the last load and slowest input within the last
+       input index.
+   * - 11
+     - The largest diffusion-input capacitance would inflate STA power of the ifx mapping.
+     - medium
+     - Demonstrator energy from ngspice on the extracted logic; STA power as a bracket.
+     - Planned: inv_1 driving A of fsf1_1 with B low and high, ngspice against
+       ``report_power``.
+   * - 12
+     - Registers dominate the demonstrator, so the gain of the logic under test drowns in the
+       flow's noise.
+     - medium
+     - The report gives the logic under test on its own, with a check that parts add up to the
+       totals.
+     - Planned: the report test, parts within 1 % of the totals.
+   * - 13
+     - The demonstrator's sign-off times a fast corner that has no Liberty yet.
+     - medium
+     - The fast corner comes first in the demonstrator's step.
+     - Planned: ``signoff run signoff/demo.toml`` finds a fast Liberty for every ifx cell.
+
+Second review
+-------------
+
+These cases held when simulated at schematic level at the slow corner (ss, 1.08 V, 125 C), and
+case 3 also at the fast corner (ff, 1.32 V, -40 C), with ``make -C benches/review``. The figures
+come from that run. None of the parts that answer them is built yet, so each is planned and has an
+``ifmux:review`` row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Eight ifx_gdimux2_1 share one sign net held low by an sg13g2_inv_1. When S rises all eight
+       inner nodes discharge into it: the net rises 0.456 V and S to X slows by 183 %, where one
+       cell alone gives 0.141 V and 22 %.
+     - high
+     - A limit on the diffusion pins of one net, enforced on mapped netlists, and a side bench
+       with that many cells switching together from the weakest allowed driver.
+     - Planned with the side benches; ``benches/review/side_gdimux2.cir`` shows the case.
+   * - R2
+     - B to Y of ifx_fsf1_1 with A held by an inv_1 takes 88.9 ps against 65.4 ps with an ideal A
+       (+36 %), so timing with an ideal-side Liberty is optimistic.
+     - high
+     - A generated derate file for each corner, holding each cell's worst side penalty, delivered
+       with the Liberty and loaded by cellmix and the README's example.
+     - Planned with the side benches; ``benches/review/side_fsf1.cir`` shows the case.
+   * - R3
+     - Pin A of ifx_fsf1_1 loads 8.03 fF with B high and 1.26 fF with B low at the fast corner.
+       A largest-value library makes an inv_1 driving ten of them 4.4 times slower than it is with
+       B low, so hold checks pass falsely.
+     - medium
+     - The hold library keeps the least delay, transition and pin capacitance over the side
+       states; largest values stay for setup.
+     - Planned with the fast corner; ``benches/review/cap_fsf1_fast.cir`` shows the case.
+   * - R4
+     - Held diffusion inputs deliver charge that a VDD-only bench never sees: 43 % of the
+       switching energy of ifx_fsf2_1 with A high, 35 % of ifx_gdimux2_1 with A1 high and A0 low,
+       and 20 % to 37 % of their leakage.
+     - medium
+     - Energy and leakage count the charge of every pin, and the demonstrator drives diffusion
+       inputs from real cells on the measured supply.
+     - Planned with characterisation; ``benches/review/energy_fsf2.cir`` and
+       ``energy_gdimux2.cir`` show the case.
+
+The review decks also showed that SPICE reads an inner node ``x`` and the output ``X`` as one net,
+so the multiplexer and XOR cells must name their inner nodes otherwise.
