@@ -8,7 +8,6 @@ import pytest
 from ifmux_forge.lef import write_lef
 from ifmux_forge.place import Shape
 
-ROOT = Path(__file__).resolve().parents[1]
 RECT = re.compile(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;")
 
 
