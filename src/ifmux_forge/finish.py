@@ -2,10 +2,9 @@
 
 import klayout.db as db
 
-from .geometry import Rect
 from .place import Shape
 
-SPACE_RULES = {"GatPoly": "gat_b", "Metal1": "m1_b", "Metal2": "m2_b", "Activ": "act_b"}
+SPACE_RULES = {"GatPoly": "gat_b", "Metal1": "m1_b", "Metal2": "m2_b"}
 
 
 def merged(rects, space=0):
@@ -18,15 +17,6 @@ def merged(rects, space=0):
         half = space // 2
         region = (region.sized(half, half, 2).sized(-half, -half, 2) | region).merged()
     return region
-
-
-def rects_of(region):
-    found = []
-    for polygon in region.each_merged():
-        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-            box = part.bbox()
-            found.append(Rect(box.left, box.bottom, box.right, box.top))
-    return found
 
 
 def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
@@ -43,8 +33,6 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
             final.append(Shape(layer, merged([shape.rect for shape in shapes]), net, "cut" if layer in ("Cont", "Via1") else "frame"))
             continue
         space = getattr(geometry, SPACE_RULES[layer]) if layer in SPACE_RULES and net else 0
-        if layer == "Activ":
-            space = 0
         region = merged([shape.rect for shape in shapes], space)
         final.append(Shape(layer, region, net, "merged"))
 
@@ -66,7 +54,7 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
     stacked = sorted({right.x - left.x - geometry.length for row in placement.junctions.values() for junction in row
                       if junction.kind == "stacked" for left, right in [neighbours(placement, junction)]})
     cell = Cell(subckt.name, subckt, entry, placement.width, placement.height, final, labels, dict(pins), directions, metal2,
-                stacked, arrangement)
+                stacked, geometry.site, arrangement)
     cell.antenna = antenna_areas(subckt, placement, geometry)
     return cell
 

@@ -1,6 +1,6 @@
 """Diffusion chains by Euler trails, and the pairing of PMOS and NMOS gate columns."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .errors import ForgeError
 
@@ -37,7 +37,6 @@ class Arrangement:
     cost: tuple
     breaks: int = 0
     shared: int = 0
-    notes: list = field(default_factory=list)
 
 
 def chains(fingers, limit=LIMIT):
@@ -166,7 +165,7 @@ def spread(columns):
     return sum(max(spots) - min(spots) for spots in reach.values())
 
 
-def arrange(fingers, supplies=("VDD", "VSS")):
+def arrange(fingers):
     pmos = [one for one in fingers if one.kind == "pmos"]
     nmos = [one for one in fingers if one.kind == "nmos"]
     top_options, bottom_options = chains(pmos), chains(nmos)

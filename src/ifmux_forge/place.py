@@ -136,7 +136,7 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
     for kind, items in arrangement.rows.items():
         links[kind] = walk(items)
 
-    def needed(kind, left, right, between):
+    def needed(left, right, between):
         if between["kind"] == "break":
             return geometry.pitch_break
         if between["kind"] == "shared" and uses.get(between["net"], 0) == 2:
@@ -152,12 +152,12 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
         for kind, row in links.items():
             for left, right, between in row["pairs"]:
                 if column_of[right] == column:
-                    x = max(x, xs[column_of[left]] + needed(kind, left, right, between) + slack.get(column, 0))
+                    x = max(x, xs[column_of[left]] + needed(left, right, between) + slack.get(column, 0))
         xs[column] = x
 
     shapes, junctions, gates = [], {"pmos": [], "nmos": []}, []
 
-    # contacts, straps and the diffusion around them
+    # contact sites and the diffusion around them
     for kind, row in links.items():
         half = geometry.cnt_a // 2
         enclosure = half + geometry.cnt_c

@@ -1,4 +1,4 @@
-"""The synthesis stages in one process: read, fold, order, place, pins, route, finish."""
+"""The synthesis stages: read, fold, order, place, route with pins, finish."""
 
 import multiprocessing
 import os
@@ -19,6 +19,9 @@ from .rules import Rules
 SUPPLY_PORTS = ("VDD", "VSS")
 PASSES = 12
 EXTRA_SITES = 3
+# Pins are reached on the block's tracks: the kit's tech LEF gives Metal1 a 0.42 um pitch,
+# and Metal2 runs on the 0.48 um site pitch.
+TRACK_Y = 420
 
 
 @dataclass
@@ -34,9 +37,9 @@ class Cell:
     directions: dict
     metal2: int
     gate_spaces: list
+    site: int
     arrangement: object = None
     antenna: dict = field(default_factory=dict)
-    notes: list = field(default_factory=list)
 
     @property
     def area_um2(self):
@@ -56,7 +59,7 @@ class Cell:
         netlist.write_cdl(self.subckt, Path(path), self.directions)
 
     def figures(self):
-        return {"cell": self.name, "width_sites": self.width // 480, "width_um": self.width / 1000, "area_um2": self.area_um2,
+        return {"cell": self.name, "width_sites": self.width // self.site, "width_um": self.width / 1000, "area_um2": self.area_um2,
                 "metal2_segments": self.metal2, "stack_gate_spaces_nm": sorted(set(self.gate_spaces))}
 
 
@@ -74,15 +77,16 @@ def directions_of(subckt, entry):
     return found
 
 
-def grid_of(placement, geometry, rules):
+def grid_of(placement, geometry):
     """Routing grid: every gate and contact column, midpoints, the pin grid, and a regular mesh."""
     width, height = placement.width, placement.height
-    step = 85
+    step = (geometry.m1_a + geometry.m1_b) // 4
     special = sorted({gate.x for gate in placement.gates} | {junction.x for row in placement.junctions.values() for junction in row})
     xs = set(special) | {snap((a + b) // 2, geometry.grid) for a, b in zip(special, special[1:])}
     xs |= {index * geometry.site for index in range(1, width // geometry.site)}
     xs |= set(range(step, width, step))
-    ys = set(range(300, height - 300, step)) | {index * 420 for index in range(1, height // 420 + 1)} | {0, height}
+    # Mesh rows nearer a rail than 0.3 um could serve only the rail's own net, which reaches it on y = 0 or y = height.
+    ys = set(range(300, height - 300, step)) | {index * TRACK_Y for index in range(1, height // TRACK_Y + 1)} | {0, height}
     reach = geometry.gat_d + geometry.gat_a // 2
     for low, high in [geometry.nmos, geometry.pmos] + [band for gate in placement.gates for band in gate.bands.values()]:
         ys |= {low - reach, high + reach, low - geometry.cnt_e - geometry.cnt_a // 2, high + geometry.cnt_e + geometry.cnt_a // 2}
@@ -114,8 +118,7 @@ def terminals(router, placement, net):
 
 
 def pin_candidates(placement, geometry):
-    site, width, height = geometry.site, placement.width, placement.height
-    step = 420
+    site, width, height, step = geometry.site, placement.width, placement.height, TRACK_Y
     candidates = []
     half_narrow = geometry.v1_a // 2 + geometry.v1_c
     half_long = geometry.v1_a // 2 + geometry.v1_c1
@@ -145,7 +148,7 @@ def pin_options(router, placement, geometry, net):
 
 def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
     rules = rules_from(geometry)
-    xs, ys, area = grid_of(placement, geometry, rules)
+    xs, ys, area = grid_of(placement, geometry)
     router = Router(placement.shapes, rules, xs, ys, area)
     signals = [port for port in ports if port not in SUPPLY_PORTS]
     nets = sorted({junction.net for row in placement.junctions.values() for junction in row if junction.kind == "contacted"}
@@ -176,7 +179,8 @@ def widenings(placement, net, geometry):
     gates = placement.gates
     # a stack's gates stay at the poly space, so its junction is never widened
     stacked = {junction.x for row in placement.junctions.values() for junction in row if junction.kind == "stacked"}
-    columns = sorted((column for column in range(1, len(gates)) if not any(gates[column - 1].x < x < gates[column].x for x in stacked)), key=lambda column: (abs((gates[column - 1].x + gates[column].x) / 2 - middle), column))
+    columns = [column for column in range(1, len(gates)) if not any(gates[column - 1].x < x < gates[column].x for x in stacked)]
+    columns.sort(key=lambda column: (abs((gates[column - 1].x + gates[column].x) / 2 - middle), column))
     ends = sorted(["left", "right"], key=lambda side: abs((0 if side == "left" else placement.width) - middle))
     found = []
     for amount in (geometry.site, 2 * geometry.site):
