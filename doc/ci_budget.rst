@@ -5,7 +5,7 @@ CI must end within 60 minutes on a machine with 2 cores, so every stage has a bu
 cores. ``.ci/run`` prints the minutes of each stage as it ends, and every change that adds work
 to CI is timed again with ``taskset -c 0,1`` before it lands.
 
-The measured column is one run of ``.ci/run`` on a clean clone of commit a996fca, with an empty
+The measured column is one run of ``.ci/run`` on a clean clone of commit 8ce0c12, with an empty
 HOME, under ``taskset -c 0,1``. It built ifx_einvn_1 and ifx_fsf1_1 and took 4.3 minutes in all.
 
 .. list-table::
@@ -17,7 +17,7 @@ HOME, under ``taskset -c 0,1``. It built ifx_einvn_1 and ifx_fsf1_1 and took 4.3
      - Measured (min)
    * - environment and unit tests
      - 5
-     - 0.6 + 1.0
+     - 0.6 + 1.2
    * - cells and extraction
      - 4
      - 1.8 + 0.1
@@ -29,7 +29,7 @@ HOME, under ``taskset -c 0,1``. It built ifx_einvn_1 and ifx_fsf1_1 and took 4.3
      - not built yet
    * - signoff run of the library, with its faults
      - 20
-     - 0.9
+     - 0.7
    * - total
      - 57
      - 4.3
