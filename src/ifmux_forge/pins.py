@@ -29,10 +29,11 @@ def access_points(region, site_width_nm=480, row_pitch_nm=420, via_nm=190, narro
     return found
 
 
-def sizes_of(cell):
-    """Grid and landing sizes from cell.rules (V1.a, V1.c, V1.c1), cell.site_width and cell.row_pitch where the cell has them."""
-    sizes = {"site_width_nm": getattr(cell, "site_width", 480), "row_pitch_nm": getattr(cell, "row_pitch", 420)}
-    rules = getattr(cell, "rules", None)
+def sizes_of(cell, rules=None, row_pitch_nm=None):
+    """Grid and landing sizes: the rule table's V1.a, V1.c and V1.c1, the cell's site width and the row pitch where given."""
+    sizes = {"site_width_nm": getattr(cell, "site_width", getattr(cell, "site", 480)),
+             "row_pitch_nm": row_pitch_nm or getattr(cell, "row_pitch", 420)}
+    rules = rules or getattr(cell, "rules", None)
     if rules is not None:
         sizes.update(via_nm=rules.nm("V1.a"), narrow_nm=rules.nm("V1.c"), long_nm=rules.nm("V1.c1"))
     return sizes
@@ -47,13 +48,12 @@ def metal1_of(cell, net):
     return region.merged()
 
 
-def check_pins(cell, least=2):
+def check_pins(cell, least=2, rules=None, row_pitch_nm=None):
     """Raise ForgeError naming the first signal pin with fewer than least access points.
 
-    A Cell from synthesis carries no rule table, site width or pitch today, so the defaults of
-    access_points apply to it (480 nm sites, 420 nm pitch, V1.a 190 nm, V1.c 10 nm, V1.c1 50 nm).
+    Sizes the caller does not give fall back to the defaults of access_points.
     """
-    sizes = sizes_of(cell)
+    sizes = sizes_of(cell, rules, row_pitch_nm)
     for port, direction in cell.directions.items():
         if direction == "B" or port in SUPPLIES:
             continue

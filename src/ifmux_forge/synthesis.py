@@ -248,7 +248,7 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
     else:
         cells = [synth(*job) for job in jobs]
     for cell in cells:
-        check_pins(cell)
+        check_pins(cell, rules=rules, row_pitch_nm=TRACK_Y)
     for cell in cells:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_lef(out / "lef" / f"{cell.name}.lef")
