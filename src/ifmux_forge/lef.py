@@ -26,7 +26,8 @@ def metal(cell, layer, net):
     region = db.Region()
     for shape in cell.shapes:
         if shape.layer == layer and shape.net == net:
-            region += shape.rect
+            rect = shape.rect
+            region += rect if isinstance(rect, db.Region) else db.Region(db.Box(rect.left, rect.bottom, rect.right, rect.top))
     return region.merged()
 
 

@@ -5,8 +5,7 @@ import math
 import klayout.db as db
 
 from .errors import ForgeError
-
-SUPPLIES = ("VDD", "VSS")
+from .lef import metal
 
 
 def access_points(region, site_width_nm=480, row_pitch_nm=420, via_nm=190, narrow_nm=10, long_nm=50):
@@ -40,12 +39,7 @@ def sizes_of(cell, rules=None, row_pitch_nm=None):
 
 
 def metal1_of(cell, net):
-    region = db.Region()
-    for shape in cell.shapes:
-        if shape.layer == "Metal1" and shape.net == net:
-            rect = shape.rect
-            region += rect if isinstance(rect, db.Region) else db.Region(db.Box(rect.left, rect.bottom, rect.right, rect.top))
-    return region.merged()
+    return metal(cell, "Metal1", net)
 
 
 def check_pins(cell, least=2, rules=None, row_pitch_nm=None):
@@ -55,7 +49,7 @@ def check_pins(cell, least=2, rules=None, row_pitch_nm=None):
     """
     sizes = sizes_of(cell, rules, row_pitch_nm)
     for port, direction in cell.directions.items():
-        if direction == "B" or port in SUPPLIES:
+        if direction == "B":
             continue
         points = access_points(metal1_of(cell, port), **sizes)
         if len(points) < least:

@@ -222,7 +222,9 @@ def synthesise(subckt, entry, rules, row, log=None):
     placement, router, routes = result
     from .finish import finish
 
-    return finish(subckt, entry, placement, geometry, routes, directions, arrangement)
+    cell = finish(subckt, entry, placement, geometry, routes, directions, arrangement)
+    check_pins(cell, rules=rules, row_pitch_nm=TRACK_Y)
+    return cell
 
 
 def synth(path, rules=None, template_file=None, catalogue_file="cells/catalogue.toml"):
@@ -247,8 +249,6 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
             cells = pool.starmap(synth, jobs)
     else:
         cells = [synth(*job) for job in jobs]
-    for cell in cells:
-        check_pins(cell, rules=rules, row_pitch_nm=TRACK_Y)
     for cell in cells:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_lef(out / "lef" / f"{cell.name}.lef")
