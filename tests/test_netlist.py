@@ -1,11 +1,14 @@
 import re
+from dataclasses import replace
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
-from ifmux_forge import kit, netlist
+from ifmux_forge import kit, netlist, synthesis, template
 from ifmux_forge.errors import ForgeError, SourceError
+from ifmux_forge.fold import fold
+from ifmux_forge.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -14,6 +17,21 @@ DEVICE_LINE = re.compile(r"M\S+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos m=\d+ w=[\d.]+[n
 
 def case(name):
     return CASES / f"netlist_{name}.cir"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Rules.load(ROOT / "rules/sg13g2.toml")
+
+
+def refused(path, line, words, rules=None):
+    with pytest.raises(SourceError) as caught:
+        netlist.read(path, rules)
+    message = str(caught.value)
+    assert caught.value.line == line
+    assert message.startswith(f"{path}:{line}: ")
+    for word in words:
+        assert word in message
 
 
 # Real cells
@@ -116,10 +134,135 @@ def test_suffixes_differ():
     assert netlist.spice_number("840n") < netlist.spice_number("0.85u")
 
 
-@pytest.mark.parametrize("text", ["", "u", "1e", "0.84um", "0.5.5u", "1x", "--1"])
+@pytest.mark.parametrize("text", ["", "u", "1e", "0.84um", "0.5.5u", "1x", "--1",
+                                  "inf", "-inf", "Infinity", "nan", "NaN", "1e99999999999999999999"])
 def test_spice_number_refused(text):
     with pytest.raises(ValueError):
         netlist.spice_number(text)
+
+
+def test_spice_number_exact():
+    # 35 significant digits, more than the default Decimal context keeps
+    assert netlist.spice_number("0.15000000000000000000000000000000001u") == Decimal("0.15000000000000000000000000000000001e-6")
+    assert netlist.spice_number("1e400") == Decimal("1e400")
+
+
+# Rule limits
+
+@pytest.mark.parametrize("name, line, words", [
+    ("length_below_gat_a", 5, ["XN0", "l=0.125u", "below Gat.a = 130 nm"]),
+    ("width_below_act_a", 5, ["XN0", "w=0.145u", "below Act.a = 150 nm"]),
+    ("finger_below_act_a", 7, ["XP1", "w=0.29u in 2 fingers is 145 nm a finger", "below Act.a = 150 nm"]),
+    ("width_and_length_below_minimum", 5, ["XN0", "l=0.10u", "below Gat.a"]),
+    ("width_off_grid", 7, ["XP1", "w=1.122u", "5 nm grid"]),
+    ("length_off_grid", 5, ["XN0", "l=0.132u", "5 nm grid"]),
+])
+def test_refused_by_rules(rules, name, line, words):
+    refused(case(name), line, words, rules)
+
+
+@pytest.mark.parametrize("name, device, w, l", [
+    ("length_at_gat_a", 1, 0.42, 0.13),
+    ("width_at_act_a", 1, 0.15, 0.13),
+    ("width_at_maximum", 2, 20.0, 0.13),
+    ("fingers_at_maximum", 2, 17.92, 0.13),
+    ("length_at_maximum", 1, 0.42, 1.0),
+])
+def test_accepted_at_limits(rules, name, device, w, l):
+    cell = netlist.read(case(name), rules)
+    assert (cell.devices[device].w, cell.devices[device].l) == (w, l)
+
+
+def test_real_cells_within_rules(rules):
+    for name in ("einvn_1", "fsf1_1"):
+        assert netlist.read(ROOT / f"cells/{name}.cir", rules).devices
+
+
+def test_rule_limits_need_rules():
+    # without a rule table only the rule-free checks run
+    assert netlist.read(case("length_below_gat_a")).devices[1].l == 0.125
+
+
+# Maxima and numbers
+
+@pytest.mark.parametrize("name, line, words", [
+    ("width_in_metres", 7, ["XP1", "w=0.0076", "without a unit is in metres", "maximum width of 20 um"]),
+    ("width_overflow", 7, ["XP1", "w=1e400", "maximum width of 20 um"]),
+    ("width_infinite", 7, ["XP1", "unparsable number 'inf'"]),
+    ("width_above_maximum", 7, ["XP1", "w=20.005u", "maximum width of 20 um"]),
+    ("width_times_m_above_maximum", 7, ["XP1", "w=10.005u times m=2", "maximum width of 20 um"]),
+    ("fingers_above_maximum", 7, ["XP1", "ng=17", "maximum of 16 fingers"]),
+    ("fingers_times_m_above_maximum", 7, ["XP1", "ng=9 times m=2 gives 18 fingers", "maximum of 16"]),
+    ("fingers_overflow", 7, ["XP1", "ng=1e400", "maximum of 16 fingers"]),
+    ("length_above_maximum", 5, ["XN0", "l=1.005u", "maximum of 1 um"]),
+])
+@pytest.mark.parametrize("with_rules", [False, True])
+def test_refused_above_maximum(rules, name, line, words, with_rules):
+    refused(case(name), line, words, rules if with_rules else None)
+
+
+# Nets
+
+@pytest.mark.parametrize("name, line, words", [
+    ("floating_gate_net", 7, ["net TE reaches only gates (XN2)", "no source or drain"]),
+    ("one_terminal_net", 10, ["net pull_down is on the drain of XN2 only", "at least two terminals"]),
+])
+def test_refused_nets(name, line, words):
+    refused(case(name), line, words)
+
+
+# Folding
+
+@pytest.fixture(scope="module")
+def bands():
+    row = template.load(ROOT / "templates/sg13g2_row.toml")
+    return {kind: round((high - low) * 1000) for kind, (low, high) in (("nmos", row.band.nmos), ("pmos", row.band.pmos))}
+
+
+def test_fold_at_maximum(rules, bands):
+    cell = netlist.read(case("fingers_at_maximum"), rules)
+    fingers = [finger for finger in fold(cell, bands, 5) if finger.device == "XP1"]
+    assert len(fingers) == netlist.MAX_FINGERS
+    assert {finger.width for finger in fingers} == {1120}
+
+
+def test_fold_refuses_past_maximum(rules, bands):
+    path = case("width_at_maximum")
+    cell = netlist.read(path, rules)
+    with pytest.raises(SourceError) as caught:
+        fold(cell, bands, 5)
+    assert caught.value.line == 7
+    assert str(caught.value).startswith(f"{path}:7: XP1: w=20u needs 18 fingers to fit its {bands['pmos']} nm band")
+    assert "maximum of 16" in str(caught.value)
+
+
+def test_fold_refuses_before_splitting(bands):
+    # 7.6 mm, the width the review's unitless w=0.0076 stood for, once folded into thousands of fingers
+    path = case("fingers_at_maximum")
+    cell = netlist.read(path)
+    wide = replace(cell, devices=tuple(replace(device, w=7600.0) if device.name == "XP1" else device for device in cell.devices))
+    with pytest.raises(SourceError, match=r"XP1: w=7600u needs 6697 fingers") as caught:
+        fold(wide, bands, 5)
+    assert caught.value.line == 7
+
+
+# Through the synthesiser
+
+@pytest.mark.parametrize("name, line, words", [
+    ("floating_gate_net", 7, ["net TE reaches only gates"]),
+    # refused only once synthesis passes its rule table to netlist.read
+    ("length_below_gat_a", 5, ["l=0.125u", "below Gat.a"]),
+])
+def test_synthesiser_refuses(monkeypatch, tmp_path, name, line, words):
+    monkeypatch.chdir(ROOT)
+    path = Path(f"tests/cases/netlist_{name}.cir")
+    with pytest.raises(ForgeError) as caught:
+        synthesis.build([path], rules_path=ROOT / "rules/sg13g2.toml", template_path=ROOT / "templates/sg13g2_row.toml",
+                        out=tmp_path, catalogue_file=CASES / "catalogue_netlist_cases.toml")
+    message = str(caught.value)
+    assert message.startswith(f"{path}:{line}: ")
+    for word in words:
+        assert word in message
 
 
 # CDL

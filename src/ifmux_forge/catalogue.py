@@ -5,6 +5,8 @@ from pathlib import Path
 from .errors import ForgeError
 
 KEYS = {"source", "output", "function", "three_state", "diffusion", "inner", "neighbour"}
+TEXTS = ("source", "output", "function", "three_state", "neighbour")
+LISTS = ("diffusion", "inner")
 
 
 @dataclass(frozen=True)
@@ -22,9 +24,13 @@ class Entry:
 def load(path="cells/catalogue.toml"):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise ForgeError(f"{path}: catalogue not found") from None
+    except UnicodeDecodeError as error:
+        raise ForgeError(f"{path}: catalogue is not UTF-8 text (byte {error.start}: {error.reason})") from None
+    except OSError as error:
+        raise ForgeError(f"{path}: cannot read the catalogue ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise ForgeError(f"{path}: garbled catalogue: {error}") from None
     entries = {}
@@ -36,9 +42,39 @@ def load(path="cells/catalogue.toml"):
         if unknown or missing:
             raise ForgeError(f"{path}: [{name}] " + "; ".join(filter(None, [
                 unknown and f"unknown keys {', '.join(sorted(unknown))}", missing and f"missing keys {', '.join(sorted(missing))}"])))
+        for key in TEXTS:
+            if key in fields and not isinstance(fields[key], str):
+                raise ForgeError(f"{path}: [{name}] {key} must be a string, not {fields[key]!r}")
+        for key in LISTS:
+            value = fields.get(key, [])
+            if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
+                raise ForgeError(f"{path}: [{name}] {key} must be a list of strings, not {value!r}")
         entries[name] = Entry(name, fields["source"], fields["output"], fields["function"], fields.get("three_state", ""),
                               tuple(fields.get("diffusion", ())), tuple(fields.get("inner", ())), fields["neighbour"])
     return entries
+
+
+def check(entry, subckt, path):
+    """What the netlist alone tells about an entry; path is the catalogue file, for the message."""
+    where = f"{path}: [{entry.name}]"
+    nets = {node for device in subckt.devices for node in device.nodes}
+    diffusion = {node for device in subckt.devices for node in (device.drain, device.source)}
+    if entry.output not in subckt.ports:
+        raise ForgeError(f"{where} output {entry.output} is not a port of {subckt.name}")
+    for pin in entry.diffusion:
+        if pin not in subckt.ports:
+            raise ForgeError(f"{where} diffusion pin {pin} is not a port of {subckt.name}")
+        if pin not in diffusion:
+            raise ForgeError(f"{where} diffusion pin {pin} reaches no source or drain of {subckt.name}")
+
+    # A stacked node passes here; only the placement shows whether it has a contacted junction.
+    for node in entry.inner:
+        if node in subckt.ports:
+            raise ForgeError(f"{where} inner node {node} is a port of {subckt.name}")
+        if node not in nets:
+            raise ForgeError(f"{where} inner node {node} is not a net of {subckt.name}")
+        if node not in diffusion:
+            raise ForgeError(f"{where} inner node {node} reaches no source or drain of {subckt.name}")
 
 
 def entry_for(source, path="cells/catalogue.toml"):

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from .errors import SourceError
+from .netlist import MAX_FINGERS
 
 
 @dataclass(frozen=True)
@@ -21,11 +22,12 @@ def fingers_of(device, band, grid, path="<netlist>"):
     """The fingers of one device: ng and m first, then as many equal splits as the band needs."""
     total = round(device.w * 1000) * device.m
     length = round(device.l * 1000)
-    count = device.ng * device.m
+    count = max(device.ng * device.m, -(-total // band))
+    if count > MAX_FINGERS:
+        size = f"w={device.w:g}u" + (f" times m={device.m}" if device.m > 1 else "")
+        raise SourceError(path, device.line, f"{device.name}: {size} needs {count} fingers to fit its {band} nm band, "
+                                             f"above the row cell's maximum of {MAX_FINGERS}")
     each = total / count
-    while each > band:
-        count += 1
-        each = total / count
     if each != int(each) or int(each) % grid:
         raise SourceError(path, device.line, f"{device.name}: w={device.w:g}u does not split into {count} equal fingers on the {grid} nm grid")
     each = int(each)

@@ -2,7 +2,7 @@
 
 import re
 from dataclasses import dataclass
-from decimal import Decimal
+from decimal import Decimal, DecimalException
 from pathlib import Path
 
 from .errors import ForgeError, SourceError
@@ -12,13 +12,15 @@ BULKS = {"nmos": "VSS", "pmos": "VDD"}
 PARAMETERS = {"w", "l", "ng", "m"}
 IGNORED = {"ad", "as", "pd", "ps"}
 
-# SPICE reads a trailing M as milli, whatever its case; mega is MEG.
-SCALES = {
-    "t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
-    "m": Decimal("1e-3"), "u": Decimal("1e-6"), "n": Decimal("1e-9"), "p": Decimal("1e-12"), "f": Decimal("1e-15"),
-}
+# Powers of ten. SPICE reads a trailing M as milli, whatever its case; mega is MEG.
+SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 MICRON = Decimal("1e6")
+
+# Row cell maxima in um and fingers, just above the kit's largest cell (sg13g2_buf_16: w = 17.92u, ng = 16, l = 130n).
+MAX_WIDTH = Decimal(20)
+MAX_FINGERS = 16
+MAX_LENGTH = Decimal(1)
 
 
 @dataclass(frozen=True)
@@ -54,13 +56,22 @@ def spice_number(text):
     match = NUMBER.fullmatch(text)
     if not match:
         raise ValueError(f"unparsable number {text!r}")
-    value = Decimal(match.group(1))
-    if match.group(2):
-        value *= SCALES[match.group(2).lower()]
+    try:
+        value = Decimal(match.group(1))
+        if match.group(2):
+            value = shifted(value, SCALES[match.group(2).lower()])
+    except DecimalException:
+        raise ValueError(f"number {text!r} is out of range") from None
     return value
 
 
-def read(path):
+def shifted(value, places):
+    """value times 10**places, exactly; multiplying would round to the context's 28 digits."""
+    sign, digits, exponent = value.as_tuple()
+    return Decimal((sign, digits, exponent + places))
+
+
+def read(path, rules=None):
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -68,12 +79,13 @@ def read(path):
         raise ForgeError(f"{path}: netlist not found") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ForgeError(f"{path}: cannot read netlist: {error}") from None
-    return Parser(path).parse(text)
+    return Parser(path, rules).parse(text)
 
 
 class Parser:
-    def __init__(self, path):
+    def __init__(self, path, rules=None):
         self.path = path
+        self.rules = rules
         self.name = None
         self.opened = 0
         self.ports = ()
@@ -109,6 +121,7 @@ class Parser:
         if not self.closed:
             self.fail(self.opened, f".subckt {self.name} has no .ends")
         self.check_ports()
+        self.check_nets()
         return Subckt(self.name, self.ports, tuple(self.devices), self.path)
 
     def statements(self, text):
@@ -182,7 +195,7 @@ class Parser:
         for node, where in head[1:5]:
             self.spell(node, where)
 
-        values = {}
+        values, texts = {}, {}
         for token, where in parameters:
             key, _, text = token.partition("=")
             key = key.lower()
@@ -196,21 +209,25 @@ class Parser:
                 values[key] = (spice_number(text), where)
             except ValueError as error:
                 self.fail(where, f"{name}: {key}: {error}")
+            texts[key] = text
 
         for key in ("w", "l"):
             if key not in values:
                 self.fail(line, f"{name}: missing parameter {key}")
             value, where = values[key]
             if value <= 0:
-                self.fail(where, f"{name}: {key} must be positive, not {value.normalize():f}")
+                self.fail(where, f"{name}: {key} must be positive, not {texts[key]}")
         counts = {}
         for key in ("ng", "m"):
             value, where = values.get(key, (Decimal(1), line))
             if value != value.to_integral_value():
-                self.fail(where, f"{name}: {key} must be an integer, not {value.normalize():f}")
+                self.fail(where, f"{name}: {key} must be an integer, not {texts[key]}")
             if value < 1:
-                self.fail(where, f"{name}: {key} must be at least 1, not {value.normalize():f}")
+                self.fail(where, f"{name}: {key} must be at least 1, not {texts[key]}")
+            if value > MAX_FINGERS:
+                self.fail(where, f"{name}: {key}={texts[key]} is above the row cell's maximum of {MAX_FINGERS} fingers")
             counts[key] = int(value)
+        self.check_sizes(name, line, values, texts, counts)
 
         drain, gate, source, bulk = (node for node, _ in head[1:5])
         if bulk != BULKS[kind]:
@@ -222,6 +239,38 @@ class Parser:
             ng=counts["ng"], m=counts["m"], line=line,
         )
 
+    def check_sizes(self, name, line, values, texts, counts):
+        (width, width_line), (length, length_line) = values["w"], values["l"]
+
+        # maxima, compared before any arithmetic so that a huge exponent cannot overflow
+        if length > shifted(MAX_LENGTH, -6):
+            self.fail(length_line, f"{name}: l={texts['l']}{metres(texts['l'])} "
+                                   f"is above the row cell's maximum of {MAX_LENGTH} um")
+        if width > shifted(MAX_WIDTH, -6) or width * counts["m"] > shifted(MAX_WIDTH, -6):
+            total = f"w={texts['w']}" + (f" times m={counts['m']}" if counts["m"] > 1 else "")
+            self.fail(width_line, f"{name}: {total}{metres(texts['w'])} is above the row cell's maximum width of {MAX_WIDTH} um")
+        fingers = counts["ng"] * counts["m"]
+        if fingers > MAX_FINGERS:
+            self.fail(line, f"{name}: ng={counts['ng']} times m={counts['m']} gives {fingers} fingers, "
+                            f"above the row cell's maximum of {MAX_FINGERS}")
+        if self.rules is None:
+            return
+
+        # rule limits, in nanometres
+        grid = self.rules.nm("grid")
+        gate, active = self.rules.nm("Gat.a"), self.rules.nm("Act.a")
+        length_nm, width_nm = shifted(length, 9), shifted(width, 9)
+        if length_nm < gate:
+            self.fail(length_line, f"{name}: l={texts['l']} is below Gat.a = {gate} nm")
+        if width_nm < active * counts["ng"]:
+            finger = " is"
+            if counts["ng"] > 1:
+                finger = f" in {counts['ng']} fingers is {float(width_nm / counts['ng']):g} nm a finger,"
+            self.fail(width_line, f"{name}: w={texts['w']}{finger} below Act.a = {active} nm")
+        for key, value, where in (("l", length_nm, length_line), ("w", width_nm, width_line)):
+            if value % grid:
+                self.fail(where, f"{name}: {key}={texts[key]} is not a whole number of {grid} nm grid steps")
+
     def check_ports(self):
         for supply in ("VDD", "VSS"):
             if supply not in self.ports:
@@ -230,6 +279,27 @@ class Parser:
         for port in self.ports:
             if port not in used:
                 self.fail(self.opened, f"port {port} is not connected to any device")
+
+    def check_nets(self):
+        terminals = {}
+        for device in self.devices:
+            for role in ("drain", "gate", "source"):
+                terminals.setdefault(getattr(device, role), []).append((role, device))
+        for net, uses in terminals.items():
+            if net in self.ports:
+                continue
+            role, device = uses[0]
+            if all(use == "gate" for use, _ in uses):
+                gates = ", ".join(other.name for _, other in uses)
+                self.fail(device.line, f"net {net} reaches only gates ({gates}); no source or drain drives it")
+            if len(uses) == 1:
+                self.fail(device.line, f"net {net} is on the {role} of {device.name} only; "
+                                       "an inner net must join at least two terminals")
+
+
+def metres(text):
+    """A reminder for a bare number, which SPICE reads in metres."""
+    return "" if NUMBER.fullmatch(text).group(2) else " (a number without a unit is in metres)"
 
 
 # CDL

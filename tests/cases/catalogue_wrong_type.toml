@@ -1,0 +1,10 @@
+# inner given as a string instead of a list of strings
+
+[ifx_einvn_1]
+source = "cells/einvn_1.cir"
+output = "Z"
+function = "!A"
+three_state = "TE_B"
+diffusion = []
+inner = "pull_up"
+neighbour = "sg13g2_einvn_2"

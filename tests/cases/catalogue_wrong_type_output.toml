@@ -1,0 +1,10 @@
+# output given as a list instead of a string
+
+[ifx_einvn_1]
+source = "cells/einvn_1.cir"
+output = ["Z"]
+function = "!A"
+three_state = "TE_B"
+diffusion = []
+inner = []
+neighbour = "sg13g2_einvn_2"

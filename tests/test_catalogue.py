@@ -1,0 +1,93 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from ifmux_forge import catalogue, netlist
+from ifmux_forge.errors import ForgeError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+
+
+def case(name):
+    return CASES / f"catalogue_{name}.toml"
+
+
+def only_entry(path):
+    (entry,) = catalogue.load(path).values()
+    return entry, netlist.read(ROOT / entry.source)
+
+
+# Loading
+
+def test_real_catalogue():
+    path = ROOT / "cells/catalogue.toml"
+    entries = catalogue.load(path)
+    assert set(entries) == {"ifx_einvn_1", "ifx_fsf1_1"}
+    assert entries["ifx_fsf1_1"].inner == ("x",)
+    for entry in entries.values():
+        catalogue.check(entry, netlist.read(ROOT / entry.source), path)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("binary", ["not UTF-8 text", "byte 4"]),
+    ("garbled", ["garbled catalogue", "line 3"]),
+    ("wrong_type", ["[ifx_einvn_1] inner must be a list of strings", "'pull_up'"]),
+    ("wrong_type_output", ["[ifx_einvn_1] output must be a string", "['Z']"]),
+    ("wrong_type_item", ["[ifx_fsf1_1] diffusion must be a list of strings", "[1]"]),
+])
+def test_load_refused(name, words):
+    path = case(name)
+    with pytest.raises(ForgeError) as caught:
+        catalogue.load(path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}: ")
+    for word in words:
+        assert word in message
+
+
+def test_missing_catalogue(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(ForgeError, match="catalogue not found"):
+        catalogue.load(path)
+
+
+# Checking against the netlist
+
+@pytest.mark.parametrize("name, words", [
+    ("output_not_port", ["[ifx_einvn_1] output TE is not a port of ifx_einvn_1"]),
+    ("diffusion_not_port", ["[ifx_fsf1_1] diffusion pin x is not a port"]),
+    ("diffusion_gate_only", ["[ifx_einvn_1] diffusion pin TE_B reaches no source or drain"]),
+    ("port_inner", ["[ifx_fsf1_1] inner node A is a port of ifx_fsf1_1"]),
+    ("unknown_inner", ["[ifx_fsf1_1] inner node x_n is not a net of ifx_fsf1_1"]),
+])
+def test_check_refused(name, words):
+    path = case(name)
+    entry, subckt = only_entry(path)
+    with pytest.raises(ForgeError) as caught:
+        catalogue.check(entry, subckt, path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}: ")
+    for word in words:
+        assert word in message
+
+
+def test_stack_node_passes_netlist_check():
+    # pull_up joins two stacked PMOS and has no contacted junction, which only the placement shows;
+    # the check after placement refuses it, and the netlist check has to let it through.
+    path = case("stack_inner")
+    entry, subckt = only_entry(path)
+    assert entry.inner == ("pull_up",)
+    catalogue.check(entry, subckt, path)
+
+
+def test_inner_node_without_diffusion():
+    # netlist.read already refuses such a net, so the subcircuit is cut down here
+    path = ROOT / "cells/catalogue.toml"
+    entry = catalogue.load(path)["ifx_fsf1_1"]
+    subckt = netlist.read(ROOT / entry.source)
+    renamed = tuple(replace(device, drain="x_d") if device.drain == "x" else device for device in subckt.devices)
+    gates_only = replace(subckt, devices=renamed)
+    with pytest.raises(ForgeError, match=r"\[ifx_fsf1_1\] inner node x reaches no source or drain"):
+        catalogue.check(entry, gates_only, path)
