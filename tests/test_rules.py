@@ -75,12 +75,15 @@ def test_small_deck():
     assert entries["AFil.b"].value == 0.42
 
 
-def test_write_and_load_round_trip(tmp_path):
+def test_write_and_read_round_trip(tmp_path):
+    # the small deck lacks most layout rules, so Rules.load refuses it; the entries must still read back
     table = rules.parse(decks("rules_good"))
     rules.write(table, tmp_path / "table.toml")
-    loaded = Rules.load(tmp_path / "table.toml")
-    assert loaded.entries == table.entries
-    assert loaded.grid == 0.005
+    entries, grid = rules.read_table(tmp_path / "table.toml")
+    assert entries == table.entries
+    assert grid == 0.005
+    with pytest.raises(ForgeError, match="no rule Act.a, which the layout reads"):
+        Rules.load(tmp_path / "table.toml")
 
 
 @pytest.mark.parametrize("stated", ["0.185", "0.175"])
@@ -158,3 +161,144 @@ def test_load_missing_or_garbled_table(tmp_path):
     garbled.write_text('grid = 0.005\n[rule."Gat.b"\nvalue = 0.18\n', encoding="utf-8")
     with pytest.raises(ForgeError, match="garbled.toml"):
         Rules.load(garbled)
+
+
+# values the layout reads
+
+LAYOUT = CASES / "table_layout.toml"
+
+
+def with_value(tmp_path, name, value, source=LAYOUT):
+    """Copy of source with rule name's value line set to value (TOML text)."""
+    text = source.read_text(encoding="utf-8")
+    head = f'[rule."{name}"]\nvalue = '
+    start = text.index(head) + len(head)
+    end = text.index("\n", start)
+    path = tmp_path / source.name
+    path.write_text(text[:start] + value + text[end:], encoding="utf-8")
+    return path
+
+
+def test_layout_lists_cover_place():
+    from ifmux_forge.place import Geometry
+
+    assert set(rules.LAYOUT_DISTANCES) == set(Geometry.DISTANCES) | {"Act.a"}
+    assert set(rules.LAYOUT_AREAS) == set(Geometry.AREAS)
+
+
+def test_layout_table_matches_committed():
+    compact, committed = Rules.load(LAYOUT), Rules.load(TABLE)
+    names = {"grid", *rules.LAYOUT_DISTANCES, *rules.LAYOUT_AREAS}
+    assert set(compact.entries) == names
+    assert compact.grid == committed.grid
+    for name in names:
+        assert compact.entries[name] == committed.entries[name], name
+        assert compact[name] == committed[name]
+    assert (compact.nm("Gat.b"), compact.nm("grid")) == (180, 5)
+
+
+def test_kit_table_keeps_values_the_layout_does_not_read():
+    table = Rules.load(TABLE)
+    assert (table["M1.c"], table["Rsil.c"], table["nSDB.e"], table["Cnt.c_sram"]) == (0.0, 0.0, 0.0, 0.006)
+
+
+@pytest.mark.parametrize("case, named", [
+    ("table_gat_b_zero.toml", "value 0.0"),
+    ("table_gat_b_negative.toml", "value -0.18"),
+    ("table_gat_b_nan.toml", "value nan"),
+    ("table_gat_b_string.toml", "value '0.18'"),
+    ("table_gat_b_off_grid.toml", "value 0.182"),
+    ("table_missing_gat_b.toml", "no rule Gat.b"),
+    ("table_entry_without_unit.toml", "no unit key"),
+])
+def test_bad_table_names_file_rule_and_value(case, named):
+    with pytest.raises(ForgeError) as caught:
+        Rules.load(CASES / case)
+    message = str(caught.value)
+    assert message.startswith(f"{CASES / case}: ")
+    assert "Gat.b" in message and named in message
+
+
+@pytest.mark.parametrize("value, refused", [
+    ("0.005", None),
+    ("0.0", "value 0.0, but the layout needs it positive"),
+    ("0.18", None),
+    ("0.182", "value 0.182, which is off the 0.005 um grid"),
+    ("0.1825", "value 0.1825, which is off the 0.005 um grid"),
+    ("0.185", None),
+    ("inf", "value inf, which is not finite"),
+    ("true", "value True, which is not a number"),
+    ("-0.005", "value -0.005, which is negative"),
+])
+def test_gat_b_limits(tmp_path, value, refused):
+    path = with_value(tmp_path, "Gat.b", value)
+    if refused is None:
+        assert Rules.load(path)["Gat.b"] == float(value)
+    else:
+        with pytest.raises(ForgeError, match=f"{path}: rule Gat.b has {refused}"):
+            Rules.load(path)
+
+
+@pytest.mark.parametrize("value, refused", [
+    ("0.001", None),
+    ("0.0", "value 0.0, but the layout needs it positive"),
+    ("0.1225", None),
+])
+def test_area_limits_take_no_grid(tmp_path, value, refused):
+    path = with_value(tmp_path, "Act.d", value)
+    if refused is None:
+        assert Rules.load(path)["Act.d"] == float(value)
+    else:
+        with pytest.raises(ForgeError, match=f"{path}: rule Act.d has {refused}"):
+            Rules.load(path)
+
+
+def test_zero_grid_is_refused(tmp_path):
+    path = with_value(tmp_path, "grid", "0.0")
+    path.write_text(path.read_text(encoding="utf-8").replace("grid = 0.005", "grid = 0.0"), encoding="utf-8")
+    with pytest.raises(ForgeError, match=f"{path}: rule grid has value 0.0, but the layout needs it positive"):
+        Rules.load(path)
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("Gat.b", 'unit = "um"', 'unit = "um2"'),
+    ("M2.d", 'unit = "um2"', 'unit = "um"'),
+])
+def test_layout_rule_in_wrong_unit(tmp_path, name, old, new):
+    text = LAYOUT.read_text(encoding="utf-8")
+    head = f'[rule."{name}"]\n'
+    start = text.index(head)
+    path = tmp_path / "unit.toml"
+    path.write_text(text[:start] + text[start:].replace(old, new, 1), encoding="utf-8")
+    with pytest.raises(ForgeError, match=f"{path}: rule {name} is in {new[8:-1]}, but the layout reads it in {old[8:-1]}"):
+        Rules.load(path)
+
+
+@pytest.mark.parametrize("value, refused", [
+    ("-1.0", "value -1.0, which is negative"),
+    ("nan", "value nan, which is not finite"),
+    ('"5.0"', "value '5.0', which is not a number"),
+])
+def test_every_rule_is_checked(tmp_path, value, refused):
+    path = with_value(tmp_path, "AFil.a", value, source=TABLE)
+    with pytest.raises(ForgeError, match=f"{path}: rule AFil.a has {refused}"):
+        Rules.load(path)
+
+
+def test_rule_that_is_no_table(tmp_path):
+    path = tmp_path / "flat.toml"
+    path.write_text(LAYOUT.read_text(encoding="utf-8") + '\n[rule]\n"Gat.z" = 0.18\n', encoding="utf-8")
+    with pytest.raises(ForgeError, match=f"{path}: rule Gat.z must be a table, not 0.18"):
+        Rules.load(path)
+
+
+@pytest.mark.parametrize("case", [
+    "table_gat_b_zero.toml", "table_gat_b_negative.toml", "table_gat_b_nan.toml", "table_gat_b_string.toml",
+    "table_gat_b_off_grid.toml", "table_missing_gat_b.toml", "table_entry_without_unit.toml",
+])
+def test_synth_refuses_bad_table(tmp_path, capsys, monkeypatch, case):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["synth", "cells/einvn_1.cir", "--rules", f"tests/cases/{case}", "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ifmux-forge: ") and case in error and "Gat.b" in error
+    assert not any(tmp_path.iterdir())

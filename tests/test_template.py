@@ -176,3 +176,67 @@ def test_garbled_template(tmp_path, old, new, message):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(ForgeError, match=f"{path}: {message}"):
         template.load(path)
+
+
+# Values the loader refuses
+
+CASES = ROOT / "tests" / "cases"
+
+
+def with_line(tmp_path, old, new):
+    text = COMMITTED.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "row.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("case, named", [
+    ("template_height_zero.toml", "height = 0.0 must be positive"),
+    ("template_nwell_overhang_negative.toml", "nwell.x_overhang = -0.005 must not be negative"),
+    ("template_contact_pitch_off_grid.toml", "tie.contact_pitch = 0.482 is off the 0.005 um grid"),
+])
+def test_bad_template_names_file_key_and_value(case, named):
+    with pytest.raises(ForgeError) as caught:
+        template.load(CASES / case)
+    assert str(caught.value) == f"{CASES / case}: {named}"
+
+
+@pytest.mark.parametrize("old, new, refused", [
+    ("height = 3.78\n", "height = 0.005\n", None),
+    ("height = 3.78\n", "height = -0.005\n", "height = -0.005 must be positive"),
+    ("height = 3.78\n", "height = nan\n", "height = nan is not a finite number"),
+    ("site_width = 0.48\n", "site_width = inf\n", "site_width = inf is not a finite number"),
+    ("site_width = 0.48\n", "site_width = 0.0\n", "site_width = 0.0 must be positive"),
+    ("width = 0.44\n", "width = 0.005\n", None),
+    ("width = 0.44\n", "width = 0.0\n", "rail.width = 0.0 must be positive"),
+    ("contact_size = 0.16\n", "contact_size = 0.0\n", "tie.contact_size = 0.0 must be positive"),
+    ("contact_pitch = 0.48\n", "contact_pitch = 0.485\n", None),
+    ("contact_pitch = 0.48\n", "contact_pitch = 0.0\n", "tie.contact_pitch = 0.0 must be positive"),
+    ("x_overhang = 0.24\n", "x_overhang = 0.0\n", None),
+    ("contact_offset = 0.24\n", "contact_offset = 0.0\n", None),
+    ("contact_offset = 0.24\n", "contact_offset = -0.005\n", "tie.contact_offset = -0.005 must not be negative"),
+    ("pmos_x_overhang = 0.07\n", "pmos_x_overhang = -0.005\n", "psd.pmos_x_overhang = -0.005 must not be negative"),
+    ("nmos = [0.57, 1.33]\n", "nmos = [0.57, 1.335]\n", None),
+    ("nmos = [0.57, 1.33]\n", "nmos = [0.57, 1.331]\n", "band.nmos = 1.331 is off the 0.005 um grid"),
+    ("nwell_contact_y = 3.78\n", "nwell_contact_y = 3.7825\n", "tie.nwell_contact_y = 3.7825 is off the 0.005 um grid"),
+])
+def test_template_limits(tmp_path, old, new, refused):
+    path = with_line(tmp_path, old, new)
+    if refused is None:
+        template.load(path)
+    else:
+        with pytest.raises(ForgeError) as caught:
+            template.load(path)
+        assert str(caught.value) == f"{path}: {refused}"
+
+
+@pytest.mark.parametrize("case", [
+    "template_height_zero.toml", "template_nwell_overhang_negative.toml", "template_contact_pitch_off_grid.toml",
+])
+def test_synth_refuses_bad_template(tmp_path, capsys, monkeypatch, case):
+    monkeypatch.chdir(ROOT)
+    assert main(["synth", "cells/einvn_1.cir", "--template", f"tests/cases/{case}", "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ifmux-forge: ") and case in error
+    assert not any(tmp_path.iterdir())

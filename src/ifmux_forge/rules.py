@@ -3,6 +3,7 @@ import math
 import re
 import tomllib
 from dataclasses import dataclass, replace
+from decimal import Decimal
 from pathlib import Path
 from typing import NamedTuple
 
@@ -18,6 +19,14 @@ CHECKS = ("width", "space", "separation", "enclosure", "extension", "area", "oth
 LIMITS = ("min", "max", "exact", "")
 UNITS = ("um", "um2", "count")
 DECKS = ("main", "maximal", "both")
+
+# rules the layout stages read
+LAYOUT_DISTANCES = (
+    "Act.a", "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "M1.a", "M1.b", "M1.c1", "M1.e", "M1.e_w", "V1.a", "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "M2.c", "M2.c1",
+)
+LAYOUT_AREAS = ("Act.d", "Gat.e", "M1.d", "M2.d")
+ENTRY_KEYS = ("value", "unit", "check", "limit", "layers", "deck", "file", "line", "description")
 
 LAYER_NAMES = (
     "Activ", "GatPoly", "Cont", "ContBar", "NWell", "PWell", "nBuLay", "pSD", "nSD", "ThickGateOx",
@@ -510,19 +519,71 @@ def write(table, path):
 
 
 def entry_from_toml(path, name, fields):
+    if not isinstance(fields, dict):
+        raise ForgeError(f"{path}: rule {name} must be a table, not {fields!r}")
+    missing = [key for key in ENTRY_KEYS if key not in fields]
+    if missing:
+        raise ForgeError(f"{path}: rule {name} has no {', '.join(missing)} key")
+
+    value = fields["value"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is not a number")
+    if not math.isfinite(value):
+        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is not finite")
+    if value < 0:
+        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is negative")
+
     try:
         entry = Entry(
-            name=name, value=float(fields["value"]), unit=fields["unit"], check=fields["check"],
+            name=name, value=float(value), unit=fields["unit"], check=fields["check"],
             limit=fields["limit"], layers=tuple(fields["layers"]), deck=fields["deck"], file=fields["file"],
             line=int(fields["line"]), description=fields["description"],
             parameter_of=fields.get("parameter_of", ""), reported_as=fields.get("reported_as", ""),
             maximal_line=int(fields.get("maximal_line", 0)),
         )
-    except (KeyError, TypeError, ValueError) as error:
-        raise ForgeError(f"{path}: rule {name!r} is malformed ({error!r})") from None
+    except (TypeError, ValueError) as error:
+        raise ForgeError(f"{path}: rule {name} is malformed: {error}") from None
     if entry.unit not in UNITS or entry.check not in CHECKS or entry.limit not in LIMITS or entry.deck not in DECKS:
         raise ForgeError(f"{path}: rule {name!r} has an unknown unit, check, limit or deck")
     return entry
+
+
+def read_table(path):
+    """Entries and grid of a written rule table, each entry checked on its own."""
+    try:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise ForgeError(f"{path}: rule table not found (run ifmux-forge rules --from-kit)") from None
+    except OSError as error:
+        raise ForgeError(f"{path}: cannot read the rule table ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ForgeError(f"{path}: not a valid rule table: {error}") from None
+    rules = data.get("rule")
+    if not isinstance(rules, dict) or not isinstance(rules.get("grid"), dict) or not isinstance(data.get("grid"), float):
+        raise ForgeError(f"{path}: not a rule table (needs grid and [rule.*] tables)")
+    entries = {name: entry_from_toml(path, name, fields) for name, fields in rules.items()}
+    if entries["grid"].value != data["grid"]:
+        raise ForgeError(f"{path}: grid = {data['grid']} disagrees with rule.grid = {entries['grid'].value}")
+    return entries, data["grid"]
+
+
+def check_layout(path, entries):
+    # The kit's own table has zero and off-grid values in rules the layout never reads, so only these are held to it.
+    grid = entries["grid"].value
+    wanted = [("grid", "um")] + [(name, "um") for name in LAYOUT_DISTANCES] + [(name, "um2") for name in LAYOUT_AREAS]
+    for name, unit in wanted:
+        entry = entries.get(name)
+        if entry is None:
+            raise ForgeError(f"{path}: no rule {name}, which the layout reads")
+        if entry.unit != unit:
+            raise ForgeError(f"{path}: rule {name} is in {entry.unit}, but the layout reads it in {unit}")
+        if entry.value == 0:
+            raise ForgeError(f"{path}: rule {name} has value {entry.value!r}, but the layout needs it positive")
+
+        # judged on the decimal text, because 0.18 % 0.005 in floats is 0.00499..., not 0
+        if unit == "um" and Decimal(repr(entry.value)) % Decimal(repr(grid)):
+            raise ForgeError(f"{path}: rule {name} has value {entry.value!r}, which is off the {grid!r} um grid")
 
 
 class Rules:
@@ -534,23 +595,11 @@ class Rules:
 
     @classmethod
     def load(cls, path="rules/sg13g2.toml"):
+        """The rule table at path, refused unless it holds every rule the layout reads, positive and on grid."""
         path = Path(path)
-        try:
-            with path.open("rb") as handle:
-                data = tomllib.load(handle)
-        except FileNotFoundError:
-            raise ForgeError(f"{path}: rule table not found (run ifmux-forge rules --from-kit)") from None
-        except OSError as error:
-            raise ForgeError(f"{path}: cannot read the rule table ({error.strerror})") from None
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-            raise ForgeError(f"{path}: not a valid rule table: {error}") from None
-        rules = data.get("rule")
-        if not isinstance(rules, dict) or not isinstance(rules.get("grid"), dict) or not isinstance(data.get("grid"), float):
-            raise ForgeError(f"{path}: not a rule table (needs grid and [rule.*] tables)")
-        entries = {name: entry_from_toml(path, name, fields) for name, fields in rules.items()}
-        if entries["grid"].value != data["grid"]:
-            raise ForgeError(f"{path}: grid = {data['grid']} disagrees with rule.grid = {entries['grid'].value}")
-        return cls(entries, data["grid"], path)
+        entries, grid = read_table(path)
+        check_layout(path, entries)
+        return cls(entries, grid, path)
 
     @classmethod
     def from_kit(cls, kit="ihp-sg13g2"):

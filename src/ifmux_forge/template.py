@@ -5,6 +5,7 @@ import re
 import tomllib
 from collections import Counter
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
@@ -497,6 +498,9 @@ def load(path):
 
 
 SPANS = {"vss_y", "vdd_y", "substrate_y", "nwell_y", "y", "pmos_y", "tie_y"}
+POSITIVE = {"height", "site_width", "rail.width", "tie.contact_size", "tie.contact_pitch"}
+NOT_NEGATIVE = {"rail.x_overhang", "tie.x_overhang", "nwell.x_overhang", "psd.pmos_x_overhang", "psd.tie_x_overhang",
+                "tie.contact_offset"}
 
 
 class Reader:
@@ -527,8 +531,17 @@ class Reader:
         return kind(**values)
 
     def number(self, value, where):
+        """A length in um, checked for sign and grid; every number in the template is one."""
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             self.fail(f"{where} must be a number, not {value!r}")
+        if not math.isfinite(value):
+            self.fail(f"{where} = {value!r} is not a finite number")
+        if where in POSITIVE and value <= 0:
+            self.fail(f"{where} = {value!r} must be positive")
+        if where in NOT_NEGATIVE and value < 0:
+            self.fail(f"{where} = {value!r} must not be negative")
+        if Decimal(repr(value)) * 1000 % GRID:
+            self.fail(f"{where} = {value!r} is off the {um(GRID)} um grid")
         return float(value)
 
     def pair(self, value, where):
