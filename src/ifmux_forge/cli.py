@@ -1,5 +1,7 @@
 import argparse
+import signal
 import sys
+import threading
 from pathlib import Path
 
 from .errors import ForgeError
@@ -24,7 +26,8 @@ def template_command(args):
 def synth_command(args):
     from . import synthesis
 
-    synthesis.build(args.cells, rules_path=Path(args.rules), template_path=Path(args.template), out=Path(args.out))
+    synthesis.build(args.cells, rules_path=Path(args.rules), template_path=Path(args.template), out=Path(args.out),
+                    catalogue_file=Path(args.catalogue))
 
 
 def main(argv=None):
@@ -45,15 +48,45 @@ def main(argv=None):
     command.add_argument("cells", nargs="+", help="cells/NAME.cir files")
     command.add_argument("--rules", default="rules/sg13g2.toml")
     command.add_argument("--template", default="templates/sg13g2_row.toml")
+    command.add_argument("--catalogue", default="cells/catalogue.toml")
     command.add_argument("--out", default="build")
     command.set_defaults(run=synth_command)
 
     args = parser.parse_args(argv)
+
+    # A Ctrl-C that lands inside a third-party import can come out as another exception (seen in
+    # shapely under gdsfactory's import), so the handler notes every interrupt it turns into one.
+    interrupts = []
+
+    def interrupt(number, frame):
+        interrupts.append(number)
+        raise KeyboardInterrupt
+
+    previous = None
+    if threading.current_thread() is threading.main_thread() and signal.getsignal(signal.SIGINT) is signal.default_int_handler:
+        previous = signal.signal(signal.SIGINT, interrupt)
     try:
         args.run(args)
     except ForgeError as error:
-        print(f"ifmux-forge: {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"ifmux-forge: {line}", file=sys.stderr)
         return 1
+    except OSError as error:
+        if error.filename is None:
+            raise
+        print(f"ifmux-forge: {error.filename}: {error.strerror or error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("ifmux-forge: interrupted", file=sys.stderr)
+        return 130
+    except Exception:
+        if not interrupts:
+            raise
+        print("ifmux-forge: interrupted", file=sys.stderr)
+        return 130
+    finally:
+        if previous is not None:
+            signal.signal(signal.SIGINT, previous)
     return 0
 
 

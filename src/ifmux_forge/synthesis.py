@@ -2,11 +2,13 @@
 
 import multiprocessing
 import os
+import signal
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import catalogue, netlist, template
+from . import catalogue, netlist, output, template
 from .errors import ForgeError
 from .fold import fold
 from .geometry import Rect, snap
@@ -227,33 +229,106 @@ def synthesise(subckt, entry, rules, row, log=None):
     return cell
 
 
-def synth(path, rules=None, template_file=None, catalogue_file="cells/catalogue.toml"):
-    rules = rules if rules is not None else Rules.load()
-    row = template.load(template_file or "templates/sg13g2_row.toml")
-    subckt = netlist.read(path)
+def synth(path, rules=None, template_file=None, catalogue_file=None):
+    """The routed cell of one netlist; ifmux_forge.synth describes the arguments and their defaults."""
+    if not isinstance(path, (str, os.PathLike)):
+        raise ForgeError(f"the netlist must be given as a path, not {path!r}")
+    if not isinstance(rules, Rules):
+        if rules is not None and not isinstance(rules, (str, os.PathLike)):
+            raise ForgeError(f"rules must be a Rules object, the path of a rule table or None, not {rules!r}")
+        rules = Rules.load(input_file(rules, "rules/sg13g2.toml", "rule table"))
+    row = template.load(input_file(template_file, "templates/sg13g2_row.toml", "row template"))
+    catalogue_file = input_file(catalogue_file, "cells/catalogue.toml", "catalogue")
+
+    subckt = netlist.read(path, rules)
     entry = catalogue.entry_for(path, catalogue_file)
+    catalogue.check(entry, subckt, catalogue_file)
     if entry.name != subckt.name:
         raise ForgeError(f"{path}: the subcircuit is {subckt.name}, and the catalogue names it {entry.name}")
     return synthesise(subckt, entry, rules, row, log=sys.stderr)
 
 
+def project_file(relative):
+    """A default input of the project that holds this package's source (installed editable from src/)."""
+    root = Path(__file__).resolve().parents[2]
+    manifest = root / "pyproject.toml"
+    try:
+        with manifest.open("rb") as stream:
+            project = tomllib.load(stream).get("project")
+    except (OSError, tomllib.TOMLDecodeError):
+        project = None
+    if not isinstance(project, dict) or project.get("name") != "ifmux-forge":
+        raise ForgeError(f"{relative}: no default, because {manifest} is missing or is not ifmux-forge's; "
+                         "pass the file's path")
+    return root / relative
+
+
+def input_file(value, default, what):
+    if value is None:
+        return project_file(default)
+    if not isinstance(value, (str, os.PathLike)):
+        raise ForgeError(f"the {what} must be given as a path, not {value!r}")
+    path = Path(value)
+    if not path.exists():
+        where = "" if path.is_absolute() else f" in {Path.cwd()}"
+        raise ForgeError(f"{path}: no such {what}{where}")
+    return path
+
+
+def synth_or_error(job):
+    """synth for one job of build: the cell, or the error's text, which pickles where a SourceError does not."""
+    path = job[0]
+    try:
+        return synth(*job)
+    except ForgeError as error:
+        text = str(error)
+    except OSError as error:
+        if error.filename is None:
+            raise
+        text = f"{error.filename}: {error.strerror}"
+    return text if text.startswith(f"{Path(path)}:") else f"{path}: {text}"
+
+
 def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue.toml"):
+    # inputs every cell shares and the output folders, checked once before routing
     rules = Rules.load(rules_path)
+    template.load(input_file(template_path, "templates/sg13g2_row.toml", "row template"))
+    catalogue.load(input_file(catalogue_file, "cells/catalogue.toml", "catalogue"))
     out = Path(out)
+    output.prepare(out)
     jobs = [(path, rules, template_path, catalogue_file) for path in paths]
     workers = min(len(jobs), len(os.sched_getaffinity(0)))
 
     # cells are routed in worker processes and drawn here, so gdsfactory is imported once
     if workers > 1:
-        with multiprocessing.get_context("fork").Pool(workers) as pool:
-            cells = pool.starmap(synth, jobs)
+        # Workers ignore SIGINT, so Ctrl-C stops the build here once instead of printing a traceback per worker.
+        with multiprocessing.get_context("fork").Pool(workers, signal.signal, (signal.SIGINT, signal.SIG_IGN)) as pool:
+            results = pool.map(synth_or_error, jobs)
     else:
-        cells = [synth(*job) for job in jobs]
-    for cell in cells:
-        cell.write_gds(out / "gds" / f"{cell.name}.gds")
-        cell.write_lef(out / "lef" / f"{cell.name}.lef")
-        cell.write_cdl(out / "cdl" / f"{cell.name}.cdl")
-        figures = cell.figures()
-        print(f"{cell.name}: {figures['width_sites']} sites, {figures['area_um2']:.4f} um2, "
+        results = [synth_or_error(job) for job in jobs]
+
+    cells, failures = [], []
+    for path, result in zip(paths, results):
+        if isinstance(result, str):
+            failures.append(result)
+            continue
+        try:
+            output.write_cell(result, out)
+        except ForgeError as error:
+            failures.append(f"{path}: {result.name} not written ({error}); its GDS, LEF and CDL are removed")
+            continue
+        except OSError as error:
+            if error.filename is None:
+                raise
+            failures.append(f"{path}: {result.name} not written ({error.filename}: {error.strerror}); "
+                            "its GDS, LEF and CDL are removed")
+            continue
+        cells.append(result)
+        figures = result.figures()
+        print(f"{result.name}: {figures['width_sites']} sites, {figures['area_um2']:.4f} um2, "
               f"{figures['metal2_segments']} Metal2 segments, stack gate spaces {figures['stack_gate_spaces_nm']} nm")
+
+    # one line per failed cell
+    if failures:
+        raise ForgeError("\n".join(failures))
     return cells

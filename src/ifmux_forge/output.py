@@ -1,0 +1,107 @@
+"""Output folders and whole GDS, LEF and CDL sets under the build folder."""
+
+import os
+import signal
+import tempfile
+import threading
+from contextlib import contextmanager
+from pathlib import Path
+
+from .errors import ForgeError
+
+KINDS = ("gds", "lef", "cdl")
+HELD = {signal.SIGINT, signal.SIGTERM}
+
+
+def prepare(out):
+    """Create OUT/gds, OUT/lef and OUT/cdl, or refuse with the path in the way."""
+    out = Path(out)
+    for kind in KINDS:
+        folder = out / kind
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            blocking = nearest_existing(folder)
+            if blocking == folder and not folder.is_dir():
+                raise ForgeError(f"{folder}: exists and is not a folder, where the output folder must go") from None
+            if blocking is not None and not blocking.is_dir():
+                raise ForgeError(f"{blocking}: is not a folder, and the output folder {folder} must go below it") from None
+            raise ForgeError(f"{folder}: cannot create the output folder ({error.strerror})") from None
+
+        # a real file, because os.access can answer wrongly on NFS
+        try:
+            with tempfile.TemporaryFile(dir=folder):
+                pass
+        except OSError as error:
+            raise ForgeError(f"{folder}: cannot write in the output folder ({error.strerror})") from None
+
+
+def nearest_existing(path):
+    for candidate in (path, *path.parents):
+        if candidate.exists() or candidate.is_symlink():
+            return candidate
+    return None
+
+
+def targets(cell, out):
+    out = Path(out)
+    return [out / kind / f"{cell.name}.{kind}" for kind in KINDS]
+
+
+def partial(path):
+    # hidden, so `cp build/lef/*.lef` never picks one up, and with the real suffix, which the GDS writer needs
+    return path.with_name(f".{path.stem}.partial{path.suffix}")
+
+
+@contextmanager
+def signals_held():
+    """SIGINT and SIGTERM wait until the block ends; only the main thread can hold them."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+
+    # numpy, imported under gdsfactory, starts native threads, and the kernel hands a signal that the
+    # main thread blocks to one of them. So the mask alone does not hold a signal, and a recording
+    # handler takes it until the block ends.
+    held = []
+    handlers = {}
+    for number in HELD:
+        if signal.getsignal(number) is not None:
+            handlers[number] = signal.signal(number, lambda number, frame: held.append(number))
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, HELD)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+        for number in dict.fromkeys(held):
+            signal.raise_signal(number)
+
+
+def write_cell(cell, out):
+    """Write a cell's GDS, LEF and CDL under out as a set: all three are in place, or none is.
+
+    The three are written to hidden partial files beside their final names and renamed together with
+    SIGINT and SIGTERM held. On any failure or interrupt the partial files and every one of the cell's
+    three final files are removed, including those left by an earlier build, so a stale GDS never sits
+    beside a missing LEF. The exception is then raised again.
+    """
+    finals = targets(cell, out)
+    writers = (cell.write_gds, cell.write_lef, cell.write_cdl)
+    partials = [partial(path) for path in finals]
+    complete = False
+    try:
+        for writer, path in zip(writers, partials):
+            writer(path)
+        with signals_held():
+            for source, target in zip(partials, finals):
+                os.replace(source, target)
+            complete = True
+    except BaseException:
+        if not complete:
+            with signals_held():
+                for path in partials + finals:
+                    path.unlink(missing_ok=True)
+        raise
+    return finals

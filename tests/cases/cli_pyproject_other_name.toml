@@ -1,0 +1,4 @@
+# A pyproject.toml of some other project, found where ifmux-forge expects its own.
+[project]
+name = "other-project"
+version = "1.0"

@@ -1,0 +1,183 @@
+import os
+import re
+import shutil
+import signal
+import time
+from pathlib import Path
+
+import pytest
+
+import ifmux_forge
+from ifmux_forge import cli, synthesis, template
+from ifmux_forge.errors import ForgeError
+from ifmux_forge.rules import Rules
+from ifmux_forge.synthesis import Cell
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+EINVN = ROOT / "cells/einvn_1.cir"
+INPUTS = ["--rules", str(ROOT / "rules/sg13g2.toml"), "--template", str(ROOT / "templates/sg13g2_row.toml"),
+          "--catalogue", str(ROOT / "cells/catalogue.toml")]
+
+
+def files(out):
+    return {path.relative_to(out).as_posix() for path in out.rglob("*") if path.is_file()}
+
+
+def stand_in_gds(cell, path):
+    # the draw stage imports gdsfactory, which takes 40 s
+    Path(path).write_bytes(b"GDS of " + cell.name.encode())
+
+
+@pytest.fixture
+def no_routing(monkeypatch):
+    def routed(*arguments):
+        pytest.fail("routing started before the output folder was checked")
+
+    monkeypatch.setattr(synthesis, "synth", routed)
+
+
+def run_synth(capsys, *arguments):
+    """Exit code and stderr of one synth command."""
+    code = cli.main(["synth", *map(str, arguments), *INPUTS])
+    return code, capsys.readouterr().err
+
+
+# output folder
+
+@pytest.mark.parametrize("below", ["", "build"])
+def test_out_on_a_file_refused_at_once(tmp_path, capsys, no_routing, below):
+    blocking = tmp_path / "cli_out_is_file"
+    shutil.copy(CASES / "cli_out_is_file", blocking)
+    code, error = run_synth(capsys, EINVN, "--out", blocking / below)
+    assert code == 1
+    assert error.startswith(f"ifmux-forge: {blocking}: ")
+    assert "Traceback" not in error
+
+
+def test_lef_folder_on_a_file_refused_at_once(tmp_path, capsys, no_routing):
+    out = tmp_path / "build"
+    out.mkdir()
+    shutil.copy(CASES / "cli_lef_is_file", out / "lef")
+    code, error = run_synth(capsys, EINVN, "--out", out)
+    assert code == 1
+    assert error.startswith(f"ifmux-forge: {out / 'lef'}: ")
+    assert files(out) == {"lef"}
+
+
+# failures and interrupts
+
+def test_every_failed_cell_reported(einvn, tmp_path, capsys, monkeypatch):
+    synth = synthesis.synth
+    monkeypatch.setattr(synthesis, "synth", lambda path, *rest: einvn if Path(path) == EINVN else synth(path, *rest))
+    monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
+    garbled, unknown = CASES / "netlist_garbled.cir", CASES / "netlist_unknown_model.cir"
+    code, error = run_synth(capsys, garbled, EINVN, unknown, "--out", tmp_path)
+    assert code == 1
+    lines = error.splitlines()
+    assert [line for line in lines if line.startswith("ifmux-forge:")] == lines
+    assert lines[0].startswith(f"ifmux-forge: {garbled}:")
+    assert lines[1].startswith(f"ifmux-forge: {unknown}:")
+    assert len(lines) == 2
+    assert files(tmp_path) == {"gds/ifx_einvn_1.gds", "lef/ifx_einvn_1.lef", "cdl/ifx_einvn_1.cdl"}
+
+
+def test_interrupt_exits_130_with_outputs_cleaned(einvn, tmp_path, capsys, monkeypatch):
+    def interrupted(cell, path):
+        stand_in_gds(cell, path)
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(synthesis, "synth", lambda *arguments: einvn)
+    monkeypatch.setattr(Cell, "write_gds", interrupted)
+    code, error = run_synth(capsys, EINVN, "--out", tmp_path)
+    assert (code, error) == (130, "ifmux-forge: interrupted\n")
+    assert files(tmp_path) == set()
+
+
+def test_interrupt_turned_into_another_exception(einvn, tmp_path, capsys, monkeypatch):
+    def import_swallowing_interrupt(cell, path):
+        try:
+            os.kill(os.getpid(), signal.SIGINT)
+            time.sleep(1)
+        except KeyboardInterrupt:
+            raise AttributeError("partially initialized module") from None
+
+    monkeypatch.setattr(synthesis, "synth", lambda *arguments: einvn)
+    monkeypatch.setattr(Cell, "write_gds", import_swallowing_interrupt)
+    code, error = run_synth(capsys, EINVN, "--out", tmp_path)
+    assert (code, error) == (130, "ifmux-forge: interrupted\n")
+    assert files(tmp_path) == set()
+
+
+def test_os_error_naming_a_file(tmp_path, capsys, monkeypatch):
+    def unwritable(*arguments, **options):
+        raise PermissionError(13, "Permission denied", str(tmp_path / "gds"))
+
+    monkeypatch.setattr(synthesis, "build", unwritable)
+    code, error = run_synth(capsys, EINVN, "--out", tmp_path)
+    assert (code, error) == (1, f"ifmux-forge: {tmp_path / 'gds'}: Permission denied\n")
+
+
+def test_bug_still_raises(einvn, tmp_path, monkeypatch):
+    def broken(cell, path):
+        raise AttributeError("a bug in the draw stage")
+
+    monkeypatch.setattr(synthesis, "synth", lambda *arguments: einvn)
+    monkeypatch.setattr(Cell, "write_gds", broken)
+    with pytest.raises(AttributeError):
+        cli.main(["synth", str(EINVN), *INPUTS, "--out", str(tmp_path)])
+    assert files(tmp_path) == set()
+
+
+# Python API
+
+def test_rules_as_a_string(einvn, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    cell = ifmux_forge.synth("cells/einvn_1.cir", "rules/sg13g2.toml")
+    assert cell.figures() == einvn.figures()
+
+
+def test_rules_as_a_path_from_another_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(synthesis, "synthesise", lambda subckt, entry, rules, row, log: rules)
+    rules = ifmux_forge.synth(EINVN, ROOT / "rules/sg13g2.toml")
+    assert rules.values == Rules.load(ROOT / "rules/sg13g2.toml").values
+
+
+def test_defaults_from_another_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(synthesis, "synthesise", lambda subckt, entry, rules, row, log: (subckt, entry, rules, row))
+    subckt, entry, rules, row = ifmux_forge.synth(EINVN)
+    assert (subckt.name, entry.name) == ("ifx_einvn_1", "ifx_einvn_1")
+    assert Path(rules.path) == ROOT / "rules/sg13g2.toml"
+    assert row == template.load(ROOT / "templates/sg13g2_row.toml")
+
+
+@pytest.mark.parametrize("rules", ["nokit", Path("nokit"), str(ROOT / "rules/nokit.toml")])
+def test_missing_rule_table(rules, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ForgeError, match=rf"^{re.escape(str(rules))}: no such rule table"):
+        ifmux_forge.synth(EINVN, rules)
+
+
+@pytest.mark.parametrize("rules", [42, {"grid": 0.005}, b"rules/sg13g2.toml"])
+def test_rules_of_a_wrong_type(rules):
+    with pytest.raises(ForgeError, match=rf"^rules must be a Rules object, .*, not {re.escape(repr(rules))}$"):
+        ifmux_forge.synth(EINVN, rules)
+
+
+def test_template_and_netlist_of_a_wrong_type():
+    rules = Rules.load(ROOT / "rules/sg13g2.toml")
+    with pytest.raises(ForgeError, match="row template must be given as a path, not 3"):
+        ifmux_forge.synth(EINVN, rules, 3)
+    with pytest.raises(ForgeError, match="netlist must be given as a path, not None"):
+        ifmux_forge.synth(None, rules)
+
+
+def test_project_not_found(tmp_path, monkeypatch):
+    monkeypatch.setattr(synthesis, "__file__", str(tmp_path / "src/ifmux_forge/synthesis.py"))
+    with pytest.raises(ForgeError, match=rf"^rules/sg13g2\.toml: .*{re.escape(str(tmp_path / 'pyproject.toml'))} is missing"):
+        ifmux_forge.synth(EINVN)
+    shutil.copy(CASES / "cli_pyproject_other_name.toml", tmp_path / "pyproject.toml")
+    with pytest.raises(ForgeError, match=rf"{re.escape(str(tmp_path / 'pyproject.toml'))} is missing or is not ifmux-forge's"):
+        ifmux_forge.synth(EINVN)
