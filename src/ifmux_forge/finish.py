@@ -2,21 +2,11 @@
 
 import klayout.db as db
 
+from .errors import ForgeError
 from .place import Shape
+from .route import merged_region
 
 SPACE_RULES = {"GatPoly": "gat_b", "Metal1": "m1_b", "Metal2": "m2_b"}
-
-
-def merged(rects, space=0):
-    region = db.Region()
-    for rect in rects:
-        region.insert(db.Box(rect.left, rect.bottom, rect.right, rect.top))
-    region.merge()
-    if space:
-        # close same-net gaps narrower than the space rule, which the deck reads as notches
-        half = space // 2
-        region = (region.sized(half, half, 2).sized(-half, -half, 2) | region).merged()
-    return region
 
 
 def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
@@ -30,10 +20,10 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
     final = []
     for (layer, net), shapes in sorted(by_layer_net.items(), key=lambda item: (item[0][0], item[0][1] or "")):
         if layer in ("Cont", "Via1", "NWell", "pSD", "prBoundary"):
-            final.append(Shape(layer, merged([shape.rect for shape in shapes]), net, "cut" if layer in ("Cont", "Via1") else "frame"))
+            final.append(Shape(layer, merged_region([shape.rect for shape in shapes], 0), net, "cut" if layer in ("Cont", "Via1") else "frame"))
             continue
         space = getattr(geometry, SPACE_RULES[layer]) if layer in SPACE_RULES and net else 0
-        region = merged([shape.rect for shape in shapes], space)
+        region = merged_region([shape.rect for shape in shapes], space)
         final.append(Shape(layer, region, net, "merged"))
 
     metal2 = sum(1 for route in routes.values() for shape in route.shapes if shape.layer == "Metal2" and shape.role == "wire")
@@ -46,9 +36,10 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
         else:
             labels.append((port, *pins[port].centre))
     for net in entry.inner:
-        spot = next((shape.rect.centre for shape in routes[net].shapes if shape.layer == "Metal1" and shape.role in ("strap", "pad")), None)
+        shapes = routes[net].shapes if net in routes else []
+        spot = next((shape.rect.centre for shape in shapes if shape.layer == "Metal1" and shape.role in ("strap", "pad")), None)
         if spot is None:
-            raise ValueError(f"{subckt.name}: inner node {net} has no Metal1 to label")
+            raise ForgeError(f"{subckt.path}: inner node {net} of {subckt.name} has no Metal1 to label")
         labels.append((net, *spot))
 
     stacked = sorted({right.x - left.x - geometry.length for row in placement.junctions.values() for junction in row
@@ -66,7 +57,7 @@ def antenna_areas(subckt, placement, geometry):
         gate = sum(device.w * device.l * device.m for device in subckt.devices if device.gate == port)
         diffusion = 0
         for kind, row in placement.junctions.items():
-            activ = merged([shape.rect for shape in placement.shapes if shape.layer == "Activ" and shape.role in ("device", "diffusion")])
+            activ = merged_region([shape.rect for shape in placement.shapes if shape.layer == "Activ" and shape.role in ("device", "diffusion")], 0)
             for junction in row:
                 if junction.net != port or junction.kind != "contacted":
                     continue

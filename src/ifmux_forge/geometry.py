@@ -78,3 +78,19 @@ def snap(value, grid):
 
 def snap_up(value, grid):
     return -((-value) // grid) * grid
+
+
+def half_up(size, grid):
+    """Half of a width or space, rounded outward to the grid."""
+    return -((-size) // (2 * grid)) * grid
+
+
+def low_half(size, grid):
+    """The part of an exact size that lies below its centre, on the grid; the rest lies above."""
+    return size // (2 * grid) * grid
+
+
+def centred(x, y, size, grid):
+    """A square cut of exactly this size on a grid point; an odd count of grid steps puts the extra step above and right."""
+    low = low_half(size, grid)
+    return Rect(x - low, y - low, x - low + size, y - low + size)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .geometry import Rect, snap, snap_up
+from .geometry import Rect, centred, half_up, low_half, snap, snap_up
 
 SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
 
@@ -69,35 +69,54 @@ def um(value):
 
 
 class Geometry:
-    """Rule values in nm, and the row's fixed y ranges."""
+    """Rule values in nm, and the row's fixed y ranges.
+
+    Every value derived from a rule is on the grid: half widths, margins and clearances are
+    rounded outward, and exact sizes (cuts, gate lengths) keep their size with the odd step above.
+    """
 
     DISTANCES = ("Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
                  "M1.a", "M1.b", "M1.c1", "M1.e", "M1.e_w", "V1.a", "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "M2.c", "M2.c1")
     AREAS = ("Act.d", "Gat.e", "M1.d", "M2.d")
 
     def __init__(self, rules, row, length):
-        self.grid = rules.nm("grid")
+        grid = self.grid = rules.nm("grid")
         self.length = length
         for name in self.DISTANCES:
             setattr(self, name.replace(".", "_").lower().replace("mn_", "m2_"), rules.nm(name))
         for name in self.AREAS:
             setattr(self, name.replace(".", "_").lower(), round(rules[name] * 1e6))
+        # Metal1 over Cont may be zero, so it is read apart from the rules that must be positive
+        self.m1_c = snap_up(rules.nm("M1.c"), grid)
         self.height = um(row.height)
         self.site = um(row.site_width)
         self.nmos = (um(row.band.nmos[0]), um(row.band.nmos[1]))
         self.pmos = (um(row.band.pmos[0]), um(row.band.pmos[1]))
         self.row = row
-        self.pitch_contacted = self.length + 2 * self.cnt_f + self.cnt_a
-        self.pitch_break = self.length + 2 * (self.cnt_f + self.cnt_a + self.cnt_c) + self.act_b
+
+        # half widths and the wire pitch
+        self.half = {"GatPoly": half_up(self.gat_a, grid), "Metal1": half_up(self.m1_a, grid), "Metal2": half_up(self.m2_a, grid)}
+        self.wire_pitch = snap_up(2 * self.half["Metal1"] + self.m1_b, grid)
+        self.mesh_step = -(-self.wire_pitch // (4 * grid)) * grid
+
+        # gate and contact columns
+        self.gate_to_contact = half_up(length, grid) + self.cnt_f + half_up(self.cnt_a, grid)
+        self.contact_reach = half_up(self.cnt_a, grid) + self.cnt_c
+        self.pitch_contacted = 2 * self.gate_to_contact
+        self.pitch_break = 2 * (self.gate_to_contact + self.contact_reach) + self.act_b
         self.pitch_stacked = self.length + self.gat_b
         self.pitch_stepped = self.length + 2 * self.act_c
-        self.gate_to_contact = self.length // 2 + self.cnt_f + self.cnt_a // 2
-        self.edge = {"Activ": self.act_b // 2, "GatPoly": self.gat_b // 2, "Metal1": self.m1_b // 2, "Cont": self.cnt_b // 2,
-                     "Metal2": self.m2_b // 2, "Via1": self.v1_b // 2}
+        self.edge = {"Activ": half_up(self.act_b, grid), "GatPoly": half_up(self.gat_b, grid), "Metal1": half_up(self.m1_b, grid),
+                     "Cont": half_up(self.cnt_b, grid), "Metal2": half_up(self.m2_b, grid), "Via1": half_up(self.v1_b, grid)}
 
     def band(self, kind, width):
         low, high = self.nmos if kind == "nmos" else self.pmos
         return (low, low + width) if kind == "nmos" else (high - width, high)
+
+    def gate(self, x):
+        """Left and right edge of a gate centred on x."""
+        left = x - low_half(self.length, self.grid)
+        return left, left + self.length
 
 
 def usage(fingers, ports):
@@ -113,12 +132,13 @@ def usage(fingers, ports):
 
 def contact_rows(geometry, low, high):
     """Contact centres in y over an Activ span, as many as fit and centred."""
+    grid = geometry.grid
     span = high - low - 2 * geometry.cnt_c
     pitch = geometry.cnt_a + geometry.cnt_b
     count = max(1, (span + geometry.cnt_b) // pitch)
     total = count * geometry.cnt_a + (count - 1) * geometry.cnt_b
-    start = low + geometry.cnt_c + snap((span - total) // 2, geometry.grid)
-    return [start + geometry.cnt_a // 2 + index * pitch for index in range(count)]
+    start = low + geometry.cnt_c + (span - total) // (2 * grid) * grid + low_half(geometry.cnt_a, grid)
+    return [start + index * pitch for index in range(count)]
 
 
 def place(name, arrangement, fingers, ports, geometry, slack=None):
@@ -159,8 +179,7 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
 
     # contact sites and the diffusion around them
     for kind, row in links.items():
-        half = geometry.cnt_a // 2
-        enclosure = half + geometry.cnt_c
+        enclosure = geometry.contact_reach
         for entry in row["junctions"]:
             left, right, net = entry["left"], entry["right"], entry["net"]
             if entry["kind"] == "shared" and uses.get(net, 0) == 2:
@@ -168,6 +187,7 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
                 continue
             if entry["kind"] == "shared":
                 x = snap((xs[column_of[left]] + xs[column_of[right]]) // 2, geometry.grid)
+                x = min(max(x, xs[column_of[left]] + geometry.gate_to_contact), xs[column_of[right]] - geometry.gate_to_contact)
             elif left is not None:
                 x = xs[column_of[left]] + geometry.gate_to_contact
             else:
@@ -178,7 +198,7 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
 
         # Each finger's own diffusion reaches Act.c past its gate and on to the near side of its contact,
         # so that a wider neighbour's diffusion never runs beside a narrower gate's end cap.
-        reach = geometry.length // 2 + geometry.act_c
+        reach = half_up(geometry.length, geometry.grid) + geometry.act_c
         contacted = {}
         for entry, junction in zip(row["junctions"], junctions[kind]):
             if junction.kind == "contacted":
@@ -204,18 +224,18 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
     # gate stripes
     for column, (top, bottom) in enumerate(arrangement.columns):
         x = xs[column]
-        half = geometry.length // 2
+        left, right = geometry.gate(x)
         stripes, nets = [], {}
         if top and bottom and top.finger.gate == bottom.finger.gate:
             low = geometry.band("nmos", bottom.finger.width)[0] - geometry.gat_c
             high = geometry.band("pmos", top.finger.width)[1] + geometry.gat_c
-            stripes.append(Shape("GatPoly", Rect(x - half, low, x + half, high), top.finger.gate, "gate"))
+            stripes.append(Shape("GatPoly", Rect(left, low, right, high), top.finger.gate, "gate"))
             nets = {"pmos": top.finger.gate, "nmos": bottom.finger.gate}
         else:
             for kind, placed in (("pmos", top), ("nmos", bottom)):
                 if placed:
                     low, high = geometry.band(kind, placed.finger.width)
-                    stripes.append(Shape("GatPoly", Rect(x - half, low - geometry.gat_c, x + half, high + geometry.gat_c), placed.finger.gate, "gate"))
+                    stripes.append(Shape("GatPoly", Rect(left, low - geometry.gat_c, right, high + geometry.gat_c), placed.finger.gate, "gate"))
                     nets[kind] = placed.finger.gate
         shapes += stripes
         bands = {kind: geometry.band(kind, placed.finger.width) for kind, placed in (("pmos", top), ("nmos", bottom)) if placed}
@@ -279,9 +299,9 @@ def row_shapes(width, geometry):
     shapes.append(Shape("Activ", Rect(-tie, um(row.tie.nwell_y[0]), width + tie, um(row.tie.nwell_y[1])), "VDD", "tie"))
     size, pitch, offset = um(row.tie.contact_size), um(row.tie.contact_pitch), um(row.tie.contact_offset)
     x = offset
-    while x + size // 2 <= width:
+    while x - low_half(size, geometry.grid) + size <= width:
         for y, net in ((um(row.tie.substrate_contact_y), "VSS"), (um(row.tie.nwell_contact_y), "VDD")):
-            shapes.append(Shape("Cont", Rect.around(x, y, size // 2), net, "tie"))
+            shapes.append(Shape("Cont", centred(x, y, size, geometry.grid), net, "tie"))
         x += pitch
     well = um(row.nwell.x_overhang)
     shapes.append(Shape("NWell", Rect(-well, um(row.nwell.y[0]), width + well, um(row.nwell.y[1])), "VDD", "well"))

@@ -3,37 +3,47 @@
 Every net is routed against the placed shapes as hard obstacles and against the other nets'
 routes at a cost that rises each pass, until no two nets break a spacing rule (PathFinder).
 A diffusion junction offers a column of contact sites; a route lands on one of them, and the
-other sites are filled afterwards wherever their Metal1 fits.
+other sites are filled afterwards wherever their Metal1 fits. A net's own pieces may meet at a
+corner in a neck or a notch that the merge can't close; each is covered by a patch, or counts as
+a conflict. Last, every island under its area rule is stretched along one of its shapes.
 """
 
 import heapq
 from collections import defaultdict
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from .errors import ForgeError
-from .geometry import Rect
+from .geometry import Rect, centred, half_up
 from .place import Shape
 
 LAYERS = ("GatPoly", "Metal1", "Metal2")
-POLY, METAL1, METAL2 = range(3)
+POLY, METAL1, METAL2, ACTIV = range(4)
 LAYER_OF = {"GatPoly": POLY, "Metal1": METAL1, "Metal2": METAL2}
 BIN = 600
 WIRE_COST = (3, 1, 6)
 CONTACT_COST = 600
 VIA_COST = 6000
+SEARCHES = 20
+MENDS = 4
+GROWTH_STEPS = 40
 
 
 class RouteError(ForgeError):
     def __init__(self, net, message):
         self.net = net
-        super().__init__(f"net {net}: {message}")
+        super().__init__(f"net {net}: {message}" if net else message)
 
 
 @dataclass
 class Rules:
-    """Widths, spaces and enclosures in nm, by layer."""
+    """Widths, spaces, enclosures and areas in nm and nm2, by layer, all on the grid."""
+    grid: int
     width: tuple
+    half: tuple
     space: tuple
+    least_area: tuple
     wide_space: int
     wide_width: int
     poly_to_diffusion: int
@@ -41,23 +51,32 @@ class Rules:
     contact_space: int
     contact_to_diffusion: int
     poly_enclosure: int
-    metal1_endcap: int
+    contact_metal1: tuple
     via: int
     via_space: int
     via_metal1: tuple
     via_metal2: tuple
+    diffusion_space: int
+    diffusion_area: int
 
 
 def rules_from(geometry):
+    grid = geometry.grid
     return Rules(
+        grid=grid,
         width=(geometry.gat_a, geometry.m1_a, geometry.m2_a),
+        half=(geometry.half["GatPoly"], geometry.half["Metal1"], geometry.half["Metal2"]),
         space=(geometry.gat_b, geometry.m1_b, geometry.m2_b),
+        least_area=(geometry.gat_e, geometry.m1_d, geometry.m2_d),
         wide_space=geometry.m1_e, wide_width=geometry.m1_e_w,
         poly_to_diffusion=geometry.gat_d,
         contact=geometry.cnt_a, contact_space=geometry.cnt_b, contact_to_diffusion=geometry.cnt_e,
-        poly_enclosure=geometry.cnt_d, metal1_endcap=geometry.m1_c1,
+        poly_enclosure=geometry.cnt_d,
+        contact_metal1=(max(geometry.m1_c, half_up(geometry.m1_a - geometry.cnt_a, grid)), geometry.m1_c1),
         via=geometry.v1_a, via_space=geometry.v1_b,
-        via_metal1=(geometry.v1_c, geometry.v1_c1), via_metal2=(geometry.m2_c, geometry.m2_c1))
+        via_metal1=(max(geometry.v1_c, half_up(geometry.m1_a - geometry.v1_a, grid)), geometry.v1_c1),
+        via_metal2=(max(geometry.m2_c, half_up(geometry.m2_a - geometry.v1_a, grid)), geometry.m2_c1),
+        diffusion_space=geometry.act_b, diffusion_area=geometry.act_d)
 
 
 class Index:
@@ -84,6 +103,13 @@ class Index:
                         found.append(item)
         return found
 
+    def remove(self, rect, net):
+        for kx in range(rect.left // BIN - 1, rect.right // BIN + 2):
+            for ky in range(rect.bottom // BIN - 1, rect.top // BIN + 2):
+                items = self.bins.get((kx, ky))
+                if items and (rect, net) in items:
+                    items.remove((rect, net))
+
     def remove_net(self, net):
         for key in self.bins:
             self.bins[key] = [item for item in self.bins[key] if item[1] != net]
@@ -102,6 +128,50 @@ def too_close(rect, other, space):
     return dx * dx + dy * dy < space * space
 
 
+def union_area(rects, space):
+    return merged_region(rects, space).area()
+
+
+def merged_region(rects, space):
+    """The rectangles merged as the layout will be, with same-net gaps under the space closed."""
+    region = db.Region()
+    for rect in rects:
+        region.insert(db.Box(rect.left, rect.bottom, rect.right, rect.top))
+    region.merge()
+    if space:
+        half = space // 2
+        region = (region.sized(half, half, 2).sized(-half, -half, 2) | region).merged()
+    return region
+
+
+def small_islands(rects, least, space):
+    """Groups of the rectangles that merge into one polygon smaller than least, in a fixed order."""
+    found = []
+    for polygon in merged_region(rects, space).each():
+        if polygon.area() >= least:
+            continue
+        outline = db.Region(polygon)
+        island = [rect for rect in rects if not (db.Region(db.Box(rect.left, rect.bottom, rect.right, rect.top)) & outline).is_empty()]
+        found.append(sorted(island))
+    return sorted(found)
+
+
+def stretches(rect, length, grid):
+    """rect lengthened along its longer side by length: at both ends evenly, then at each end alone."""
+    half = -(-length // (2 * grid)) * grid
+    if rect.width >= rect.height:
+        return [Rect(rect.left - half, rect.bottom, rect.right + half, rect.top),
+                Rect(rect.left, rect.bottom, rect.right + length, rect.top), Rect(rect.left - length, rect.bottom, rect.right, rect.top)]
+    return [Rect(rect.left, rect.bottom - half, rect.right, rect.top + half),
+            Rect(rect.left, rect.bottom, rect.right, rect.top + length), Rect(rect.left, rect.bottom - length, rect.right, rect.top)]
+
+
+def extended(stretch, rect, grid):
+    """A stretch one grid step longer at each end that already reaches past rect."""
+    return Rect(stretch.left - grid * (stretch.left < rect.left), stretch.bottom - grid * (stretch.bottom < rect.bottom),
+                stretch.right + grid * (stretch.right > rect.right), stretch.top + grid * (stretch.top > rect.top))
+
+
 @dataclass
 class Route:
     net: str
@@ -109,6 +179,7 @@ class Route:
     nodes: set = field(default_factory=set)
     pin: Rect = None
     landed: set = field(default_factory=set)
+    sites: set = field(default_factory=set)
 
 
 def runs(path):
@@ -134,12 +205,13 @@ def runs(path):
 
 
 class Router:
-    def __init__(self, shapes, rules, xs, ys, area):
+    def __init__(self, shapes, rules, xs, ys, bounds):
         self.rules = rules
         self.xs, self.ys = sorted(set(xs)), sorted(set(ys))
         self.column = {x: i for i, x in enumerate(self.xs)}
         self.row = {y: j for j, y in enumerate(self.ys)}
-        self.area = area
+        self.bounds = bounds
+        self.placed = list(shapes)
         self.fixed = [Index(), Index(), Index()]
         self.fixed_cuts = {"Cont": Index(), "Via1": Index()}
         self.diffusion = Index()
@@ -171,8 +243,10 @@ class Router:
 
     # spacing
 
-    def space(self, layer, other):
-        if layer == METAL1 and other.right - other.left > self.rules.wide_width and other.top - other.bottom > self.rules.wide_width:
+    def space(self, layer, rect, other):
+        """The space between two shapes of different nets: M1.e where either is wider than M1.e_w both ways."""
+        wide = self.rules.wide_width
+        if layer == METAL1 and any(one.width > wide and one.height > wide for one in (rect, other)):
             return max(self.rules.space[layer], self.rules.wide_space)
         return self.rules.space[layer]
 
@@ -181,8 +255,8 @@ class Router:
         key = (layer, rect, net)
         found = self.cache.get(key)
         if found is None:
-            found = self.area[layer].contains(rect) and not any(
-                owner != net and too_close(rect, other, self.space(layer, other)) for other, owner in self.fixed[layer].near(rect))
+            found = self.bounds[layer].contains(rect) and not any(
+                owner != net and too_close(rect, other, self.space(layer, rect, other)) for other, owner in self.fixed[layer].near(rect))
             if found and layer == POLY:
                 found = all(not rect.overlaps(other) and rect.gap(other) >= self.rules.poly_to_diffusion
                             for other, _ in self.diffusion.near(rect))
@@ -192,7 +266,7 @@ class Router:
     def soft(self, layer, rect, net):
         """How many shapes of other routed nets this shape comes too close to."""
         space = self.space
-        return sum(1 for other, owner in self.routed[layer].near(rect) if owner != net and too_close(rect, other, space(layer, other)))
+        return sum(1 for other, owner in self.routed[layer].near(rect) if owner != net and too_close(rect, other, space(layer, rect, other)))
 
     def cut_clash(self, kind, cut, net):
         """(same net too close, other nets too close) among routed cuts of one kind."""
@@ -201,25 +275,34 @@ class Router:
         return net in owners, sum(1 for owner in owners if owner != net)
 
     def wire(self, layer, a, b):
-        half = self.rules.width[layer] // 2
+        half = self.rules.half[layer]
         return Rect(min(a[0], b[0]) - half, min(a[1], b[1]) - half, max(a[0], b[0]) + half, max(a[1], b[1]) + half)
 
     # structures
+
+    def cut(self, x, y, kind):
+        return centred(x, y, self.rules.via if kind == "Via1" else self.rules.contact, self.rules.grid)
+
+    def landings(self, cut):
+        """Metal1 over a contact cut, with its end caps along either axis."""
+        side, end = self.rules.contact_metal1
+        return cut.grown(side, end), cut.grown(end, side)
 
     def contact_at(self, x, y, net):
         """A poly contact at (x, y) legal against the placement: (cut, pad, landings) or None."""
         key = ("contact", x, y, net)
         if key not in self.cache:
             rules = self.rules
-            cut = Rect.around(x, y, rules.contact // 2)
+            cut = self.cut(x, y, "Cont")
             pad = cut.grown(rules.poly_enclosure)
             found = None
+            # Gat.d plus Cnt.d already keeps the cut 140 nm from Activ with the kit's values, which is
+            # Cnt.e itself, so a lowered Cnt.e changes nothing; the test stays for a table where Cnt.e is larger.
             if (all(cut.gap(other) >= rules.contact_space for other, _ in self.fixed_cuts["Cont"].near(cut.grown(rules.contact_space)))
                     and all(cut.gap(other) >= rules.contact_to_diffusion and not cut.overlaps(other)
                             for other, _ in self.diffusion.near(cut.grown(rules.contact_to_diffusion)))
                     and self.hard(POLY, pad, net)):
-                landings = [landing for landing in (cut.grown(0, rules.metal1_endcap), cut.grown(rules.metal1_endcap, 0))
-                            if self.hard(METAL1, landing, net)]
+                landings = [landing for landing in self.landings(cut) if self.hard(METAL1, landing, net)]
                 found = (cut, pad, landings) if landings else None
             self.cache[key] = found
         return self.cache[key]
@@ -228,11 +311,11 @@ class Router:
         key = ("via", x, y, net)
         if key not in self.cache:
             rules = self.rules
-            cut = Rect.around(x, y, rules.via // 2)
-            side = max(rules.via_metal2[0], (rules.width[METAL2] - rules.via) // 2)
-            lowers = [rect for rect in (cut.grown(rules.via_metal1[0], rules.via_metal1[1]), cut.grown(rules.via_metal1[1], rules.via_metal1[0]))
-                      if self.hard(METAL1, rect, net)]
-            uppers = [rect for rect in (cut.grown(side, rules.via_metal2[1]), cut.grown(rules.via_metal2[1], side)) if self.hard(METAL2, rect, net)]
+            cut = self.cut(x, y, "Via1")
+            side, end = rules.via_metal1
+            lowers = [rect for rect in (cut.grown(side, end), cut.grown(end, side)) if self.hard(METAL1, rect, net)]
+            side, end = rules.via_metal2
+            uppers = [rect for rect in (cut.grown(side, end), cut.grown(end, side)) if self.hard(METAL2, rect, net)]
             fine = all(cut.gap(other) >= rules.via_space for other, _ in self.fixed_cuts["Via1"].near(cut.grown(rules.via_space)))
             self.cache[key] = (cut, lowers, uppers) if fine and lowers and uppers else None
         return self.cache[key]
@@ -242,9 +325,8 @@ class Router:
         key = ("site", x, y, net)
         if key not in self.cache:
             rules = self.rules
-            cut = Rect.around(x, y, rules.contact // 2)
-            landings = [landing for landing in (cut.grown(0, rules.metal1_endcap), cut.grown(rules.metal1_endcap, 0))
-                        if self.hard(METAL1, landing, net)]
+            cut = self.cut(x, y, "Cont")
+            landings = [landing for landing in self.landings(cut) if self.hard(METAL1, landing, net)]
             self.cache[key] = (cut, landings) if landings else None
         return self.cache[key]
 
@@ -345,7 +427,7 @@ class Router:
         """A path whose cuts keep their spaces to each other; a cut that would not is banned and the search repeated."""
         self.banned = set()
         try:
-            for _ in range(20):
+            for _ in range(SEARCHES):
                 path = self.search(net, sources, targets, layers, extra)
                 if path is None:
                     return None
@@ -363,20 +445,26 @@ class Router:
             if a[0] != b[0]:
                 x, y = self.xs[a[1]], self.ys[a[2]]
                 kind = "Via1" if METAL2 in (a[0], b[0]) else "Cont"
-                size, space = (self.rules.via, self.rules.via_space) if kind == "Via1" else (self.rules.contact, self.rules.contact_space)
-                cut = Rect.around(x, y, size // 2)
+                space = self.rules.via_space if kind == "Via1" else self.rules.contact_space
+                cut = self.cut(x, y, kind)
                 if any(other_kind == kind and cut.gap(other) < space for other_kind, other in cuts):
                     return (x, y)
                 cuts.append((kind, cut))
         return None
 
     def nodes_on(self, layer, rect, net):
-        """Grid nodes of a layer inside a shape whose own wire box is legal there."""
+        """Grid nodes of a layer inside a shape whose own wire box is legal there and spans the shape across one axis.
+
+        A node box that hung over the shape's side would meet it in a neck wherever a wire arrived,
+        while one that runs past the end of a gate stripe is how a stripe is reached clear of Activ.
+        """
         found = set()
         for i, x in enumerate(self.xs):
             if rect.left <= x <= rect.right:
                 for j, y in enumerate(self.ys):
-                    if rect.bottom <= y <= rect.top and self.hard(layer, self.wire(layer, (x, y), (x, y)), net):
+                    box = self.wire(layer, (x, y), (x, y))
+                    across = rect.left <= box.left and box.right <= rect.right or rect.bottom <= box.bottom and box.top <= rect.top
+                    if rect.bottom <= y <= rect.top and across and self.hard(layer, box, net):
                         found.add((layer, i, j))
         return found
 
@@ -390,7 +478,7 @@ class Router:
     def route(self, net, groups, sites, pins, layers):
         """Join the terminal groups, then reach one pin bar if the net needs one."""
         self.unroute(net)
-        route = Route(net)
+        route = Route(net, sites=sites)
         groups = [group for group in groups if group]
         tree = set(groups[0]) if groups else set()
         left = groups[1:]
@@ -401,7 +489,7 @@ class Router:
             reached = next(group for group in left if path[-1] in group)
             left = [group for group in left if group is not reached]
             tree |= set(path) | reached
-            self.lay(route, path, sites)
+            self.lay(route, path)
         if pins:
             targets, cost, bar_of = set(), {}, {}
             for bar, nodes in pins:
@@ -414,7 +502,7 @@ class Router:
             if path is None:
                 raise RouteError(net, "no path to any pin position")
             route.pin = bar_of[path[-1]]
-            self.lay(route, path, sites)
+            self.lay(route, path)
             shape = Shape("Metal1", route.pin, net, "pin")
             route.shapes.append(shape)
             self.enter(shape)
@@ -422,25 +510,28 @@ class Router:
         self.routes[net] = route
         return route
 
-    def lay(self, route, path, sites):
-        net = route.net
-        for end in {path[0], path[-1]}:
-            if end in sites and end not in route.landed:
-                route.landed.add(end)
-                made, _, _ = self.structure("site", self.xs[end[1]], self.ys[end[2]], net)
-                for shape in made:
-                    self.enter(shape)
-                route.shapes += made
+    def draw(self, route, path):
+        """The shapes that laying a path adds, each with the path nodes it stands on."""
+        net, made = route.net, []
+        for end in dict.fromkeys((path[0], path[-1])):
+            if end in route.sites and end not in route.landed:
+                shapes, _, _ = self.structure("site", self.xs[end[1]], self.ys[end[2]], net)
+                made += [(shape, (end,)) for shape in shapes]
         for a, b in runs(path):
             (la, ia, ja), (lb, ib, jb) = a, b
             pa, pb = (self.xs[ia], self.ys[ja]), (self.xs[ib], self.ys[jb])
             if la == lb:
-                made = [Shape(LAYERS[la], self.wire(la, pa, pb), net, "wire")]
+                made.append((Shape(LAYERS[la], self.wire(la, pa, pb), net, "wire"), (a, b)))
             else:
-                made, _, _ = self.structure("via" if METAL2 in (la, lb) else "contact", pa[0], pa[1], net)
-            for shape in made:
-                self.enter(shape)
-            route.shapes += made
+                shapes, _, _ = self.structure("via" if METAL2 in (la, lb) else "contact", pa[0], pa[1], net)
+                made += [(shape, (a,)) for shape in shapes]
+        return made
+
+    def lay(self, route, path):
+        for shape, _ in self.draw(route, path):
+            self.enter(shape)
+            route.shapes.append(shape)
+        route.landed |= {end for end in (path[0], path[-1]) if end in route.sites}
         route.nodes |= set(path)
 
     def unroute(self, net):
@@ -449,16 +540,25 @@ class Router:
         self.routes.pop(net, None)
 
     def conflicts(self):
-        """{net: its routed shapes that break a space to another routed net}."""
+        """{net: its routed shapes that break a space to another net or join its own net badly}."""
         found = defaultdict(list)
         for net, route in self.routes.items():
             for shape in route.shapes:
                 if shape.layer in LAYER_OF:
-                    if self.soft(LAYER_OF[shape.layer], shape.rect, net):
+                    layer = LAYER_OF[shape.layer]
+                    if self.soft(layer, shape.rect, net):
                         found[net].append(shape)
                 elif shape.layer in self.routed_cuts and self.cut_clash(shape.layer, shape.rect, net)[1]:
                     found[net].append(shape)
         return found
+
+    def settle(self):
+        """Mend every net, then {net: what still breaks a space to another net, or leaves a neck or notch}."""
+        found = self.conflicts()
+        for net in sorted(self.routes):
+            _, faults = self.mend(net)
+            found[net] += faults
+        return {net: items for net, items in found.items() if items}
 
     def negotiate(self, order, groups, sites, pins, layers, passes):
         """Route every net until no conflict remains: (routes, conflicting nets of the last pass)."""
@@ -466,7 +566,7 @@ class Router:
         for number in range(passes):
             for net in order:
                 self.route(net, groups[net], sites.get(net, {}), pins.get(net, []), layers)
-            found = self.conflicts()
+            found = self.settle()
             if not found:
                 return self.routes, {}
             for net in found:
@@ -477,6 +577,127 @@ class Router:
             self.pressure *= 1.6
             order = sorted(order, key=lambda net: (-len(found.get(net, ())), order.index(net)))
         return self.routes, found
+
+    def faults(self, net):
+        """Necks and notches that this net leaves on each layer once its shapes are merged as drawn.
+
+        The merge fills a straight gap under the space, so what is left is an overlap at a corner
+        narrower than the width, or a gap between corners under the space.
+        """
+        found = []
+        for layer in (POLY, METAL1, METAL2):
+            region = merged_region(self.shapes_of(layer, net), self.rules.space[layer])
+            pairs = list(region.width_check(self.rules.width[layer], False, db.Metrics.Euclidian).each())
+            pairs += list(region.space_check(self.rules.space[layer], False, db.Metrics.Euclidian).each())
+            for pair in pairs:
+                box = pair.bbox()
+                found.append((layer, Rect(box.left, box.bottom, box.right, box.top)))
+        return found
+
+    def shapes_of(self, layer, net):
+        return list(dict.fromkeys(other for index in (self.fixed[layer], self.routed[layer]) for items in index.bins.values()
+                                  for other, owner in items if owner == net))
+
+    def mend(self, net):
+        """Cover each neck or notch of a net with a patch that keeps every space: (patches laid, faults left)."""
+        route, laid = self.routes[net], 0
+        for _ in range(MENDS):
+            faults = self.faults(net)
+            if not faults:
+                return laid, []
+            patched = False
+            for layer, spot in faults:
+                for patch in self.patches(layer, spot):
+                    if self.fits(layer, patch, net) and len(self.faults_with(net, layer, patch)) < len(faults):
+                        shape = Shape(LAYERS[layer], patch, net, "patch")
+                        self.enter(shape)
+                        route.shapes.append(shape)
+                        laid += 1
+                        patched = True
+                        break
+                if patched:
+                    break
+            if not patched:
+                break
+        return laid, self.faults(net)
+
+    def faults_with(self, net, layer, patch):
+        shape = Shape(LAYERS[layer], patch, net, "patch")
+        self.enter(shape)
+        try:
+            return self.faults(net)
+        finally:
+            self.routed[layer].remove(patch, net)
+
+    def patches(self, layer, spot):
+        """Rectangles over a fault, smallest first: grown to the width each way, then by the width all round."""
+        grid, width = self.rules.grid, self.rules.width[layer]
+        wide = max(0, width - spot.width), max(0, width - spot.height)
+        grown = spot.grown(-(-wide[0] // (2 * grid)) * grid, -(-wide[1] // (2 * grid)) * grid)
+        return list(dict.fromkeys([grown, spot.grown(-(-width // (2 * grid)) * grid), spot.grown(width)]))
+
+    def fits(self, layer, rect, net):
+        return self.hard(layer, rect, net) and not self.soft(layer, rect, net)
+
+    # area rules
+
+    def grow(self):
+        """Grow every island smaller than its area rule along one of its own shapes, keeping every space.
+
+        Returns the Activ added, which belongs to the placement; routed layers go into their net's route.
+        """
+        added = []
+        for layer in (POLY, METAL1, METAL2):
+            for net in sorted(self.routes):
+                route = self.routes[net]
+                for island in self.islands(layer, net):
+                    rect = self.enlarged(island, self.rules.least_area[layer], lambda one: self.fits(layer, one, net), net, LAYERS[layer])
+                    shape = Shape(LAYERS[layer], rect, net, "grown")
+                    self.enter(shape)
+                    route.shapes.append(shape)
+        activ = [shape.rect for shape in self.placed if shape.layer == "Activ" and shape.net is None]
+        ties = [shape.rect for shape in self.placed if shape.layer == "Activ" and shape.net is not None]
+        for island in small_islands(activ, self.rules.diffusion_area, 0):
+            others = [rect for rect in activ + ties if rect not in island]
+            rect = self.enlarged(island, self.rules.diffusion_area, lambda one: self.activ_fits(one, others, activ + ties), None, "Activ")
+            shape = Shape("Activ", rect, None, "diffusion")
+            self.diffusion.add(rect, None)
+            activ.append(rect)
+            added.append(shape)
+        return added
+
+    def islands(self, layer, net):
+        return small_islands(self.shapes_of(layer, net), self.rules.least_area[layer], self.rules.space[layer])
+
+    def enlarged(self, island, least, fits, net, layer):
+        """One of the island's rectangles stretched along its length until the island meets the area rule."""
+        grid, area = self.rules.grid, union_area(island, 0)
+        for rect in sorted(island, key=lambda one: (-max(one.width, one.height), one.left, one.bottom)):
+            across = min(rect.width, rect.height)
+            for stretch in stretches(rect, -(-(least - area) // (across * grid)) * grid, grid):
+                for _ in range(GROWTH_STEPS):
+                    if union_area(island + [stretch], 0) >= least:
+                        break
+                    stretch = extended(stretch, rect, grid)
+                if union_area(island + [stretch], 0) >= least and fits(stretch):
+                    return stretch
+        spot = island[0].centre
+        raise RouteError(net, f"a {layer} island of {area / 1e6:.4f} um2 near ({spot[0] / 1000:g}, {spot[1] / 1000:g}) um "
+                               f"can't grow to {least / 1e6:g} um2 without breaking a space")
+
+    def activ_fits(self, rect, others, activ):
+        """Activ that keeps Act.b to other diffusion, Gat.d to GatPoly and Cnt.e to contacts on GatPoly."""
+        rules = self.rules
+        if not self.bounds[ACTIV].contains(rect):
+            return False
+        if any(rect.gap(other) < rules.diffusion_space for other in others):
+            return False
+        poly = [other for index in (self.fixed[POLY], self.routed[POLY]) for other, _ in index.near(rect.grown(rules.poly_to_diffusion))]
+        if any(rect.overlaps(other) or rect.gap(other) < rules.poly_to_diffusion for other in poly):
+            return False
+        cuts = [other for index in (self.fixed_cuts["Cont"], self.routed_cuts["Cont"]) for other, _ in index.near(rect.grown(rules.contact_to_diffusion))]
+        on_poly = [cut for cut in cuts if not any(one.contains(cut) for one in activ)]
+        return all(rect.gap(cut) >= rules.contact_to_diffusion for cut in on_poly)
 
     def fill(self, junctions):
         """Add every further contact site whose cut and landing fit, joined to the route's landings by a strap."""
@@ -490,8 +711,8 @@ class Router:
                 continue
 
             def strap(low, high):
-                half = self.rules.contact // 2
-                return Rect(x - half, low - half - self.rules.metal1_endcap, x + half, high + half + self.rules.metal1_endcap)
+                side, end = self.rules.contact_metal1
+                return self.cut(x, low, "Cont").union(self.cut(x, high, "Cont")).grown(side, end)
 
             def fits(low, high):
                 rect = strap(low, high)
@@ -506,11 +727,11 @@ class Router:
                     if not 0 <= index < len(sites) or not self.site_at(x, sites[index], net):
                         break
                     trial = (sites[index], high) if direction < 0 else (low, sites[index])
-                    if not fits(*trial) or self.cut_clash("Cont", Rect.around(x, sites[index], self.rules.contact // 2), net)[1]:
+                    if not fits(*trial) or self.cut_clash("Cont", self.cut(x, sites[index], "Cont"), net)[1]:
                         break
                     low, high = trial
             made = [Shape("Metal1", strap(low, high), net, "strap")]
-            made += [Shape("Cont", Rect.around(x, y, self.rules.contact // 2), net, "contact") for y in sites
+            made += [Shape("Cont", self.cut(x, y, "Cont"), net, "contact") for y in sites
                      if low <= y <= high and y not in used]
             for shape in made:
                 self.enter(shape)

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import catalogue, netlist, template
 from .errors import ForgeError
 from .fold import fold
-from .geometry import Rect, snap
+from .geometry import Rect, half_up, snap
 from .order import arrange
 from .pins import check_pins
 from .place import Geometry, Shape, place
@@ -80,20 +80,21 @@ def directions_of(subckt, entry):
 def grid_of(placement, geometry):
     """Routing grid: every gate and contact column, midpoints, the pin grid, and a regular mesh."""
     width, height = placement.width, placement.height
-    step = (geometry.m1_a + geometry.m1_b) // 4
+    step = geometry.mesh_step
     special = sorted({gate.x for gate in placement.gates} | {junction.x for row in placement.junctions.values() for junction in row})
     xs = set(special) | {snap((a + b) // 2, geometry.grid) for a, b in zip(special, special[1:])}
     xs |= {index * geometry.site for index in range(1, width // geometry.site)}
     xs |= set(range(step, width, step))
     # Mesh rows nearer a rail than 0.3 um could serve only the rail's own net, which reaches it on y = 0 or y = height.
     ys = set(range(300, height - 300, step)) | {index * TRACK_Y for index in range(1, height // TRACK_Y + 1)} | {0, height}
-    reach = geometry.gat_d + geometry.gat_a // 2
+    reach = geometry.gat_d + geometry.half["GatPoly"]
+    contact = geometry.cnt_e + half_up(geometry.cnt_a, geometry.grid)
     for low, high in [geometry.nmos, geometry.pmos] + [band for gate in placement.gates for band in gate.bands.values()]:
-        ys |= {low - reach, high + reach, low - geometry.cnt_e - geometry.cnt_a // 2, high + geometry.cnt_e + geometry.cnt_a // 2}
+        ys |= {low - reach, high + reach, low - contact, high + contact}
     for junction in (one for row in placement.junctions.values() for one in row):
         ys |= set(junction.sites)
     ys.add(snap((geometry.nmos[1] + geometry.pmos[0]) // 2, geometry.grid))
-    margin = [geometry.edge["GatPoly"], geometry.edge["Metal1"], geometry.edge["Metal2"]]
+    margin = [geometry.edge["GatPoly"], geometry.edge["Metal1"], geometry.edge["Metal2"], geometry.edge["Activ"]]
     area = [Rect(edge, -10_000, width - edge, height + 10_000) for edge in margin]
     return sorted(xs), sorted(y for y in ys if 0 <= y <= height), area
 
@@ -120,8 +121,8 @@ def terminals(router, placement, net):
 def pin_candidates(placement, geometry):
     site, width, height, step = geometry.site, placement.width, placement.height, TRACK_Y
     candidates = []
-    half_narrow = geometry.v1_a // 2 + geometry.v1_c
-    half_long = geometry.v1_a // 2 + geometry.v1_c1
+    half_narrow = half_up(geometry.v1_a, geometry.grid) + geometry.v1_c
+    half_long = half_up(geometry.v1_a, geometry.grid) + geometry.v1_c1
     for k in range(1, width // site):
         x = k * site
         for j in range(1, height // step):
@@ -168,6 +169,12 @@ def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
         worst = max(found, key=lambda net: len(found[net]))
         raise RouteError(worst, f"still too close to other nets after {PASSES} passes, on {', '.join(sorted(found))}")
     router.fill([junction for row in placement.junctions.values() for junction in row if junction.kind == "contacted"])
+
+    # area rules, then every space again
+    placement.shapes += router.grow()
+    found = router.settle()
+    if found:
+        raise RouteError(min(found), f"a contact strap or a shape grown to its area rule breaks a space, on {', '.join(sorted(found))}")
     return router, routes
 
 
@@ -189,6 +196,15 @@ def widenings(placement, net, geometry):
     return found
 
 
+def check_inner(subckt, entry, placement):
+    """Every inner node the catalogue names must reach a contact, because its label sits on its Metal1."""
+    contacted = {junction.net for row in placement.junctions.values() for junction in row if junction.kind == "contacted"}
+    for node in entry.inner:
+        if node not in contacted:
+            raise ForgeError(f"{subckt.path}: the catalogue names {node} an inner node of {subckt.name}, but it is only "
+                             "diffusion shared by two stacked gates, with no contact or Metal1 to carry its label")
+
+
 def synthesise(subckt, entry, rules, row, log=None):
     lengths = {round(device.l * 1000) for device in subckt.devices}
     if len(lengths) != 1:
@@ -198,6 +214,8 @@ def synthesise(subckt, entry, rules, row, log=None):
     fingers = fold(subckt, bands, geometry.grid)
     arrangement = arrange(fingers)
     directions = directions_of(subckt, entry)
+    check_inner(subckt, entry, place(subckt.name, arrangement, fingers, subckt.ports, geometry))
+
     # Metal2 only once no placement routes on GatPoly and Metal1
     tried, result, first = [], None, None
     for layers in ((POLY, METAL1), (POLY, METAL1, METAL2)):
