@@ -163,3 +163,120 @@ come from that run. None of the parts that answer them is built yet, so each is 
 
 The review decks also showed that SPICE reads an inner node ``x`` and the output ``X`` as one net,
 so the multiplexer and XOR cells must name their inner nodes otherwise.
+
+Review of the first landing
+---------------------------
+
+The command line and the Python API were tried as a new user would on commit 77648c6, and six
+rules were lowered by one grid step in copies of the table. Each case below is kept in
+``tests/cases/`` and now ends in a refusal naming the file, or in a clean layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A rule table with Gat.b at 0, -0.18, nan or the string "0.18" built a cell or ended in a
+       traceback.
+     - high
+     - ``Rules.load`` refuses a value that is not a finite number, a negative value, and a rule
+       the layout reads that is missing, zero or off the grid. The kit's own zero and off-grid
+       values sit in rules the layout never reads, so they still load.
+     - ``tests/test_rules.py``, cases ``table_*.toml``
+   * - L2
+     - A template with ``height = 0.0`` loaded, and the synthesiser blamed the netlist.
+     - medium
+     - ``template.load`` refuses non-positive sizes, negative overhangs and lengths off the grid.
+     - ``tests/test_template.py``, cases ``template_*.toml``
+   * - L3
+     - Lengths under Gat.a and widths under Act.a built; ``w=0.0076`` (metres) recursed for 11 s
+       and 680 MB; ``w=1e400`` overflowed.
+     - high
+     - The reader checks sizes against the rules and against stated maxima for a row cell (20 um,
+       16 fingers, 1 um), before any arithmetic that could overflow. The fold stage counts its
+       fingers directly.
+     - ``tests/test_netlist.py``, cases ``netlist_*.cir``
+   * - L4
+     - A gate net that nothing drives routed for 376 s; a net on one drain never finished.
+     - high
+     - The reader refuses an inner net that reaches only gates or only one terminal.
+     - ``tests/test_netlist.py``, cases ``netlist_floating_gate_net.cir`` and
+       ``netlist_one_terminal_net.cir``
+   * - L5
+     - A stacked node named as an inner node, and a catalogue of binary bytes, ended in tracebacks.
+     - medium
+     - The catalogue is read as UTF-8 with typed fields and checked against the netlist; after
+       placement, an inner node must reach a contact.
+     - ``tests/test_catalogue.py``, cases ``catalogue_*.toml``
+   * - L6
+     - An output folder below a file was found only after routing, and a failed or interrupted
+       build left a GDS without its LEF and CDL.
+     - high
+     - Inputs and output folders are checked before routing. A cell's three files are written
+       under temporary names and renamed together with SIGINT and SIGTERM held, and a failure
+       removes all three. Every failed cell is reported and the run exits 1.
+     - ``tests/test_output.py`` and ``tests/test_cli.py``
+   * - L7
+     - ``synth(path, "rules/sg13g2.toml")`` raised AttributeError, and ``synth`` from another
+       folder could not find its template.
+     - medium
+     - ``synth`` takes a Rules object or a path, and its defaults come from the project folder.
+     - ``tests/test_cli.py``
+   * - L8
+     - A pass-gate netlist that needed Metal2 failed M1.d with contact and Via1 stacks of 0.085 to
+       0.087 um2, because the area rules were read and never used.
+     - high
+     - After routing, every GatPoly, Metal1, Metal2 and Activ island under its area rule is
+       stretched along one of its shapes, and the spacing test runs again.
+     - ``tests/test_route.py``: a contact and Via1 stack alone, and each area rule one grid step
+       either side
+   * - L9
+     - A GatPoly neck of about 127 nm where two rectangles of one net met at their corners, and
+       two Metal1 pieces of one net 135 nm apart in x and 20 nm in y.
+     - high
+     - Each net's shapes are merged as drawn and checked for necks and corner gaps after every
+       routing pass. A patch covers each one where it keeps every space, and what is left counts
+       as a conflict. The space to another net is M1.e where either shape is wide.
+     - ``tests/test_route.py``: corners one grid step either side of the space, a 90 by 90 nm
+       corner overlap, a gap no patch can fill
+   * - L10
+     - With M1.a lowered to 0.155 or Act.b to 0.205, shapes were drawn off the 5 nm grid.
+     - medium
+     - Every derived value is snapped (see row 17 below).
+     - ``tests/test_grid.py``
+   * - L11
+     - Lowering Cnt.e left the layout clean.
+     - none
+     - Correct: Gat.d plus Cnt.d already keeps gate contacts 140 nm from Activ, which is Cnt.e. A
+       comment says so where the rule is used.
+     - none needed
+
+Review of the synthesiser change
+--------------------------------
+
+The plan's second review of the synthesiser gave four findings (14 to 17). Findings 14 to 16
+come with the placement search and are planned. Finding 17 is answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - Snapping alone breaks DRC for an odd width: M1.a = 0.165 gives a 0.160 wire, or a 0.175
+       space with the mesh unchanged.
+     - low
+     - Half widths and margins round outward, and the wire pitch is the snapped width plus the
+       space rounded up to the grid (0.350 um for M1.a = 0.165). The routing mesh is a quarter
+       of that pitch, rounded up to the grid.
+     - ``tests/test_grid.py``: einvn_1 drawn with M1.a = 0.165 has every shape on the grid, every
+       Metal1 wire at least 0.165 um and every Metal1 gap at least M1.b

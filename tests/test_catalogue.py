@@ -75,7 +75,7 @@ def test_check_refused(name, words):
 
 def test_stack_node_passes_netlist_check():
     # pull_up joins two stacked PMOS and has no contacted junction, which only the placement shows;
-    # the check after placement refuses it, and the netlist check has to let it through.
+    # the check after placement refuses it (test_stack_node_refused_after_placement), so this one lets it through.
     path = case("stack_inner")
     entry, subckt = only_entry(path)
     assert entry.inner == ("pull_up",)
@@ -91,3 +91,16 @@ def test_inner_node_without_diffusion():
     gates_only = replace(subckt, devices=renamed)
     with pytest.raises(ForgeError, match=r"\[ifx_fsf1_1\] inner node x reaches no source or drain"):
         catalogue.check(entry, gates_only, path)
+
+
+def test_stack_node_refused_after_placement(monkeypatch):
+    from ifmux_forge import synthesis
+    from ifmux_forge.rules import Rules
+
+    def routed(*arguments):
+        pytest.fail("routing started before the inner nodes were checked")
+
+    monkeypatch.setattr(synthesis, "route_cell", routed)
+    with pytest.raises(ForgeError, match=r"cells/einvn_1\.cir: the catalogue names pull_up an inner node .* stacked gates"):
+        synthesis.synth(ROOT / "cells/einvn_1.cir", Rules.load(ROOT / "rules/sg13g2.toml"), ROOT / "templates/sg13g2_row.toml",
+                        case("stack_inner"))

@@ -147,3 +147,13 @@ def test_interrupt_during_renames_waits_for_the_set(einvn, tmp_path, monkeypatch
         helper.join()
     assert files(tmp_path) == FIRST
     assert signal.getsignal(signal.SIGINT) is signal.default_int_handler
+
+
+def test_prepare_removes_partial_files_of_a_killed_build(tmp_path):
+    (tmp_path / "lef").mkdir()
+    stale = tmp_path / "lef" / ".ifx_fsf1_1.partial.lef"
+    stale.write_text("VERSION 5.8 ;\n")
+    kept = tmp_path / "lef" / "ifx_fsf1_1.lef"
+    kept.write_text("VERSION 5.8 ;\n")
+    output.prepare(tmp_path)
+    assert not stale.exists() and kept.exists()

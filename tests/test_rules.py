@@ -179,16 +179,21 @@ def with_value(tmp_path, name, value, source=LAYOUT):
     return path
 
 
-def test_layout_lists_cover_place():
-    from ifmux_forge.place import Geometry
+def test_place_reads_the_layout_lists():
+    from ifmux_forge import template
+    from ifmux_forge.place import Geometry, attribute
 
-    assert set(rules.LAYOUT_DISTANCES) == set(Geometry.DISTANCES) | {"Act.a"}
-    assert set(rules.LAYOUT_AREAS) == set(Geometry.AREAS)
+    table = Rules.load(LAYOUT)
+    geometry = Geometry(table, template.load(ROOT / "templates/sg13g2_row.toml"), 130)
+    for name in rules.LAYOUT_DISTANCES + rules.LAYOUT_ZEROS:
+        assert getattr(geometry, attribute(name)) == table.nm(name)
+    for name in rules.LAYOUT_AREAS:
+        assert getattr(geometry, attribute(name)) == round(table[name] * 1e6)
 
 
 def test_layout_table_matches_committed():
     compact, committed = Rules.load(LAYOUT), Rules.load(TABLE)
-    names = {"grid", *rules.LAYOUT_DISTANCES, *rules.LAYOUT_AREAS}
+    names = {"grid", *rules.LAYOUT_DISTANCES, *rules.LAYOUT_ZEROS, *rules.LAYOUT_AREAS}
     assert set(compact.entries) == names
     assert compact.grid == committed.grid
     for name in names:

@@ -35,6 +35,10 @@ def prepare(out):
         except OSError as error:
             raise ForgeError(f"{folder}: cannot write in the output folder ({error.strerror})") from None
 
+        # partial files that a killed build left behind
+        for stale in folder.glob(f".*.partial.{kind}"):
+            stale.unlink()
+
 
 def nearest_existing(path):
     for candidate in (path, *path.parents):

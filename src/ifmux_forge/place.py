@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 from .geometry import Rect, centred, half_up, low_half, snap, snap_up
+from .rules import LAYOUT_AREAS, LAYOUT_DISTANCES, LAYOUT_ZEROS
 
 SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
 
@@ -68,6 +69,11 @@ def um(value):
     return round(value * 1000)
 
 
+def attribute(rule):
+    """Gat.b -> gat_b; the kit's generic Mn rules serve Metal2 here (Mn.a -> m2_a)."""
+    return rule.replace(".", "_").lower().replace("mn_", "m2_")
+
+
 class Geometry:
     """Rule values in nm, and the row's fixed y ranges.
 
@@ -75,19 +81,13 @@ class Geometry:
     rounded outward, and exact sizes (cuts, gate lengths) keep their size with the odd step above.
     """
 
-    DISTANCES = ("Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
-                 "M1.a", "M1.b", "M1.c1", "M1.e", "M1.e_w", "V1.a", "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "M2.c", "M2.c1")
-    AREAS = ("Act.d", "Gat.e", "M1.d", "M2.d")
-
     def __init__(self, rules, row, length):
         grid = self.grid = rules.nm("grid")
         self.length = length
-        for name in self.DISTANCES:
-            setattr(self, name.replace(".", "_").lower().replace("mn_", "m2_"), rules.nm(name))
-        for name in self.AREAS:
-            setattr(self, name.replace(".", "_").lower(), round(rules[name] * 1e6))
-        # Metal1 over Cont may be zero, so it is read apart from the rules that must be positive
-        self.m1_c = snap_up(rules.nm("M1.c"), grid)
+        for name in LAYOUT_DISTANCES + LAYOUT_ZEROS:
+            setattr(self, attribute(name), rules.nm(name))
+        for name in LAYOUT_AREAS:
+            setattr(self, attribute(name), round(rules[name] * 1e6))
         self.height = um(row.height)
         self.site = um(row.site_width)
         self.nmos = (um(row.band.nmos[0]), um(row.band.nmos[1]))

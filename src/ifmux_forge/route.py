@@ -179,7 +179,6 @@ class Route:
     nodes: set = field(default_factory=set)
     pin: Rect = None
     landed: set = field(default_factory=set)
-    sites: set = field(default_factory=set)
 
 
 def runs(path):
@@ -478,7 +477,7 @@ class Router:
     def route(self, net, groups, sites, pins, layers):
         """Join the terminal groups, then reach one pin bar if the net needs one."""
         self.unroute(net)
-        route = Route(net, sites=sites)
+        route = Route(net)
         groups = [group for group in groups if group]
         tree = set(groups[0]) if groups else set()
         left = groups[1:]
@@ -489,7 +488,7 @@ class Router:
             reached = next(group for group in left if path[-1] in group)
             left = [group for group in left if group is not reached]
             tree |= set(path) | reached
-            self.lay(route, path)
+            self.lay(route, path, sites)
         if pins:
             targets, cost, bar_of = set(), {}, {}
             for bar, nodes in pins:
@@ -502,7 +501,7 @@ class Router:
             if path is None:
                 raise RouteError(net, "no path to any pin position")
             route.pin = bar_of[path[-1]]
-            self.lay(route, path)
+            self.lay(route, path, sites)
             shape = Shape("Metal1", route.pin, net, "pin")
             route.shapes.append(shape)
             self.enter(shape)
@@ -510,28 +509,25 @@ class Router:
         self.routes[net] = route
         return route
 
-    def draw(self, route, path):
-        """The shapes that laying a path adds, each with the path nodes it stands on."""
-        net, made = route.net, []
-        for end in dict.fromkeys((path[0], path[-1])):
-            if end in route.sites and end not in route.landed:
-                shapes, _, _ = self.structure("site", self.xs[end[1]], self.ys[end[2]], net)
-                made += [(shape, (end,)) for shape in shapes]
+    def lay(self, route, path, sites):
+        net = route.net
+        for end in {path[0], path[-1]}:
+            if end in sites and end not in route.landed:
+                route.landed.add(end)
+                made, _, _ = self.structure("site", self.xs[end[1]], self.ys[end[2]], net)
+                for shape in made:
+                    self.enter(shape)
+                route.shapes += made
         for a, b in runs(path):
             (la, ia, ja), (lb, ib, jb) = a, b
             pa, pb = (self.xs[ia], self.ys[ja]), (self.xs[ib], self.ys[jb])
             if la == lb:
-                made.append((Shape(LAYERS[la], self.wire(la, pa, pb), net, "wire"), (a, b)))
+                made = [Shape(LAYERS[la], self.wire(la, pa, pb), net, "wire")]
             else:
-                shapes, _, _ = self.structure("via" if METAL2 in (la, lb) else "contact", pa[0], pa[1], net)
-                made += [(shape, (a,)) for shape in shapes]
-        return made
-
-    def lay(self, route, path):
-        for shape, _ in self.draw(route, path):
-            self.enter(shape)
-            route.shapes.append(shape)
-        route.landed |= {end for end in (path[0], path[-1]) if end in route.sites}
+                made, _, _ = self.structure("via" if METAL2 in (la, lb) else "contact", pa[0], pa[1], net)
+            for shape in made:
+                self.enter(shape)
+            route.shapes += made
         route.nodes |= set(path)
 
     def unroute(self, net):
@@ -540,13 +536,12 @@ class Router:
         self.routes.pop(net, None)
 
     def conflicts(self):
-        """{net: its routed shapes that break a space to another net or join its own net badly}."""
+        """{net: its routed shapes that break a space to another routed net}."""
         found = defaultdict(list)
         for net, route in self.routes.items():
             for shape in route.shapes:
                 if shape.layer in LAYER_OF:
-                    layer = LAYER_OF[shape.layer]
-                    if self.soft(layer, shape.rect, net):
+                    if self.soft(LAYER_OF[shape.layer], shape.rect, net):
                         found[net].append(shape)
                 elif shape.layer in self.routed_cuts and self.cut_clash(shape.layer, shape.rect, net)[1]:
                     found[net].append(shape)
@@ -630,8 +625,12 @@ class Router:
             self.routed[layer].remove(patch, net)
 
     def patches(self, layer, spot):
-        """Rectangles over a fault, smallest first: grown to the width each way, then by the width all round."""
+        """Rectangles over a fault, smallest first: grown to the width each way, then by the width all round.
+
+        The checks measure corners on the diagonal, so a fault's box can end off the grid; it is widened onto it first.
+        """
         grid, width = self.rules.grid, self.rules.width[layer]
+        spot = Rect(spot.left // grid * grid, spot.bottom // grid * grid, -(-spot.right // grid) * grid, -(-spot.top // grid) * grid)
         wide = max(0, width - spot.width), max(0, width - spot.height)
         grown = spot.grown(-(-wide[0] // (2 * grid)) * grid, -(-wide[1] // (2 * grid)) * grid)
         return list(dict.fromkeys([grown, spot.grown(-(-width // (2 * grid)) * grid), spot.grown(width)]))

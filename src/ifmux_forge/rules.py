@@ -26,6 +26,8 @@ LAYOUT_DISTANCES = (
     "M1.a", "M1.b", "M1.c1", "M1.e", "M1.e_w", "V1.a", "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "M2.c", "M2.c1",
 )
 LAYOUT_AREAS = ("Act.d", "Gat.e", "M1.d", "M2.d")
+# may be zero, as the kit's M1.c is
+LAYOUT_ZEROS = ("M1.c",)
 ENTRY_KEYS = ("value", "unit", "check", "limit", "layers", "deck", "file", "line", "description")
 
 LAYER_NAMES = (
@@ -571,14 +573,14 @@ def read_table(path):
 def check_layout(path, entries):
     # The kit's own table has zero and off-grid values in rules the layout never reads, so only these are held to it.
     grid = entries["grid"].value
-    wanted = [("grid", "um")] + [(name, "um") for name in LAYOUT_DISTANCES] + [(name, "um2") for name in LAYOUT_AREAS]
+    wanted = [("grid", "um")] + [(name, "um") for name in LAYOUT_DISTANCES + LAYOUT_ZEROS] + [(name, "um2") for name in LAYOUT_AREAS]
     for name, unit in wanted:
         entry = entries.get(name)
         if entry is None:
             raise ForgeError(f"{path}: no rule {name}, which the layout reads")
         if entry.unit != unit:
             raise ForgeError(f"{path}: rule {name} is in {entry.unit}, but the layout reads it in {unit}")
-        if entry.value == 0:
+        if entry.value == 0 and name not in LAYOUT_ZEROS:
             raise ForgeError(f"{path}: rule {name} has value {entry.value!r}, but the layout needs it positive")
 
         # judged on the decimal text, because 0.18 % 0.005 in floats is 0.00499..., not 0

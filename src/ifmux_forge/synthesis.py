@@ -176,7 +176,7 @@ def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
     placement.shapes += router.grow()
     found = router.settle()
     if found:
-        raise RouteError(min(found), f"a contact strap or a shape grown to its area rule breaks a space, on {', '.join(sorted(found))}")
+        raise RouteError(min(found), f"the contact straps and area growth leave a broken space or a neck, on {', '.join(sorted(found))}")
     return router, routes
 
 
@@ -260,9 +260,9 @@ def synth(path, rules=None, template_file=None, catalogue_file=None):
 
     subckt = netlist.read(path, rules)
     entry = catalogue.entry_for(path, catalogue_file)
-    catalogue.check(entry, subckt, catalogue_file)
     if entry.name != subckt.name:
         raise ForgeError(f"{path}: the subcircuit is {subckt.name}, and the catalogue names it {entry.name}")
+    catalogue.check(entry, subckt, catalogue_file)
     return synthesise(subckt, entry, rules, row, log=sys.stderr)
 
 

@@ -189,6 +189,17 @@ file = "beol/5_16_metal1.drc"
 line = 37
 description = "Min. Metal1 space or notch: 0.18μm."
 
+[rule."M1.c"]
+value = 0.0
+unit = "um"
+check = "enclosure"
+limit = "min"
+layers = ["Metal1", "Cont"]
+deck = "maximal"
+file = "sg13g2_maximal.drc"
+line = 2316
+description = "Min. Metal1 enclosure of Cont = 0.00"
+
 [rule."M1.c1"]
 value = 0.05
 unit = "um"
