@@ -28,7 +28,7 @@ def stand_in_gds(cell, path):
 
 @pytest.fixture
 def routed(einvn, fsf1, monkeypatch):
-    """build with the session's two routed cells in place of routing, and a stand-in GDS writer."""
+    """build with the test run's two routed cells in place of routing, and a stand-in GDS writer."""
     cells = {"einvn_1": einvn, "fsf1_1": fsf1}
     monkeypatch.setattr(synthesis, "synth", lambda path, *rest: cells[Path(path).stem])
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
@@ -137,14 +137,14 @@ def test_interrupt_during_renames_waits_for_the_set(einvn, tmp_path, monkeypatch
 
     # An idle thread takes the signal that the main thread blocks, as numpy's threads do in a real build.
     idle = threading.Event()
-    helper = threading.Thread(target=idle.wait)
-    helper.start()
+    bystander = threading.Thread(target=idle.wait)
+    bystander.start()
     try:
         with pytest.raises(KeyboardInterrupt):
             output.write_cell(einvn, tmp_path)
     finally:
         idle.set()
-        helper.join()
+        bystander.join()
     assert files(tmp_path) == FIRST
     assert signal.getsignal(signal.SIGINT) is signal.default_int_handler
 

@@ -307,3 +307,9 @@ def test_synth_refuses_bad_table(tmp_path, capsys, monkeypatch, case):
     error = capsys.readouterr().err
     assert error.startswith("ifmux-forge: ") and case in error and "Gat.b" in error
     assert not any(tmp_path.iterdir())
+
+
+def test_rules_from_kit():
+    assert Rules.from_kit().values == Rules.load(TABLE).values
+    with pytest.raises(ForgeError, match="nokit"):
+        Rules.from_kit("nokit")

@@ -606,6 +606,7 @@ class Rules:
     @classmethod
     def from_kit(cls, kit="ihp-sg13g2"):
         table = from_kit(kit)
+        check_layout(table.source, table.entries)
         return cls(table.entries, table.grid, table.source)
 
     def __getitem__(self, name):
