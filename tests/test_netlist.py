@@ -250,7 +250,7 @@ def test_fold_refuses_before_splitting(bands):
 
 @pytest.mark.parametrize("name, line, words", [
     ("floating_gate_net", 7, ["net TE reaches only gates"]),
-    # refused only once synthesis passes its rule table to netlist.read
+    # refused because synth passes its rule table to netlist.read
     ("length_below_gat_a", 5, ["l=0.125u", "below Gat.a"]),
 ])
 def test_synthesiser_refuses(monkeypatch, tmp_path, name, line, words):

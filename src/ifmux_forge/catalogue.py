@@ -1,8 +1,7 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import ForgeError
+from .errors import ForgeError, load_toml
 
 KEYS = {"source", "output", "function", "three_state", "diffusion", "inner", "neighbour"}
 TEXTS = ("source", "output", "function", "three_state", "neighbour")
@@ -23,16 +22,7 @@ class Entry:
 
 def load(path="cells/catalogue.toml"):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ForgeError(f"{path}: catalogue not found") from None
-    except UnicodeDecodeError as error:
-        raise ForgeError(f"{path}: catalogue is not UTF-8 text (byte {error.start}: {error.reason})") from None
-    except OSError as error:
-        raise ForgeError(f"{path}: cannot read the catalogue ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ForgeError(f"{path}: garbled catalogue: {error}") from None
+    data = load_toml(path, "catalogue")
     entries = {}
     for name, fields in data.items():
         if not isinstance(fields, dict):

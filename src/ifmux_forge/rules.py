@@ -1,14 +1,13 @@
 import json
 import math
 import re
-import tomllib
 from dataclasses import dataclass, replace
 from decimal import Decimal
 from pathlib import Path
 from typing import NamedTuple
 
 from . import kit as kits
-from .errors import ForgeError, SourceError
+from .errors import ForgeError, SourceError, load_toml
 
 RUNSET = "ihp-sg13g2.drc"
 VALUES = "sg13g2_tech_default.json"
@@ -552,15 +551,7 @@ def entry_from_toml(path, name, fields):
 
 def read_table(path):
     """Entries and grid of a written rule table, each entry checked on its own."""
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise ForgeError(f"{path}: rule table not found (run ifmux-forge rules --from-kit)") from None
-    except OSError as error:
-        raise ForgeError(f"{path}: cannot read the rule table ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ForgeError(f"{path}: not a valid rule table: {error}") from None
+    data = load_toml(path, "rule table", " (run ifmux-forge rules --from-kit)")
     rules = data.get("rule")
     if not isinstance(rules, dict) or not isinstance(rules.get("grid"), dict) or not isinstance(data.get("grid"), float):
         raise ForgeError(f"{path}: not a rule table (needs grid and [rule.*] tables)")

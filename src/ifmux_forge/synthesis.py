@@ -14,7 +14,7 @@ from .fold import fold
 from .geometry import Rect, half_up, snap
 from .order import arrange
 from .pins import check_pins
-from .place import Geometry, Shape, place
+from .place import Geometry, place
 from .route import METAL1, METAL2, POLY, RouteError, Router, rules_from
 from .rules import Rules
 
@@ -216,7 +216,6 @@ def synthesise(subckt, entry, rules, row, log=None):
     fingers = fold(subckt, bands, geometry.grid)
     arrangement = arrange(fingers)
     directions = directions_of(subckt, entry)
-    check_inner(subckt, entry, place(subckt.name, arrangement, fingers, subckt.ports, geometry))
 
     # Metal2 only once no placement routes on GatPoly and Metal1
     tried, result, first = [], None, None
@@ -225,6 +224,8 @@ def synthesise(subckt, entry, rules, row, log=None):
         while attempts and result is None:
             slack = attempts.pop(0)
             placement = place(subckt.name, arrangement, fingers, subckt.ports, geometry, slack=slack)
+            if not tried:
+                check_inner(subckt, entry, placement)
             try:
                 router, routes = route_cell(placement, geometry, subckt.ports, layers)
                 result = placement, router, routes

@@ -2,7 +2,6 @@
 
 import math
 import re
-import tomllib
 from collections import Counter
 from dataclasses import dataclass
 from decimal import Decimal
@@ -11,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kits
-from .errors import ForgeError
+from .errors import ForgeError, load_toml
 
 CELLS = ("sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_mux2_1", "sg13g2_einvn_2")
 SITE = "CoreSite"
@@ -447,15 +446,7 @@ def value_text(value):
 
 def load(path):
     path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise ForgeError(f"{path}: row template not found; run `ifmux-forge template --from-kit`") from None
-    except OSError as error:
-        raise ForgeError(f"{path}: cannot read row template: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ForgeError(f"{path}: garbled row template: {error}") from None
+    data = load_toml(path, "row template", "; run `ifmux-forge template --from-kit`")
 
     reader = Reader(path)
     top = reader.table(data, "", {"kit", "gds", "lef", "cells", "site", "site_width", "height",
