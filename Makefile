@@ -9,7 +9,7 @@ STAGE := scripts/stage
 CONFIG := signoff/ifx.toml
 SOURCES := $(shell sed -n 's/^source = "\(.*\)"/\1/p' cells/catalogue.toml)
 
-.PHONY: all env rules template cells extract update test check clean
+.PHONY: all env rules template cells cases extract update test check clean
 
 all: cells extract
 
@@ -33,6 +33,11 @@ template: env
 # every cell in one process, because gdsfactory with ihp-gdsfactory takes long to import
 cells: env
 	$(FORGE) synth $(SOURCES) --rules rules/sg13g2.toml --template templates/sg13g2_row.toml --out build
+
+# synthesiser cases from tests/cases, built and judged apart from the library
+cases: env
+	$(FORGE) synth tests/cases/generator_*.cir --catalogue tests/cases/generator_catalogue.toml --rules rules/sg13g2.toml --template templates/sg13g2_row.toml --out build/cases
+	signoff run signoff/cases.toml --only drc,lvs,lef,abutment
 
 extract: cells
 	signoff extract $(CONFIG)

@@ -259,8 +259,8 @@ rules were lowered by one grid step in copies of the table. Each case below is k
 Review of the synthesiser change
 --------------------------------
 
-The plan's second review of the synthesiser gave four findings (14 to 17). Findings 14 to 16
-come with the placement search and are planned. Finding 17 is answered here.
+The plan's second review of the synthesiser gave four findings (14 to 17). Where a figure is still
+missed, the row says so and ``signoff/pending`` holds it.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +271,42 @@ come with the placement search and are planned. Finding 17 is answered here.
      - Severity
      - Fix
      - Test or run
+   * - 14
+     - Two gate contacts of a split column do not fit one above the other in a 0.73 um channel,
+       so a split column placed at the plain stack spacing leaves no legal contact and the least
+       width is too small.
+     - high
+     - Place draws both contacts with the column. Where the channel holds both pads they sit one
+       above the other; otherwise each pad moves sideways just far enough for its corner to clear
+       the other half's strap, which puts the next gate 0.695 um away with the kit's values.
+       Layouts that push one side only, and a half joined beyond the band to a neighbour of the
+       same net, are offered too, and the narrowest combination is placed first.
+     - ``tests/test_split.py``: halves Gat.b apart and each contacted, the 0.695 um clearance
+       worked from the rule values, uneven sides in both orders, the channel one grid step
+       either side of stacking, a channel with no room refused, the einvn_1 join
+   * - 15
+     - Full contact columns wall off the crossings that pass pairs need, and the nets of a
+       transmission-gate pair must cross.
+     - high
+     - Junctions get every contact their band holds, drawn with the placement, except on the
+       nets of pass devices (a diffusion input and what each device on it reaches), which keep
+       one contact and take the rest only where they fit after routing. The order stage does not
+       count diffusion crossings, and Place reserves no jumper gap yet, so the pass-gate cases
+       fall back to Metal2.
+     - ``tests/test_contacts.py`` on both drawn cells; the generator cases in ``tests/cases``
+       through ``make cases``. The jumper gap is a listed miss.
+   * - 16
+     - The search had no bound that fits the stage budget.
+     - high
+     - Counts only: 24 arrangements placed with three split-column layouts each, 16 routed at
+       the least width, the 2 with the fewest conflicting nets carried on (spare room moved,
+       contacts filled after routing, one and two sites wider), eight negotiation passes, then
+       the same with Metal2. The budget of 40 core-seconds a cell is met by ifx_einvn_1 and the
+       folded case only.
+     - ``tests/test_search.py``: the bound on placements routed, Metal2 only after two
+       sites, the choice by width, contacts and Metal1 length in both orders, the candidates
+       carried on, one or four workers giving the same cell. Synthesis seconds per cell are in
+       ``doc/figures.rst``.
    * - 17
      - Snapping alone breaks DRC for an odd width: M1.a = 0.165 gives a 0.160 wire, or a 0.175
        space with the mesh unchanged.

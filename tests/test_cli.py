@@ -131,10 +131,11 @@ def test_bug_still_raises(einvn, tmp_path, monkeypatch):
 
 # Python API
 
-def test_rules_as_a_string(einvn, monkeypatch):
+def test_rules_as_a_string(monkeypatch):
     monkeypatch.chdir(ROOT)
-    cell = ifmux_forge.synth("cells/einvn_1.cir", "rules/sg13g2.toml")
-    assert cell.figures() == einvn.figures()
+    monkeypatch.setattr(synthesis, "synthesise", lambda subckt, entry, rules, row, log: rules)
+    rules = ifmux_forge.synth("cells/einvn_1.cir", "rules/sg13g2.toml")
+    assert rules.values == Rules.load(ROOT / "rules/sg13g2.toml").values
 
 
 def test_rules_as_a_path_from_another_folder(tmp_path, monkeypatch):

@@ -56,10 +56,17 @@ def test_odd_metal1_width_snaps_outward():
 
 
 def test_odd_activ_space_snaps_outward():
-    geometry = Geometry(varied(Act_b=0.205), template.load(ROW), 130)
+    geometry = Geometry(varied(Act_b=0.205, pSD_c=0.15), template.load(ROW), 130)
     assert geometry.edge["Activ"] == 105
     assert geometry.pitch_break == 2 * (255 + 80 + 70) + 205
     assert geometry.pitch_break % 5 == 0
+
+
+@pytest.mark.parametrize("values, edge", [({}, 110), ({"pSD_c": 0.175}, 105), ({"pSD_c": 0.185}, 115),
+                                          ({"Act_b": 0.23, "pSD_c": 0.175}, 115)])
+def test_activ_edge_keeps_psd_enclosure_and_half_space(values, edge):
+    """PMOS diffusion stays pSD.c inside the implant, which overhangs the cell by 0.07 um, and half of Act.b from the edge."""
+    assert Geometry(varied(**values), template.load(ROW), 130).edge["Activ"] == edge
 
 
 def test_odd_gate_length():

@@ -115,7 +115,10 @@ def test_size_is_the_cell(einvn, einvn_lef):
 def test_edited_coordinate_is_caught(einvn, einvn_lef, tmp_path):
     lines = einvn_lef.read_text().splitlines()
     start = lines.index("  PIN A")
-    index = next(number for number in range(start, len(lines)) if lines[number].strip().startswith("RECT "))
+    end = lines.index("  END A")
+    # the pin's right-most edge, which no other of its rectangles covers
+    index = max((number for number in range(start, end) if lines[number].strip().startswith("RECT ")),
+                key=lambda number: float(lines[number].split()[3]))
     words = lines[index].split()
     words[3] = f"{float(words[3]) + 0.005:.3f}"
     lines[index] = "        " + " ".join(words)

@@ -23,7 +23,8 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
             final.append(Shape(layer, merged_region([shape.rect for shape in shapes], 0), net, "cut" if layer in ("Cont", "Via1") else "frame"))
             continue
         space = getattr(geometry, SPACE_RULES[layer]) if layer in SPACE_RULES and net else 0
-        region = merged_region([shape.rect for shape in shapes], space)
+        # Closing a gap of an odd number of grid steps can leave a vertex halfway, off the grid.
+        region = merged_region([shape.rect for shape in shapes], space).snapped(geometry.grid, geometry.grid)
         final.append(Shape(layer, region, net, "merged"))
 
     metal2 = sum(1 for route in routes.values() for shape in route.shapes if shape.layer == "Metal2" and shape.role == "wire")
@@ -47,7 +48,27 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
     cell = Cell(subckt.name, subckt, entry, placement.width, placement.height, final, labels, dict(pins), directions, metal2,
                 stacked, geometry.site, arrangement)
     cell.antenna = antenna_areas(subckt, placement, geometry)
+    cell.short = contacts_short(placement, routes)
+    cell.junctions = [(junction.row, junction.net, junction.x, junction.band) for row in placement.junctions.values()
+                      for junction in row if junction.kind == "contacted"]
     return cell
+
+
+def contacts_short(placement, routes):
+    """{net: contacts fewer than the junctions' bands hold}, over every contacted junction of the net."""
+    cuts = [shape.rect for shape in list(placement.shapes) + [one for route in routes.values() for one in route.shapes]
+            if shape.layer == "Cont" and shape.role == "contact"]
+    found = {}
+    for row in placement.junctions.values():
+        for junction in row:
+            if junction.kind != "contacted":
+                continue
+            low, high = junction.band
+            drawn = {cut for cut in cuts if cut.centre[0] == junction.x and low <= cut.centre[1] <= high}
+            missing = len(junction.sites) - len(drawn)
+            if missing > 0:
+                found[junction.net] = found.get(junction.net, 0) + missing
+    return found
 
 
 def antenna_areas(subckt, placement, geometry):

@@ -27,3 +27,27 @@ def stdcell_gds(kit="ihp-sg13g2"):
 
 def stdcell_lef(kit="ihp-sg13g2"):
     return root(kit) / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+
+def cell_size(name, lef=None):
+    """(width, height) in um of a kit cell, from the kit's LEF."""
+    path = Path(lef) if lef else stdcell_lef()
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise ForgeError(f"{path}: can't read the kit's LEF ({error})") from None
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", name]:
+            inside = True
+        elif inside and words[:1] == ["END"] and words[1:2] == [name]:
+            break
+        elif inside and words[:1] == ["SIZE"]:
+            try:
+                if len(words) < 4 or words[2] != "BY":
+                    raise ValueError
+                return float(words[1]), float(words[3].rstrip(";"))
+            except ValueError:
+                raise ForgeError(f"{path}: {name} has a SIZE line that can't be read: {line.strip()}") from None
+    raise ForgeError(f"{path}: no SIZE for a cell {name}")

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from .errors import ForgeError
 
 LIMIT = 4000
+ARRANGEMENTS = 4
 
 
 @dataclass(frozen=True)
@@ -165,13 +166,18 @@ def spread(columns):
     return sum(max(spots) - min(spots) for spots in reach.values())
 
 
-def arrange(fingers):
+def arrangements(fingers, limit=ARRANGEMENTS):
+    """The arrangements of least cost, at most limit of them, in a fixed order.
+
+    Least cost is fewest diffusion breaks, then fewest columns whose P and N gates differ, then the
+    least gate mismatch; among those, the estimate of Metal1 length and then device names set the order.
+    """
     pmos = [one for one in fingers if one.kind == "pmos"]
     nmos = [one for one in fingers if one.kind == "nmos"]
     top_options, bottom_options = chains(pmos), chains(nmos)
     if not top_options or not bottom_options:
         raise ForgeError("no diffusion ordering was found")
-    best = None
+    found = {}
     for top in top_options:
         top_gates = [placed for chain in top for placed in chain.devices]
         for bottom in bottom_options:
@@ -180,9 +186,20 @@ def arrange(fingers):
             columns = [(top_gates[i] if i is not None else None, bottom_gates[j] if j is not None else None) for i, j in pairs]
             shared = sum(1 for a, b in columns if a and b and a.finger.gate == b.finger.gate)
             breaks = max(0, len(top) - 1) + max(0, len(bottom) - 1)
-            cost = (breaks, len(columns) - shared, mismatch, spread(columns),
-                    tuple((a.finger.name if a else "", b.finger.name if b else "", a.flipped if a else 0, b.flipped if b else 0) for a, b in columns))
-            if best is None or cost < best[0]:
-                best = (cost, top, bottom, columns, shared, breaks)
-    cost, top, bottom, columns, shared, breaks = best
-    return Arrangement(columns=columns, rows={"pmos": rows_of(top), "nmos": rows_of(bottom)}, cost=cost[:4], breaks=breaks, shared=shared)
+            names = tuple((a.finger.name if a else "", b.finger.name if b else "", a.flipped if a else 0, b.flipped if b else 0)
+                          for a, b in columns)
+            cost = (breaks, len(columns) - shared, mismatch, spread(columns), names)
+            rows = {"pmos": rows_of(top), "nmos": rows_of(bottom)}
+            # fingers of one device are interchangeable, so arrangements that differ only in them are one
+            key = tuple((a.finger.device if a else "", b.finger.device if b else "", a.flipped if a else 0, b.flipped if b else 0)
+                        for a, b in columns)
+            key += tuple(tuple(item[1].finger.device if item[0] == "gate" else item[1:] for item in rows[kind]) for kind in rows)
+            if key not in found or cost < found[key][0]:
+                found[key] = (cost, Arrangement(columns=columns, rows=rows, cost=cost[:4], breaks=breaks, shared=shared))
+    ranked = sorted(found.values(), key=lambda item: item[0])
+    least = ranked[0][0][:3]
+    return [arrangement for cost, arrangement in ranked if cost[:3] == least][:limit]
+
+
+def arrange(fingers):
+    return arrangements(fingers, 1)[0]

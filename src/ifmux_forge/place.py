@@ -1,9 +1,14 @@
 """Gate and contact positions from the arrangement, the rule table and the row template."""
 
+import itertools
 from dataclasses import dataclass, field
 
+from .errors import ForgeError
 from .geometry import Rect, centred, half_up, low_half, snap, snap_up
 from .rules import LAYOUT_AREAS, LAYOUT_DISTANCES, LAYOUT_ZEROS
+from .split import bridge, clearance, layouts, plain
+
+COMBINATIONS = 64
 
 SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}
 
@@ -39,6 +44,7 @@ class Gate:
     nets: dict
     stripes: list
     bands: dict = field(default_factory=dict)
+    landings: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -49,6 +55,7 @@ class Junction:
     sites: list
     row: str = ""
     band: tuple = None
+    strap: Rect = None
 
 
 @dataclass
@@ -60,6 +67,7 @@ class Placement:
     gates: list
     junctions: dict
     spaces: dict = field(default_factory=dict)
+    spare: int = 0
 
     def of(self, layer, role=None):
         return [shape for shape in self.shapes if shape.layer == layer and (role is None or shape.role == role)]
@@ -106,7 +114,8 @@ class Geometry:
         self.pitch_break = 2 * (self.gate_to_contact + self.contact_reach) + self.act_b
         self.pitch_stacked = self.length + self.gat_b
         self.pitch_stepped = self.length + 2 * self.act_c
-        self.edge = {"Activ": half_up(self.act_b, grid), "GatPoly": half_up(self.gat_b, grid), "Metal1": half_up(self.m1_b, grid),
+        # PMOS diffusion also keeps pSD.c inside the implant, which overhangs the cell by less than that
+        self.edge = {"Activ": max(half_up(self.act_b, grid), self.psd_c - um(row.psd.pmos_x_overhang)), "GatPoly": half_up(self.gat_b, grid), "Metal1": half_up(self.m1_b, grid),
                      "Cont": half_up(self.cnt_b, grid), "Metal2": half_up(self.m2_b, grid), "Via1": half_up(self.v1_b, grid)}
 
     def band(self, kind, width):
@@ -141,7 +150,8 @@ def contact_rows(geometry, low, high):
     return [start + index * pitch for index in range(count)]
 
 
-def place(name, arrangement, fingers, ports, geometry, slack=None):
+def place(name, arrangement, fingers, ports, geometry, slack=None, variant=0, passing=frozenset()):
+    """The placement of one arrangement; variant picks among the layouts of its split columns, narrowest first (None past the last)."""
     slack = slack or {}
     uses = usage(fingers, ports)
     column_of, width_of = {}, {}
@@ -166,14 +176,34 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
         return geometry.pitch_contacted
 
     count = len(arrangement.columns)
-    xs = [0] * count
-    for column in range(1, count):
-        x = xs[column - 1] + geometry.pitch_stacked + slack.get(column, 0)
-        for kind, row in links.items():
-            for left, right, between in row["pairs"]:
-                if column_of[right] == column:
-                    x = max(x, xs[column_of[left]] + needed(left, right, between) + slack.get(column, 0))
-        xs[column] = x
+    options = column_options(arrangement, geometry)
+    choices = [tuple(0 for _ in options)]
+    if 1 < product(len(one) for one in options) <= COMBINATIONS:
+        choices = list(itertools.product(*(range(len(one)) for one in options)))
+
+    def positions(choice):
+        pieces = [options[column][index][1] for column, index in enumerate(choice)]
+        joins = {column: options[column][index][0] for column, index in enumerate(choice) if options[column][index][0]}
+        xs = [0] * count
+        for column in range(1, count):
+            x = xs[column - 1] + geometry.pitch_stacked + slack.get(column, 0)
+            for kind, row in links.items():
+                for left, right, between in row["pairs"]:
+                    if column_of[right] == column:
+                        x = max(x, xs[column_of[left]] + needed(left, right, between) + slack.get(column, 0))
+            for other in range(max(0, column - 3), column):
+                x = max(x, xs[other] + clearance(geometry, pieces[other], pieces[column]) + slack.get(column, 0))
+            xs[column] = x
+        if any(not bridges(geometry, arrangement, xs, pieces, {column: join}) for column, join in joins.items()):
+            return None
+        return xs[-1] - xs[0], xs, pieces, joins
+
+    found = sorted(((one[0], index, one) for index, one in enumerate(map(positions, choices)) if one), key=lambda item: item[:2])
+    if not found:
+        raise ForgeError("no layout of the split columns leaves room for the GatPoly that joins a half beyond its band")
+    if variant >= len(found):
+        return None
+    span, xs, pieces, joins = found[variant][2]
 
     shapes, junctions, gates = [], {"pmos": [], "nmos": []}, []
 
@@ -194,7 +224,11 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
                 x = xs[column_of[right]] - geometry.gate_to_contact
             low, high = geometry.band(kind, min(width_of[one] for one in (left, right) if one is not None))
             shapes.append(Shape("Activ", Rect(x - enclosure, low, x + enclosure, high), None, "diffusion"))
-            junctions[kind].append(Junction("contacted", net, x, contact_rows(geometry, low, high), kind, (low, high)))
+            junction = Junction("contacted", net, x, contact_rows(geometry, low, high), kind, (low, high))
+            if net not in passing:
+                shapes += contact_column(geometry, junction)
+                junction.strap = shapes[-1].rect
+            junctions[kind].append(junction)
 
         # Each finger's own diffusion reaches Act.c past its gate and on to the near side of its contact,
         # so that a wider neighbour's diffusion never runs beside a narrower gate's end cap.
@@ -221,27 +255,85 @@ def place(name, arrangement, fingers, ports, geometry, slack=None):
             low, high = geometry.band(kind, finger.width)
             shapes.append(Shape("Activ", Rect(x - left_reach, low, x + right_reach, high), None, "device"))
 
-    # gate stripes
+    # gate poly, and the contacts of split columns
+    shapes += bridges(geometry, arrangement, xs, pieces, joins)
     for column, (top, bottom) in enumerate(arrangement.columns):
         x = xs[column]
-        left, right = geometry.gate(x)
-        stripes, nets = [], {}
-        if top and bottom and top.finger.gate == bottom.finger.gate:
-            low = geometry.band("nmos", bottom.finger.width)[0] - geometry.gat_c
-            high = geometry.band("pmos", top.finger.width)[1] + geometry.gat_c
-            stripes.append(Shape("GatPoly", Rect(left, low, right, high), top.finger.gate, "gate"))
-            nets = {"pmos": top.finger.gate, "nmos": bottom.finger.gate}
-        else:
-            for kind, placed in (("pmos", top), ("nmos", bottom)):
-                if placed:
-                    low, high = geometry.band(kind, placed.finger.width)
-                    stripes.append(Shape("GatPoly", Rect(left, low - geometry.gat_c, right, high + geometry.gat_c), placed.finger.gate, "gate"))
-                    nets[kind] = placed.finger.gate
-        shapes += stripes
+        placed = [piece.moved(x) for piece in pieces[column]]
+        made = [Shape(piece.layer, piece.rect, piece.net, piece.role) for piece in placed]
+        shapes += made
+        stripes = [shape for shape, piece in zip(made, placed) if piece.role == "gate"]
+        landings = {piece.kind: piece.rect for piece in placed if piece.role == "landing"}
+        nets = {kind: placed.finger.gate for kind, placed in (("pmos", top), ("nmos", bottom)) if placed}
         bands = {kind: geometry.band(kind, placed.finger.width) for kind, placed in (("pmos", top), ("nmos", bottom)) if placed}
-        gates.append(Gate(column, x, nets, stripes, bands))
+        gates.append(Gate(column, x, nets, stripes, bands, landings))
 
     return frame(name, shapes, gates, junctions, geometry, slack.get("left", 0), slack.get("right", 0))
+
+
+def bridges(geometry, arrangement, xs, pieces, joins):
+    """The GatPoly beyond the bands that joins each joined half to its neighbour, with the stripes lengthened to meet it."""
+    made = []
+    for column, (kind, step) in sorted(joins.items()):
+        ends = []
+        for one in (column, column + step):
+            stripe = next(piece for piece in pieces[one] if piece.layer == "GatPoly" and piece.role in ("gate", "joined")
+                          and (piece.kind in (kind, "both")))
+            ends.append(stripe.rect.moved(xs[one], 0))
+        bands = [geometry.band(kind, pair[0 if kind == "pmos" else 1].finger.width)
+                 for pair in (arrangement.columns[column], arrangement.columns[column + step])]
+        rect = bridge(geometry, kind, ends[0], ends[1], bands)
+        if rect is None:
+            return []
+        net = next(piece.net for piece in pieces[column] if piece.role == "joined")
+        made.append(Shape("GatPoly", rect, net, "bridge"))
+        for end in ends:
+            if kind == "pmos" and end.top < rect.bottom:
+                made.append(Shape("GatPoly", Rect(end.left, end.top, end.right, rect.bottom), net, "bridge"))
+            if kind == "nmos" and end.bottom > rect.top:
+                made.append(Shape("GatPoly", Rect(end.left, rect.top, end.right, end.bottom), net, "bridge"))
+    return made
+
+
+def product(counts):
+    total = 1
+    for count in counts:
+        total *= count
+    return total
+
+
+def column_options(arrangement, geometry):
+    """The poly of each column: one layout, or for a split column every legal layout of its two contacts."""
+    columns = arrangement.columns
+    options = []
+    for index, (top, bottom) in enumerate(columns):
+        if not (top and bottom) or top.finger.gate == bottom.finger.gate:
+            options.append([(None, plain(geometry, top, bottom))])
+            continue
+        near = columns[max(0, index - 1):index + 2]
+        low = max(geometry.band("nmos", one.finger.width)[1] for _, one in near if one)
+        high = min(geometry.band("pmos", one.finger.width)[0] for one, _ in near if one)
+        found = [(None, pieces) for _, pieces in layouts(geometry, top, bottom, (low, high))]
+        for kind, placed in (("pmos", top), ("nmos", bottom)):
+            for step in (-1, 1):
+                if not 0 <= index + step < len(columns):
+                    continue
+                other = columns[index + step][0 if kind == "pmos" else 1]
+                if other and other.finger.gate == placed.finger.gate:
+                    found += [((kind, step), pieces) for _, pieces in layouts(geometry, top, bottom, (low, high), kind)]
+        if not found:
+            raise ForgeError(f"the split column of {top.finger.name} and {bottom.finger.name} has no room for its two gate contacts "
+                             f"in the {(high - low) / 1000:g} um channel")
+        options.append(found)
+    return options
+
+
+def contact_column(geometry, junction):
+    """Every contact of a junction, under one Metal1 strap (last)."""
+    cuts = [centred(junction.x, y, geometry.cnt_a, geometry.grid) for y in junction.sites]
+    side = max(geometry.m1_c, half_up(geometry.m1_a - geometry.cnt_a, geometry.grid))
+    strap = cuts[0].union(cuts[-1]).grown(side, geometry.m1_c1)
+    return [Shape("Cont", cut, junction.net, "contact") for cut in cuts] + [Shape("Metal1", strap, junction.net, "strap")]
 
 
 def walk(items):
@@ -282,10 +374,14 @@ def frame(name, shapes, gates, junctions, geometry, left=0, right=0):
     for gate in gates:
         gate.x += shift
         gate.stripes = [Shape(one.layer, one.rect.moved(shift, 0), one.net, one.role) for one in gate.stripes]
+        gate.landings = {kind: rect.moved(shift, 0) for kind, rect in gate.landings.items()}
     for row in junctions.values():
         for junction in row:
             junction.x += shift
-    return Placement(name, width, geometry.height, moved + row_shapes(width, geometry), gates, junctions)
+            if junction.strap:
+                junction.strap = junction.strap.moved(shift, 0)
+    spare = (width - (high - low)) // geometry.grid * geometry.grid
+    return Placement(name, width, geometry.height, moved + row_shapes(width, geometry), gates, junctions, spare=spare)
 
 
 def row_shapes(width, geometry):

@@ -217,12 +217,14 @@ class Router:
         self.routed = [Index(), Index(), Index()]
         self.routed_cuts = {"Cont": Index(), "Via1": Index()}
         self.cache, self.moves = {}, {}
+        self.counts = {}
         self.banned = set()
         for shape in shapes:
             self.fix(shape)
         self.routes = {}
         self.history = defaultdict(float)
         self.pressure = 1.0
+        self.passes = 0
 
     def fix(self, shape):
         if shape.layer in LAYER_OF:
@@ -237,8 +239,13 @@ class Router:
     def enter(self, shape):
         if shape.layer in LAYER_OF:
             self.routed[LAYER_OF[shape.layer]].add(shape.rect, shape.net)
+            self.changed(shape.net)
         elif shape.layer in self.routed_cuts:
             self.routed_cuts[shape.layer].add(shape.rect, shape.net)
+
+    def changed(self, net):
+        """Forget the conflict counts that a change to this net's routed shapes can alter: every other net's."""
+        self.counts = {owner: counts for owner, counts in self.counts.items() if owner == net}
 
     # spacing
 
@@ -264,8 +271,42 @@ class Router:
 
     def soft(self, layer, rect, net):
         """How many shapes of other routed nets this shape comes too close to."""
-        space = self.space
-        return sum(1 for other, owner in self.routed[layer].near(rect) if owner != net and too_close(rect, other, space(layer, rect, other)))
+        counts = self.counts.setdefault(net, {})
+        key = (layer, rect)
+        found = counts.get(key)
+        if found is None:
+            found = counts[key] = self.count_close(layer, rect, net)
+        return found
+
+    def count_close(self, layer, rect, net):
+        rules = self.rules
+        space = wide_space = rules.space[layer]
+        wide = rules.wide_width
+        if layer == METAL1:
+            wide_space = max(space, rules.wide_space)
+            if rect.right - rect.left > wide and rect.top - rect.bottom > wide:
+                space = wide_space
+        left, bottom, right, top = rect.left, rect.bottom, rect.right, rect.top
+        found = 0
+        for other, owner in self.routed[layer].near(rect):
+            if owner == net:
+                continue
+            limit = space
+            if wide_space > space and other.right - other.left > wide and other.top - other.bottom > wide:
+                limit = wide_space
+            dx = other.left - right
+            if left - other.right > dx:
+                dx = left - other.right
+            if dx >= limit:
+                continue
+            dy = other.bottom - top
+            if bottom - other.top > dy:
+                dy = bottom - other.top
+            if dy >= limit:
+                continue
+            if dx <= 0 or dy <= 0 or dx * dx + dy * dy < limit * limit:
+                found += 1
+        return found
 
     def cut_clash(self, kind, cut, net):
         """(same net too close, other nets too close) among routed cuts of one kind."""
@@ -533,6 +574,7 @@ class Router:
     def unroute(self, net):
         for index in self.routed + list(self.routed_cuts.values()):
             index.remove_net(net)
+        self.changed(net)
         self.routes.pop(net, None)
 
     def conflicts(self):
@@ -559,6 +601,7 @@ class Router:
         """Route every net until no conflict remains: (routes, conflicting nets of the last pass)."""
         found = {}
         for number in range(passes):
+            self.passes = number + 1
             for net in order:
                 self.route(net, groups[net], sites.get(net, {}), pins.get(net, []), layers)
             found = self.settle()
@@ -623,6 +666,7 @@ class Router:
             return self.faults(net)
         finally:
             self.routed[layer].remove(patch, net)
+            self.changed(net)
 
     def patches(self, layer, spot):
         """Rectangles over a fault, smallest first: grown to the width each way, then by the width all round.

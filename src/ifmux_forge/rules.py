@@ -22,7 +22,7 @@ DECKS = ("main", "maximal", "both")
 # rules the layout stages read
 LAYOUT_DISTANCES = (
     "Act.a", "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
-    "M1.a", "M1.b", "M1.c1", "M1.e", "M1.e_w", "V1.a", "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "M2.c", "M2.c1",
+    "M1.a", "M1.b", "M1.c1", "M1.e", "M1.e_w", "V1.a", "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "M2.c", "M2.c1", "pSD.c",
 )
 LAYOUT_AREAS = ("Act.d", "Gat.e", "M1.d", "M2.d")
 # may be zero, as the kit's M1.c is

@@ -8,19 +8,25 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import catalogue, netlist, output, template
+from . import catalogue, kit, netlist, output, template
 from .errors import ForgeError
 from .fold import fold
 from .geometry import Rect, half_up, snap
-from .order import arrange
+from .order import arrangements
 from .pins import check_pins
 from .place import Geometry, place
 from .route import METAL1, METAL2, POLY, RouteError, Router, rules_from
 from .rules import Rules
 
 SUPPLY_PORTS = ("VDD", "VSS")
-PASSES = 12
-EXTRA_SITES = 3
+# Search bounds, all counts: arrangements and split-column layouts placed, candidates routed at the
+# least width, candidates carried on from there, sites of widening and negotiation passes.
+ARRANGEMENTS = 24
+VARIANTS = 3
+PLACED = 16
+CARRIED = 2
+WIDENINGS = 2
+PASSES = 8
 # Pins are reached on the block's tracks: the kit's tech LEF gives Metal1 a 0.42 um pitch,
 # and Metal2 runs on the 0.48 um site pitch.
 TRACK_Y = 420
@@ -42,6 +48,10 @@ class Cell:
     site: int
     arrangement: object = None
     antenna: dict = field(default_factory=dict)
+    attempts: int = 0
+    arrangements: int = 0
+    short: dict = field(default_factory=dict)
+    junctions: list = field(default_factory=list)
 
     @property
     def area_um2(self):
@@ -62,7 +72,9 @@ class Cell:
 
     def figures(self):
         return {"cell": self.name, "width_sites": self.width // self.site, "width_um": self.width / 1000, "area_um2": self.area_um2,
-                "metal2_segments": self.metal2, "stack_gate_spaces_nm": sorted(set(self.gate_spaces))}
+                "metal2_segments": self.metal2, "stack_gate_spaces_nm": sorted(set(self.gate_spaces)),
+                "arrangements_tried": self.arrangements, "placements_routed": self.attempts,
+                "contacts_given_up": dict(sorted(self.short.items()))}
 
 
 def directions_of(subckt, entry):
@@ -95,6 +107,9 @@ def grid_of(placement, geometry):
         ys |= {low - reach, high + reach, low - contact, high + contact}
     for junction in (one for row in placement.junctions.values() for one in row):
         ys |= set(junction.sites)
+    for landing in (rect for gate in placement.gates for rect in gate.landings.values()):
+        xs.add(landing.centre[0])
+        ys.add(landing.centre[1])
     ys.add(snap((geometry.nmos[1] + geometry.pmos[0]) // 2, geometry.grid))
     margin = [geometry.edge["GatPoly"], geometry.edge["Metal1"], geometry.edge["Metal2"], geometry.edge["Activ"]]
     area = [Rect(edge, -10_000, width - edge, height + 10_000) for edge in margin]
@@ -106,13 +121,21 @@ def terminals(router, placement, net):
     groups, sites = [], set()
     for row in placement.junctions.values():
         for junction in row:
-            if junction.net == net and junction.kind == "contacted":
+            if junction.net == net and junction.kind == "contacted" and junction.strap:
+                groups.append(router.nodes_on(METAL1, junction.strap, net))
+            elif junction.net == net and junction.kind == "contacted":
                 nodes = router.site_nodes(junction, net)
                 groups.append(nodes)
                 sites |= nodes
     for gate in placement.gates:
         for stripe in gate.stripes:
-            if stripe.net == net:
+            if stripe.net != net:
+                continue
+            # a split column's halves carry their own contacts, placed with them
+            kinds = [kind for kind in gate.landings if gate.nets.get(kind) == net]
+            if kinds:
+                groups.append(router.nodes_on(METAL1, gate.landings[kinds[0]], net))
+            else:
                 groups.append(router.nodes_on(POLY, stripe.rect, net))
     for shape in placement.shapes:
         if shape.role == "rail" and shape.net == net:
@@ -169,8 +192,10 @@ def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
     routes, found = router.negotiate(order, groups, sites, pins, set(layers), PASSES)
     if found:
         worst = max(found, key=lambda net: len(found[net]))
-        raise RouteError(worst, f"still too close to other nets after {PASSES} passes, on {', '.join(sorted(found))}")
-    router.fill([junction for row in placement.junctions.values() for junction in row if junction.kind == "contacted"])
+        error = RouteError(worst, f"still too close to other nets after {PASSES} passes, on {', '.join(sorted(found))}")
+        error.conflicts = len(found)
+        raise error
+    router.fill([junction for row in placement.junctions.values() for junction in row if junction.kind == "contacted" and not junction.strap])
 
     # area rules, then every space again
     placement.shapes += router.grow()
@@ -180,8 +205,8 @@ def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
     return router, routes
 
 
-def widenings(placement, net, geometry):
-    """Room to try: one junction at a time, nearest the failing net first, then at the cell's ends."""
+def rooms(placement, net, room, grid):
+    """Where to put room: each gap between gates, nearest the failing net first, the cell end nearest it, the other end, both ends."""
     spots = [stripe.rect.centre[0] for gate in placement.gates for stripe in gate.stripes if stripe.net == net]
     spots += [junction.x for row in placement.junctions.values() for junction in row if junction.net == net]
     middle = sum(spots) / len(spots) if spots else placement.width / 2
@@ -190,12 +215,10 @@ def widenings(placement, net, geometry):
     stacked = {junction.x for row in placement.junctions.values() for junction in row if junction.kind == "stacked"}
     columns = [column for column in range(1, len(gates)) if not any(gates[column - 1].x < x < gates[column].x for x in stacked)]
     columns.sort(key=lambda column: (abs((gates[column - 1].x + gates[column].x) / 2 - middle), column))
-    ends = sorted(["left", "right"], key=lambda side: abs((0 if side == "left" else placement.width) - middle))
-    found = []
-    for amount in (geometry.site, 2 * geometry.site):
-        found += [{column: amount} for column in columns] + [{side: amount} for side in ends]
-    found += [{"left": amount, "right": amount} for amount in range(geometry.site, (EXTRA_SITES + 1) * geometry.site, geometry.site)]
-    return found
+    found = [{column: room} for column in columns]
+    found += [{"left": room}, {"right": room}] if middle < placement.width / 2 else [{"right": room}, {"left": room}]
+    half = room // 2 // grid * grid
+    return found + [{"left": half, "right": room - half}]
 
 
 def check_inner(subckt, entry, placement):
@@ -207,43 +230,138 @@ def check_inner(subckt, entry, placement):
                              "diffusion shared by two stacked gates, with no contact or Metal1 to carry its label")
 
 
-def synthesise(subckt, entry, rules, row, log=None):
+def pass_nets(subckt, entry):
+    """Diffusion nets of pass devices: the diffusion inputs and what each device on one reaches across its channel.
+
+    Their junctions keep one contact at least and give up the rest where a crossing needs the room.
+    """
+    found = set(entry.diffusion)
+    for device in subckt.devices:
+        if {device.drain, device.source} & set(entry.diffusion):
+            found |= {device.drain, device.source}
+    return frozenset(found - set(SUPPLY_PORTS))
+
+
+def metal1_length(routes):
+    return sum(max(shape.rect.width, shape.rect.height) for route in routes.values() for shape in route.shapes
+               if shape.layer == "Metal1" and shape.role == "wire")
+
+
+def attempt(job):
+    """Place one candidate and route it: a worker's whole task, returning what pickles."""
+    name, arrangement, fingers, ports, geometry, slack, variant, layers, passing = job
+    placement = place(name, arrangement, fingers, ports, geometry, slack=slack, variant=variant, passing=passing)
+    try:
+        router, routes = route_cell(placement, geometry, ports, layers)
+    except RouteError as error:
+        return {"routed": False, "net": error.net, "error": str(error), "width": placement.width,
+                "conflicts": getattr(error, "conflicts", len(ports) + 1)}
+    metal2 = sum(1 for route in routes.values() for shape in route.shapes if shape.layer == "Metal2" and shape.role == "wire")
+    return {"routed": True, "placement": placement, "routes": routes, "metal1": metal1_length(routes), "metal2": metal2,
+            "width": placement.width, "passes": router.passes}
+
+
+def candidates(subckt, entry, fingers, geometry, passing):
+    """(least width, arrangement number, variant, arrangement, placement) of every arrangement and split-column layout, narrowest first."""
+    found, refused = [], None
+    for number, arrangement in enumerate(arrangements(fingers, ARRANGEMENTS)):
+        for variant in range(VARIANTS):
+            placement = place(subckt.name, arrangement, fingers, subckt.ports, geometry, variant=variant, passing=passing)
+            if placement is None:
+                break
+            try:
+                check_inner(subckt, entry, placement)
+            except ForgeError as error:
+                refused = refused or error
+                continue
+            found.append((placement.width, number, variant, arrangement, placement))
+    if not found:
+        raise refused
+    return sorted(found, key=lambda item: item[:3])
+
+
+def run(jobs, workers):
+    if not jobs:
+        return []
+    if workers > 1 and len(jobs) > 1:
+        # Workers ignore SIGINT, so Ctrl-C stops the search here once instead of printing a traceback per worker.
+        with multiprocessing.get_context("fork").Pool(min(workers, len(jobs)), signal.signal, (signal.SIGINT, signal.SIG_IGN)) as pool:
+            return pool.map(attempt, jobs)
+    return [attempt(job) for job in jobs]
+
+
+def synthesise(subckt, entry, rules, row, log=None, workers=None):
     lengths = {round(device.l * 1000) for device in subckt.devices}
     if len(lengths) != 1:
         raise ForgeError(f"{subckt.path}: every device of a row cell must have one gate length, found {sorted(lengths)}")
     geometry = Geometry(rules, row, lengths.pop())
     bands = {"nmos": geometry.nmos[1] - geometry.nmos[0], "pmos": geometry.pmos[1] - geometry.pmos[0]}
     fingers = fold(subckt, bands, geometry.grid)
-    arrangement = arrange(fingers)
     directions = directions_of(subckt, entry)
+    workers = workers or len(os.sched_getaffinity(0))
+    passing = pass_nets(subckt, entry)
+    diffusion = frozenset(net for device in subckt.devices for net in (device.drain, device.source))
+    found = candidates(subckt, entry, fingers, geometry, passing)
+    least = found[0][0]
+    arrangements_of = {(number, variant): arrangement for _, number, variant, arrangement, _ in found}
+    placements = {(number, variant): placement for _, number, variant, _, placement in found}
+    tried, failing = [], {}
 
-    # Metal2 only once no placement routes on GatPoly and Metal1
-    tried, result, first = [], None, None
-    for layers in ((POLY, METAL1), (POLY, METAL1, METAL2)):
-        attempts = [{}]
-        while attempts and result is None:
-            slack = attempts.pop(0)
-            placement = place(subckt.name, arrangement, fingers, subckt.ports, geometry, slack=slack)
-            if not tried:
-                check_inner(subckt, entry, placement)
-            try:
-                router, routes = route_cell(placement, geometry, subckt.ports, layers)
-                result = placement, router, routes
-            except RouteError as error:
-                tried.append((slack, str(error)))
+    def route(batch, layers):
+        """Route a batch of (key, slack, contacts) in parallel: the outcome with the fewest Metal2 segments, then the
+        shortest Metal1, then the first, and its job; or None."""
+        jobs = [(subckt.name, arrangements_of[key], fingers, subckt.ports, geometry, slack, key[1], layers, contacts)
+                for key, slack, contacts in batch]
+        outcomes = run(jobs, workers)
+        tried.extend(zip([key for key, _, _ in batch], outcomes))
+        for (key, slack, contacts), outcome in zip(batch, outcomes):
+            if not outcome["routed"]:
+                failing.setdefault(key, outcome)
                 if log:
-                    print(f"{subckt.name}: {error} (slack {slack or 'none'})", file=log)
-                if slack == {}:
-                    first = first or error
-                    attempts += widenings(placement, error.net, geometry)
+                    print(f"{subckt.name}: {outcome['error']} (arrangement {key[0]}, variant {key[1]}, slack {slack or 'none'}"
+                          f"{', contacts filled after routing' if contacts is diffusion else ''}"
+                          f"{', Metal2 allowed' if METAL2 in layers else ''})", file=log)
+        routed = [(outcome["metal2"], outcome["metal1"], index, outcome, job)
+                  for index, (outcome, job) in enumerate(zip(outcomes, jobs)) if outcome["routed"]]
+        return min(routed, key=lambda item: item[:3])[3:] if routed else None
+
+    def places(key, room):
+        return rooms(placements[key], failing[key]["net"] if key in failing else None, room, geometry.grid)
+
+    def batches(ranked):
+        """Each batch of the search in turn, given the candidates carried on, best first."""
+        # both ends at once is where the spare room already is
+        spare = {key: places(key, placements[key].spare)[:-1] for key in ranked if placements[key].spare}
+        yield [(key, room, passing) for key in ranked for room in spare.get(key, [])]
+        yield [(key, room, diffusion) for key in ranked for room in [{}] + spare.get(key, [])]
+        for extra in range(1, WIDENINGS + 1):
+            width = least + extra * geometry.site
+            wider = {key: places(key, width - placements[key].width)[0] for key in ranked}
+            yield [(key, wider[key], passing) for key in ranked] + [(key, wider[key], diffusion) for key in ranked]
+
+    # Every candidate at the least width is routed as placed; the fewest conflicting nets then pick the ones carried on.
+    narrowest = [(number, variant) for placed, number, variant, _, _ in found if placed == least][:PLACED]
+    result = route([(key, {}, passing) for key in narrowest], (POLY, METAL1))
+    ranked = sorted(narrowest, key=lambda key: (failing[key]["conflicts"], narrowest.index(key)))[:CARRIED] if not result else []
+    for layers in ((POLY, METAL1), (POLY, METAL1, METAL2)):
         if result:
             break
+        if METAL2 in layers:
+            result = route([(key, {}, passing) for key in ranked], layers)
+        for batch in batches(ranked):
+            if result:
+                break
+            result = route(batch, layers)
     if result is None:
+        first = next(outcome["error"] for _, outcome in tried)
         raise ForgeError(f"{subckt.path}: {subckt.name} does not route after {len(tried)} placements; first: {first}")
-    placement, router, routes = result
+
+    outcome, job = result
     from .finish import finish
 
-    cell = finish(subckt, entry, placement, geometry, routes, directions, arrangement)
+    cell = finish(subckt, entry, outcome["placement"], geometry, outcome["routes"], directions, job[1])
+    cell.attempts = len(tried)
+    cell.arrangements = len({key[0] for key, _ in tried})
     check_pins(cell, rules=rules, row_pitch_nm=TRACK_Y)
     return cell
 
@@ -316,15 +434,9 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
     out = Path(out)
     output.prepare(out)
     jobs = [(path, rules, template_path, catalogue_file) for path in paths]
-    workers = min(len(jobs), len(os.sched_getaffinity(0)))
 
-    # cells are routed in worker processes and drawn here, so gdsfactory is imported once
-    if workers > 1:
-        # Workers ignore SIGINT, so Ctrl-C stops the build here once instead of printing a traceback per worker.
-        with multiprocessing.get_context("fork").Pool(workers, signal.signal, (signal.SIGINT, signal.SIG_IGN)) as pool:
-            results = pool.map(synth_or_error, jobs)
-    else:
-        results = [synth_or_error(job) for job in jobs]
+    # one cell at a time, each searching its placements in worker processes, and all drawn here, so gdsfactory is imported once
+    results = [synth_or_error(job) for job in jobs]
 
     cells, failures = [], []
     for path, result in zip(paths, results):
@@ -344,8 +456,13 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
             continue
         cells.append(result)
         figures = result.figures()
-        print(f"{result.name}: {figures['width_sites']} sites, {figures['area_um2']:.4f} um2, "
-              f"{figures['metal2_segments']} Metal2 segments, stack gate spaces {figures['stack_gate_spaces_nm']} nm")
+        width, height = kit.cell_size(result.entry.neighbour)
+        given_up = ", ".join(f"{net} {count}" for net, count in figures["contacts_given_up"].items()) or "none"
+        print(f"{result.name}: {figures['width_sites']} sites, {figures['area_um2']:.4f} um2 "
+              f"({figures['area_um2'] / (width * height):.2f} of {result.entry.neighbour}), "
+              f"{figures['metal2_segments']} Metal2 segments, {figures['arrangements_tried']} arrangements in "
+              f"{figures['placements_routed']} placements, contacts given up: {given_up}, "
+              f"stack gate spaces {figures['stack_gate_spaces_nm']} nm")
 
     # one line per failed cell
     if failures:

@@ -356,3 +356,14 @@ deck = "main"
 file = "geometry/3_1_offgrid.drc"
 line = 36
 description = "Drawing grid of every shape (sg13g2_tech_default.json key grid)"
+
+[rule."pSD.c"]
+value = 0.18
+unit = "um"
+check = "enclosure"
+limit = "min"
+layers = ["pSD", "Activ", "NWell"]
+deck = "maximal"
+file = "sg13g2_maximal.drc"
+line = 2162
+description = "Min. pSD enclosure of P+Activ in NWell = 0.18"

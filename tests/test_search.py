@@ -1,0 +1,182 @@
+import random
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ifmux_forge import catalogue, netlist, synthesis, template
+from ifmux_forge.errors import ForgeError
+from ifmux_forge.fold import fold
+from ifmux_forge.order import arrangements
+from ifmux_forge.route import METAL2
+from ifmux_forge.rules import Rules
+
+ROOT = Path(__file__).resolve().parents[1]
+RULES = Rules.load(ROOT / "rules/sg13g2.toml")
+ROW = template.load(ROOT / "templates/sg13g2_row.toml")
+
+
+def inputs(name):
+    path = ROOT / f"cells/{name}.cir"
+    return netlist.read(path, RULES), catalogue.entry_for(path, ROOT / "cells/catalogue.toml")
+
+
+@pytest.fixture
+def finished(monkeypatch):
+    """finish and the pin check replaced, so a test sees which outcome the search chose."""
+    import ifmux_forge.finish
+
+    monkeypatch.setattr(ifmux_forge.finish, "finish", lambda subckt, entry, placement, *rest: SimpleNamespace(chosen=placement))
+    monkeypatch.setattr(synthesis, "check_pins", lambda *args, **kwargs: None)
+
+
+def scripted(monkeypatch, answer):
+    """attempt replaced by answer(number of the call, job); every job is recorded."""
+    jobs = []
+
+    def attempt(job):
+        jobs.append(job)
+        return answer(len(jobs) - 1, job)
+
+    monkeypatch.setattr(synthesis, "attempt", attempt)
+    return jobs
+
+
+def failed(number, job):
+    return {"routed": False, "net": "Z", "error": f"net Z: attempt {number} failed", "width": 0, "conflicts": 3}
+
+
+def routed(marker, length, metal2=0):
+    return {"routed": True, "placement": marker, "routes": {}, "metal1": length, "metal2": metal2}
+
+
+def width_of(job):
+    name, arrangement, fingers, ports, geometry, slack, variant = job[:7]
+    return synthesis.place(name, arrangement, fingers, ports, geometry, slack=slack, variant=variant).width
+
+
+# bounds
+
+def test_search_stops_after_its_counts(monkeypatch):
+    jobs = scripted(monkeypatch, failed)
+    subckt, entry = inputs("fsf1_1")
+    with pytest.raises(ForgeError, match="does not route after"):
+        synthesis.synthesise(subckt, entry, RULES, ROW, workers=1)
+
+    # the least width as placed, then per layer set: each carried candidate with its spare room in every gap and at
+    # either end, the same with filled contacts and as placed, and both ways at each wider width; Metal2 first as placed
+    carried, widenings = synthesis.CARRIED, synthesis.WIDENINGS
+    geometry = synthesis.Geometry(RULES, ROW, 130)
+    fingers = fold(subckt, {"nmos": 760, "pmos": 1135}, RULES.nm("grid"))
+    found = synthesis.candidates(subckt, entry, fingers, geometry, synthesis.pass_nets(subckt, entry))
+    narrowest = min(synthesis.PLACED, sum(1 for item in found if item[0] == found[0][0]))
+    places = max(len(item[3].columns) for item in found) - 1 + 2
+    assert narrowest < len(jobs) <= narrowest + 2 * carried * (2 * places + 1 + 2 * widenings) + carried
+    assert len({(id(job[1]), job[6]) for job in jobs[narrowest:]}) == carried
+    layers = [METAL2 in job[7] for job in jobs]
+    assert layers == sorted(layers)
+    assert any(layers) and not all(layers)
+
+
+def test_metal2_only_after_two_sites_fail(monkeypatch, finished):
+    jobs = scripted(monkeypatch, lambda number, job: routed(job, 1) if METAL2 in job[7] else failed(number, job))
+    subckt, entry = inputs("einvn_1")
+    chosen = synthesis.synthesise(subckt, entry, RULES, ROW, workers=1)
+    widths = sorted({width_of(job) for job in jobs if METAL2 not in job[7]})
+    assert len(widths) == synthesis.WIDENINGS + 1
+    assert widths[1] - widths[0] == widths[2] - widths[1] == ROW_SITE
+    assert METAL2 in chosen.chosen[7]
+
+
+ROW_SITE = round(ROW.site_width * 1000)
+
+
+# choice among routed placements
+
+@pytest.mark.parametrize("lengths, expected", [((900, 700), 1), ((700, 900), 0), ((800, 800), 0)])
+def test_shortest_metal1_wins_then_order(monkeypatch, finished, lengths, expected):
+    scripted(monkeypatch, lambda number, job: routed(number, lengths[number]) if number < len(lengths) else failed(number, job))
+    subckt, entry = inputs("fsf1_1")
+    assert synthesis.synthesise(subckt, entry, RULES, ROW, workers=1).chosen == expected
+
+
+@pytest.mark.parametrize("segments, expected", [((3, 1), 1), ((1, 3), 0)])
+def test_fewest_metal2_segments_win_before_metal1(monkeypatch, finished, segments, expected):
+    lengths = (500, 900) if expected else (900, 500)
+    scripted(monkeypatch, lambda number, job: routed(number, lengths[number], segments[number]) if number < 2 else failed(number, job))
+    subckt, entry = inputs("fsf1_1")
+    assert synthesis.synthesise(subckt, entry, RULES, ROW, workers=1).chosen == expected
+
+
+def test_narrowest_width_wins(monkeypatch, finished):
+    """Filled contacts at the least width beat a shorter route one site wider."""
+    def answer(number, job):
+        if width_of(job) > least[0]:
+            return routed("wider", 1)
+        if job[8] != jobs[0][8] and not job[5]:
+            return routed("least", 10_000)
+        return failed(number, job)
+
+    def first(number, job):
+        if not least:
+            least.append(width_of(job))
+        return answer(number, job)
+
+    least = []
+    jobs = scripted(monkeypatch, first)
+    subckt, entry = inputs("fsf1_1")
+    assert synthesis.synthesise(subckt, entry, RULES, ROW, workers=1).chosen == "least"
+
+
+def test_full_contact_columns_win_over_filled(monkeypatch, finished):
+    """At one width, a placement with every junction's contacts comes before a shorter one whose contacts were filled in."""
+    def answer(number, job):
+        if job[5] and job[8] == jobs[0][8]:
+            return routed("full", 900)
+        if job[8] != jobs[0][8]:
+            return routed("filled", 100)
+        return failed(number, job)
+
+    jobs = scripted(monkeypatch, answer)
+    subckt, entry = inputs("fsf1_1")
+    assert synthesis.synthesise(subckt, entry, RULES, ROW, workers=1).chosen == "full"
+
+
+def test_carried_candidates_have_fewest_conflicts(monkeypatch):
+    """The candidates carried past the least width are those whose first routing left the fewest conflicting nets."""
+    def answer(number, job):
+        outcome = failed(number, job)
+        outcome["conflicts"] = 1 if number in (5, 2) else 4
+        return outcome
+
+    jobs = scripted(monkeypatch, answer)
+    subckt, entry = inputs("fsf1_1")
+    with pytest.raises(ForgeError):
+        synthesis.synthesise(subckt, entry, RULES, ROW, workers=1)
+    first = jobs[:synthesis.PLACED]
+    later = {(id(job[1]), job[6]) for job in jobs[synthesis.PLACED:]}
+    keys = [(id(job[1]), job[6]) for job in first]
+    assert keys[2] in later and keys[5] in later
+    assert len(later) == synthesis.CARRIED
+
+
+# determinism
+
+def test_arrangements_ignore_input_order():
+    subckt, _ = inputs("fsf1_1")
+    fingers = fold(subckt, {"nmos": 760, "pmos": 1135}, RULES.nm("grid"))
+    reference = arrangements(fingers)
+    shuffled = list(fingers)
+    random.Random(7).shuffle(shuffled)
+    for other in (arrangements(fingers[::-1]), arrangements(shuffled)):
+        assert [one.columns for one in other] == [one.columns for one in reference]
+
+
+def test_same_cell_with_one_or_four_workers():
+    path = ROOT / "tests/cases/generator_folded_output.cir"
+    subckt = netlist.read(path, RULES)
+    entry = catalogue.entry_for(path, ROOT / "tests/cases/generator_catalogue.toml")
+    cells = [synthesis.synthesise(subckt, entry, RULES, ROW, workers=workers) for workers in (1, 4)]
+    drawn = [sorted((shape.layer, shape.net or "", str(shape.rect)) for shape in cell.shapes) for cell in cells]
+    assert drawn[0] == drawn[1]
+    assert cells[0].attempts == cells[1].attempts > 1

@@ -6,15 +6,16 @@ with full-swing gate diffusion input (FS-GDI), and the tri-state cells that a mu
 They are drawn in the kit's own row format (3.78 um rows on the 0.48 um `CoreSite`), so they abut
 the kit's standard cells in any flip.
 
-Each cell goes through these stages in one process:
+Each cell goes through these stages:
 
 | Stage | What it does |
 |---|---|
 | read | parses `cells/NAME.cir` and refuses bad input with the file and line |
 | fold | splits a device wider than its diffusion band into equal fingers |
-| order | finds diffusion chains by Euler trails and pairs the PMOS and NMOS gate columns |
-| place | turns the columns into gate and contact positions, looking every space up by rule name |
-| route | joins the nets on GatPoly and Metal1, and on Metal2 only where no placement routes without it, then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
+| order | finds diffusion chains by Euler trails, pairs the PMOS and NMOS gate columns, and hands over every arrangement of least cost |
+| place | turns an arrangement into gate and contact positions, looking every space up by rule name, and draws the gate contacts of split columns and the contact columns of the junctions |
+| search | places each arrangement at its least width and routes the narrowest candidates in worker processes, widening one site at a time |
+| route | joins the nets on GatPoly and Metal1, and on Metal2 only where nothing routes without it within two sites of the least width, then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
 | pins | gives each signal pin a Metal1 bar over two points of the 0.48 x 0.42 um access grid |
 | draw | writes the GDS through gdsfactory with the ihp-gdsfactory layer map, and the LEF and CDL |
 
@@ -22,6 +23,25 @@ Rule values come from `rules/sg13g2.toml`, which `ifmux-forge rules --from-kit` 
 kit's KLayout DRC deck, and the rails, ties, well and implant edges come from
 `templates/sg13g2_row.toml`, which `ifmux-forge template --from-kit` measures on four kit cells.
 Both files are generated and committed; neither is edited by hand.
+
+A column whose PMOS and NMOS gates are different nets (a split column, as in every pass pair) has
+its poly cut between the bands, and Place draws a gate contact for each half. Where the channel
+between the bands holds both pads, they sit one above the other. In a full-height channel of
+0.73 um they do not, so each pad moves sideways until its corner clears the other half's strap,
+and the neighbouring gate moves to 0.695 um with the kit's values. A half whose neighbour column
+carries the same gate net can instead be joined to it by GatPoly beyond the band, so that only
+the other half needs a contact in the channel. Every junction gets the contacts its band holds
+under one Metal1 strap, except on the nets of pass devices (a diffusion input and what each device
+on one reaches), which keep one contact and get the rest after routing wherever they fit.
+
+The search is bounded by counts. Up to 24 arrangements of least cost are placed with up to three
+layouts of their split columns, and up to 16 of those at the least width are routed in parallel,
+eight negotiation passes each. The two that left the fewest conflicting nets are carried on: with
+the spare room of the cell's ends moved to a gap between gates or to either end, with contacts
+filled in after routing instead of full columns, and then one and two sites wider. The first of
+these steps that routes wins, and within it the fewest Metal2 segments, the shortest Metal1 and
+then the order stage's order, so a rebuild gives the same cell with any number of workers. Only
+when all of that fails are the same steps run with Metal2.
 
 Every value derived from a rule is on the 5 nm grid. Half widths, margins and clearances are
 rounded outward, so a table with M1.a = 0.165 draws 0.170 wires at a 0.350 pitch, and exact sizes
@@ -38,6 +58,7 @@ Every refusal is one `ifmux-forge: FILE[:LINE]: ...` line and exit 1, found befo
 | netlist | l is below Gat.a, a finger is narrower than Act.a, w or l is off the grid, or a value is not a plain SPICE number (digits, an exponent and at most one scale suffix such as u or meg) |
 | netlist | w times m is above 20 um, ng times m or the folded finger count is above 16, or l is above 1 um (the kit's largest cell, sg13g2_buf_16, has w = 17.92u and ng = 16) |
 | netlist | an inner net reaches only gates, or only one device terminal |
+| netlist | a column's PMOS and NMOS gates are different nets and the channel between their bands can't hold a contact for each |
 | catalogue | the file is not UTF-8 TOML, a field has the wrong type, or an output, diffusion pin or inner node does not fit the netlist; an inner node must reach a contact, not only a stack |
 | `--out` | it or one of its `gds`, `lef` and `cdl` folders can't be a writable folder |
 
@@ -64,8 +85,13 @@ make          # Python 3.12 environment, every cell built under build/, netlists
 make check    # unit tests, a rebuild from source, and the library sign-off
 ```
 
-`make cells` builds every cell of the catalogue in one process into `build/gds`, `build/lef` and
-`build/cdl`. One cell can be built alone:
+`make cells` builds every cell of the catalogue into `build/gds`, `build/lef` and `build/cdl`, one
+cell at a time with its placements routed on every core, and prints each cell's sites, area
+against its kit neighbour, Metal2 segments, placements tried and any contacts given up.
+`make cases` does the same for the synthesiser's own pass-gate cases in `tests/cases/` (a
+transmission-gate pair, the GDI multiplexer core and a folded output stage) into `build/cases`,
+and runs drc, lvs, lef and abutment on them with `signoff/cases.toml`. The cases are test inputs
+and never library cells. `doc/figures.rst` keeps the figures of both. One cell can be built alone:
 
 ```
 ifmux-forge synth cells/fsf1_1.cir --rules rules/sg13g2.toml --out build/
