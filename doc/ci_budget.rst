@@ -5,9 +5,9 @@ CI must end within 60 minutes on a machine with 2 cores, so every stage has a bu
 cores. ``.ci/run`` prints the minutes of each stage as it ends, and every change that adds work
 to CI is timed again with ``taskset -c 0,1`` before it lands.
 
-The measured column is one run of ``.ci/run`` on a clean clone of commit 6f60267, with an empty
-HOME, under ``taskset -c 0,1``. It ran 334 unit tests, built ifx_einvn_1 and ifx_fsf1_1 and took
-3.9 minutes in all.
+The measured column is one run of ``.ci/run`` on a clean clone of commit 4819a2b, with an empty
+HOME, under ``taskset -c 0,1``. It ran 377 unit tests (and two expected failures that stand for
+listed misses), built ifx_einvn_1 and ifx_fsf1_1 and took 7.2 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -18,10 +18,10 @@ HOME, under ``taskset -c 0,1``. It ran 334 unit tests, built ifx_einvn_1 and ifx
      - Measured (min)
    * - environment and unit tests
      - 5
-     - 0.5 + 1.5
+     - 0.6 + 3.7
    * - cells and extraction
      - 4
-     - 1.3 + 0.0
+     - 2.3 + 0.0
    * - Liberty at two corners, views
      - 20
      - not built yet
@@ -33,8 +33,14 @@ HOME, under ``taskset -c 0,1``. It ran 334 unit tests, built ifx_einvn_1 and ifx
      - 0.6
    * - total
      - 57
-     - 3.9
+     - 7.2
 
-The unit tests synthesise both cells once per run, ifx_einvn_1 twice more (once through the
-string form of the API and once with M1.a = 0.165), and ``make cells`` routes each cell in a
-worker process of its own before drawing them all in one process, so gdsfactory is imported once.
+The unit tests synthesise both cells once per run, ifx_einvn_1 once more with M1.a = 0.165, and
+the folded output case twice (with one and with four workers). ``make cells`` builds one cell at a
+time, each routing its candidate placements in one worker process per core, and draws them all in
+one process, so gdsfactory is imported once. The placement search is most of both stages: on one
+core ifx_einvn_1 takes about 54 s and ifx_fsf1_1 about 178 s (``doc/figures.rst``).
+
+``make cases`` is not part of CI. It took 5.4 minutes in all on four cores, sign-off included, with
+15.7 minutes of processor time, in the run that ``doc/figures.rst`` reports. On 2 cores that is
+about 8 minutes, which the budget above can't hold as the search stands.

@@ -248,3 +248,23 @@ def test_growth_blocked(rules):
     made, _ = own_net(rules, [], [pad], walls)
     with pytest.raises(RouteError, match=r"^net N: a Metal1 island of 0\.0416 um2 .* can't grow to 0\.09 um2"):
         made.grow()
+
+
+def test_conflict_count_agrees_with_the_spacing_test(rules):
+    """The router's unrolled count gives what too_close and space give shape by shape, wide Metal1 included."""
+    import random
+
+    draw = random.Random(11)
+    wall, _ = router(rules)
+    others = []
+    for index in range(60):
+        left, bottom = draw.randrange(0, 3000, 5), draw.randrange(0, 3000, 5)
+        rect = Rect(left, bottom, left + draw.choice((160, 200, 320, 600)), bottom + draw.choice((160, 200, 320, 600)))
+        net = f"n{index % 5}"
+        wall.enter(Shape("Metal1", rect, net, "wire"))
+        others.append((rect, net))
+    for _ in range(200):
+        left, bottom = draw.randrange(-200, 3200, 5), draw.randrange(-200, 3200, 5)
+        rect = Rect(left, bottom, left + draw.choice((160, 330)), bottom + draw.choice((160, 330)))
+        expected = sum(1 for other, owner in others if owner != "n0" and too_close(rect, other, wall.space(METAL1, rect, other)))
+        assert wall.soft(METAL1, rect, "n0") == expected

@@ -279,6 +279,7 @@ class Router:
         return found
 
     def count_close(self, layer, rect, net):
+        # space() and too_close() written out in one loop, because this is the router's innermost step
         rules = self.rules
         space = wide_space = rules.space[layer]
         wide = rules.wide_width

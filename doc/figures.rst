@@ -1,0 +1,103 @@
+Synthesis figures
+=================
+
+These are the figures of the placement search for the two library cells and the synthesiser's own
+cases in ``tests/cases``. Sites, area, Metal2 segments, placements and contacts come from the
+lines that ``make cells`` and ``make cases`` print, in one run of each on the tree committed as
+4819a2b. The CI run of that commit printed the same lines for the two cells. The area ratio is
+against the kit neighbour that the catalogue names, from the kit's LEF. A placement is one
+arrangement and split-column layout placed at one width and routed once, and "arrangements"
+counts the distinct arrangements among them. All five pass drc, lvs, lef and abutment in
+``signoff run`` (the cases through ``make cases``).
+
+Seconds are the whole process of ``synthesis.synth`` on one netlist, without drawing, pinned to one
+core so that the search runs in a single worker: the median of three runs on this machine, made
+while other jobs ran on its other cores (``/usr/bin/time -v`` gives the same figure for one run).
+The slowest of three runs took up to 41 % longer than the fastest (case_tg_pair). The figures
+are kept here and never asserted in a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 9 16 7 8 12 12 8
+
+   * - Cell or case
+     - Sites
+     - Area (um2)
+     - Kit neighbour
+     - Ratio
+     - Metal2 segments
+     - Arrangements in placements
+     - Contacts given up
+     - Seconds
+   * - ifx_einvn_1
+     - 5
+     - 9.072
+     - sg13g2_einvn_2
+     - 0.56
+     - 0
+     - 2 in 20
+     - VDD 1, Z 2
+     - 54
+   * - ifx_fsf1_1
+     - 7
+     - 12.701
+     - sg13g2_nor2b_1
+     - 1.40
+     - 0
+     - 14 in 24
+     - A 1
+     - 178
+   * - case_folded_output
+     - 4
+     - 7.258
+     - sg13g2_inv_2
+     - 1.00
+     - 0
+     - 4 in 18
+     - VDD 1, VSS 2
+     - 26
+   * - case_gdimux_core
+     - 6
+     - 10.886
+     - sg13g2_mux2_1
+     - 0.60
+     - 2
+     - 16 in 44
+     - A0 1, mid 1
+     - 389
+   * - case_tg_pair
+     - 6
+     - 10.886
+     - sg13g2_mux2_1
+     - 0.60
+     - 16
+     - 16 in 44
+     - none
+     - 419
+
+Against the figures asked of this change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Asked
+     - Reached
+   * - ifx_fsf1_1 sites
+     - at most 6
+     - 7, its least width with one diffusion break (missed)
+   * - GatPoly and Metal1 only
+     - ifx_einvn_1, ifx_fsf1_1, the static and the transmission-gate cases
+     - all but the transmission-gate case, which needs 16 Metal2 segments (missed)
+   * - GDI multiplexer core
+     - at most 7 sites and 2 Metal2 segments
+     - 6 sites and 2 segments (met)
+   * - synthesis time
+     - under 40 s on one core each
+     - only the folded output case (missed for the other four)
+   * - contact columns
+     - full except on pass nets
+     - ifx_fsf1_1 and the transmission-gate case; ifx_einvn_1 and the folded case give up contacts on VDD, VSS and Z (missed)
+
+Every figure that is not reached has its row in ``signoff/pending``.
