@@ -115,8 +115,9 @@ class Geometry:
         self.pitch_stacked = self.length + self.gat_b
         self.pitch_stepped = self.length + 2 * self.act_c
         # PMOS diffusion also keeps pSD.c inside the implant, which overhangs the cell by less than that
-        self.edge = {"Activ": max(half_up(self.act_b, grid), self.psd_c - um(row.psd.pmos_x_overhang)), "GatPoly": half_up(self.gat_b, grid), "Metal1": half_up(self.m1_b, grid),
-                     "Cont": half_up(self.cnt_b, grid), "Metal2": half_up(self.m2_b, grid), "Via1": half_up(self.v1_b, grid)}
+        self.edge = {"Activ": max(half_up(self.act_b, grid), self.psd_c - um(row.psd.pmos_x_overhang)),
+                     "GatPoly": half_up(self.gat_b, grid), "Metal1": half_up(self.m1_b, grid), "Cont": half_up(self.cnt_b, grid),
+                     "Metal2": half_up(self.m2_b, grid), "Via1": half_up(self.v1_b, grid)}
 
     def band(self, kind, width):
         low, high = self.nmos if kind == "nmos" else self.pmos

@@ -91,9 +91,14 @@ class Index:
             for ky in range(rect.bottom // BIN - 1, rect.top // BIN + 2):
                 self.bins[kx, ky].append(item)
 
-    def near(self, rect):
+    def near(self, rect, reach=0):
+        """Every rectangle that may lie within reach of rect, and maybe others; reach must be under BIN."""
         if rect.right // BIN == rect.left // BIN and rect.top // BIN == rect.bottom // BIN:
             return self.bins.get((rect.left // BIN, rect.bottom // BIN), ())
+
+        # Each rectangle is listed one bin beyond its own, so a short one's centre bin holds all it can reach.
+        if (rect.right - rect.left) // 2 + reach < BIN and (rect.top - rect.bottom) // 2 + reach < BIN:
+            return self.bins.get(((rect.left + rect.right) // 2 // BIN, (rect.bottom + rect.top) // 2 // BIN), ())
         seen, found = set(), []
         for kx in range(rect.left // BIN, rect.right // BIN + 1):
             for ky in range(rect.bottom // BIN, rect.top // BIN + 1):
@@ -218,6 +223,8 @@ class Router:
         self.routed_cuts = {"Cont": Index(), "Via1": Index()}
         self.cache, self.moves = {}, {}
         self.counts = {}
+        self.reach = max(rules.space + (rules.wide_space, rules.contact_space, rules.via_space, rules.poly_to_diffusion,
+                                        rules.contact_to_diffusion, rules.diffusion_space))
         self.banned = set()
         for shape in shapes:
             self.fix(shape)
@@ -262,10 +269,11 @@ class Router:
         found = self.cache.get(key)
         if found is None:
             found = self.bounds[layer].contains(rect) and not any(
-                owner != net and too_close(rect, other, self.space(layer, rect, other)) for other, owner in self.fixed[layer].near(rect))
+                owner != net and too_close(rect, other, self.space(layer, rect, other))
+                for other, owner in self.fixed[layer].near(rect, self.reach))
             if found and layer == POLY:
                 found = all(not rect.overlaps(other) and rect.gap(other) >= self.rules.poly_to_diffusion
-                            for other, _ in self.diffusion.near(rect))
+                            for other, _ in self.diffusion.near(rect, self.reach))
             self.cache[key] = found
         return found
 
@@ -289,7 +297,7 @@ class Router:
                 space = wide_space
         left, bottom, right, top = rect.left, rect.bottom, rect.right, rect.top
         found = 0
-        for other, owner in self.routed[layer].near(rect):
+        for other, owner in self.routed[layer].near(rect, self.reach):
             if owner == net:
                 continue
             limit = space
@@ -312,7 +320,8 @@ class Router:
     def cut_clash(self, kind, cut, net):
         """(same net too close, other nets too close) among routed cuts of one kind."""
         space = self.rules.contact_space if kind == "Cont" else self.rules.via_space
-        owners = [owner for other, owner in self.routed_cuts[kind].near(cut.grown(space)) if other != cut and too_close(cut, other, space)]
+        owners = [owner for other, owner in self.routed_cuts[kind].near(cut.grown(space), self.reach)
+                  if other != cut and too_close(cut, other, space)]
         return net in owners, sum(1 for owner in owners if owner != net)
 
     def wire(self, layer, a, b):
@@ -339,9 +348,10 @@ class Router:
             found = None
             # Gat.d plus Cnt.d already keeps the cut 140 nm from Activ with the kit's values, which is
             # Cnt.e itself, so a lowered Cnt.e changes nothing; the test stays for a table where Cnt.e is larger.
-            if (all(cut.gap(other) >= rules.contact_space for other, _ in self.fixed_cuts["Cont"].near(cut.grown(rules.contact_space)))
+            if (all(cut.gap(other) >= rules.contact_space
+                    for other, _ in self.fixed_cuts["Cont"].near(cut.grown(rules.contact_space), self.reach))
                     and all(cut.gap(other) >= rules.contact_to_diffusion and not cut.overlaps(other)
-                            for other, _ in self.diffusion.near(cut.grown(rules.contact_to_diffusion)))
+                            for other, _ in self.diffusion.near(cut.grown(rules.contact_to_diffusion), self.reach))
                     and self.hard(POLY, pad, net)):
                 landings = [landing for landing in self.landings(cut) if self.hard(METAL1, landing, net)]
                 found = (cut, pad, landings) if landings else None
@@ -357,7 +367,8 @@ class Router:
             lowers = [rect for rect in (cut.grown(side, end), cut.grown(end, side)) if self.hard(METAL1, rect, net)]
             side, end = rules.via_metal2
             uppers = [rect for rect in (cut.grown(side, end), cut.grown(end, side)) if self.hard(METAL2, rect, net)]
-            fine = all(cut.gap(other) >= rules.via_space for other, _ in self.fixed_cuts["Via1"].near(cut.grown(rules.via_space)))
+            fine = all(cut.gap(other) >= rules.via_space
+                       for other, _ in self.fixed_cuts["Via1"].near(cut.grown(rules.via_space), self.reach))
             self.cache[key] = (cut, lowers, uppers) if fine and lowers and uppers else None
         return self.cache[key]
 
@@ -736,10 +747,12 @@ class Router:
             return False
         if any(rect.gap(other) < rules.diffusion_space for other in others):
             return False
-        poly = [other for index in (self.fixed[POLY], self.routed[POLY]) for other, _ in index.near(rect.grown(rules.poly_to_diffusion))]
+        poly = [other for index in (self.fixed[POLY], self.routed[POLY])
+                for other, _ in index.near(rect.grown(rules.poly_to_diffusion), self.reach)]
         if any(rect.overlaps(other) or rect.gap(other) < rules.poly_to_diffusion for other in poly):
             return False
-        cuts = [other for index in (self.fixed_cuts["Cont"], self.routed_cuts["Cont"]) for other, _ in index.near(rect.grown(rules.contact_to_diffusion))]
+        cuts = [other for index in (self.fixed_cuts["Cont"], self.routed_cuts["Cont"])
+                for other, _ in index.near(rect.grown(rules.contact_to_diffusion), self.reach)]
         on_poly = [cut for cut in cuts if not any(one.contains(cut) for one in activ)]
         return all(rect.gap(cut) >= rules.contact_to_diffusion for cut in on_poly)
 
