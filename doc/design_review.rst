@@ -301,8 +301,8 @@ missed, the row says so and ``signoff/pending`` holds it.
      - Counts only: 24 arrangements placed with three split-column layouts each, 16 routed at
        the least width, the 2 with the fewest conflicting nets carried on (spare room moved,
        contacts filled after routing, one and two sites wider), eight negotiation passes, then
-       the same with Metal2. The budget of 40 core-seconds a cell is met only by the folded
-       output case so far.
+       the same with Metal2. The budget of 40 core-seconds a cell is met by ifx_einvn_1 and the
+       folded output case, not yet by ifx_fsf1_1 and the pass-gate cases.
      - ``tests/test_search.py``: the bound on placements routed, Metal2 only after two
        sites, the choice by width, contacts and Metal1 length in both orders, the candidates
        carried on, one or four workers giving the same cell. Synthesis seconds per cell are in

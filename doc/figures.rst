@@ -3,8 +3,9 @@ Synthesis figures
 
 These are the figures of the placement search for the two library cells and the synthesiser's own
 cases in ``tests/cases``. Sites, area, Metal2 segments, placements and contacts come from the
-lines that ``make cells`` and ``make cases`` print, in one run of each on the tree committed as
-4819a2b. The CI run of that commit printed the same lines for the two cells. The area ratio is
+lines that ``make cells`` and ``make cases`` print, in one run of each on commit e5dc146. The
+CI run of that commit printed the same lines for the two cells, and so did the runs of 4819a2b,
+whose router was slower but drew the same layouts. The area ratio is
 against the kit neighbour that the catalogue names, from the kit's LEF. A placement is one
 arrangement and split-column layout placed at one width and routed once, and "arrangements"
 counts the distinct arrangements among them. All five pass drc, lvs, lef and abutment in
@@ -13,7 +14,7 @@ counts the distinct arrangements among them. All five pass drc, lvs, lef and abu
 Seconds are the whole process of ``synthesis.synth`` on one netlist, without drawing, pinned to one
 core so that the search runs in a single worker: the median of three runs on this machine, made
 while other jobs ran on its other cores (``/usr/bin/time -v`` gives the same figure for one run).
-The slowest of three runs took up to 41 % longer than the fastest (case_tg_pair). The figures
+The slowest of three runs took up to 54 % longer than the fastest (ifx_einvn_1). The figures
 are kept here and never asserted in a test.
 
 .. list-table::
@@ -37,7 +38,7 @@ are kept here and never asserted in a test.
      - 0
      - 2 in 20
      - VDD 1, Z 2
-     - 54
+     - 33
    * - ifx_fsf1_1
      - 7
      - 12.701
@@ -46,7 +47,7 @@ are kept here and never asserted in a test.
      - 0
      - 14 in 24
      - A 1
-     - 178
+     - 126
    * - case_folded_output
      - 4
      - 7.258
@@ -55,7 +56,7 @@ are kept here and never asserted in a test.
      - 0
      - 4 in 18
      - VDD 1, VSS 2
-     - 26
+     - 18
    * - case_gdimux_core
      - 6
      - 10.886
@@ -64,7 +65,7 @@ are kept here and never asserted in a test.
      - 2
      - 16 in 44
      - A0 1, mid 1
-     - 389
+     - 266
    * - case_tg_pair
      - 6
      - 10.886
@@ -73,7 +74,7 @@ are kept here and never asserted in a test.
      - 16
      - 16 in 44
      - none
-     - 419
+     - 275
 
 Against the figures asked of this change:
 
@@ -95,7 +96,7 @@ Against the figures asked of this change:
      - 6 sites and 2 segments (met)
    * - synthesis time
      - under 40 s on one core each
-     - only the folded output case (missed for the other four)
+     - ifx_einvn_1 and the folded output case (missed for the other three)
    * - contact columns
      - full except on pass nets
      - ifx_fsf1_1 and the transmission-gate case; ifx_einvn_1 and the folded case give up contacts on VDD, VSS and Z (missed)
