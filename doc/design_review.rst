@@ -299,14 +299,14 @@ missed, the row says so and ``signoff/pending`` holds it.
      - The search had no bound that fits the stage budget.
      - high
      - Counts only: 24 arrangements placed with three split-column layouts each, 16 routed at
-       the least width, the 2 with the fewest conflicting nets carried on (spare room moved,
-       contacts filled after routing, one and two sites wider), eight negotiation passes, then
-       the same with Metal2. The budget of 40 core-seconds a cell is met by ifx_einvn_1 and the
-       folded output case, not yet by ifx_fsf1_1 and the pass-gate cases.
+       the least width, the 2 with the fewest conflicting nets carried on (spare room moved, one
+       and two sites wider, beside the candidates placed that wide), eight negotiation passes,
+       then the same with Metal2. The budget of 40 core-seconds a cell is not met by ifx_fsf1_1
+       and the pass-gate cases.
      - ``tests/test_search.py``: the bound on placements routed, Metal2 only after two
-       sites, the choice by width, contacts and Metal1 length in both orders, the candidates
-       carried on, one or four workers giving the same cell. Synthesis seconds per cell are in
-       ``doc/figures.rst``.
+       sites, the choice by width, Metal2 segments and Metal1 length in both orders, the
+       candidates carried on, one or four workers giving the same cell. Synthesis seconds per
+       cell are in ``doc/figures.rst``.
    * - 17
      - Snapping alone breaks DRC for an odd width: M1.a = 0.165 gives a 0.160 wire, or a 0.175
        space with the mesh unchanged.
@@ -316,3 +316,72 @@ missed, the row says so and ``signoff/pending`` holds it.
        of that pitch, rounded up to the grid.
      - ``tests/test_grid.py``: einvn_1 drawn with M1.a = 0.165 has every shape on the grid, every
        Metal1 wire at least 0.165 um and every Metal1 gap at least M1.b
+
+Review of the search as built
+-----------------------------
+
+One reviewer who had no part in the change read the issue, the plan and this repository's
+description of the search, and checked its points in the source by reading. Nothing was run for
+the review. Its findings, and what we did:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - Two split columns side by side on TE_B over TE could each join their TE_B half to the
+       other, which leaves TE_B with no contact. All four join choices tie on width, so the
+       double join could be the one placed.
+     - high
+     - A half joins only a neighbour half that has its own contact or is a plain stripe, and
+       layouts are ranked by their whole extent, pads included, instead of the gate span.
+     - ``tests/test_split.py``: every layout of ``split_side_by_side.cir`` contacts both nets
+   * - S2
+     - Only candidates at exactly the least width were routed as placed. The widened steps
+       carried two candidates and never tried an arrangement whose own least width was one or
+       two sites more.
+     - high
+     - Each widened step also routes the first two candidates placed that wide.
+     - ``tests/test_search.py``: the bound on placements routed
+   * - S3
+     - The counts are not derived from the stage budget. The transmission-gate case routes 32
+       placements, most of them Metal1 attempts that can't remove a crossing.
+     - high
+     - None yet. The budget of 40 core-seconds a cell is a listed miss.
+     - ``doc/figures.rst``; row ``ifmux:figure:synthesis_seconds``
+   * - S4
+     - The search gave up supply and output contacts (VDD and Z of ifx_einvn_1) to reach the
+       least width, which the plan allows only on pass nets.
+     - medium
+     - Contacts are filled after routing on pass nets alone. ifx_einvn_1 is now 6 sites with
+       every contact, where it was 5 sites with three contacts given up.
+     - ``tests/test_contacts.py`` on both drawn cells
+   * - S5
+     - Metal2 is tried only after Metal1 fails within two sites, for pass-gate cells too, and
+       the cell reports a count of Metal2 segments, not each segment.
+     - medium
+     - None yet; listed as a miss.
+     - row ``ifmux:review:pass_gate_metal2``
+   * - S6
+     - A placement that routes every net and then fails the last spacing test had no conflict
+       count, so it ranked last and was never carried on.
+     - medium
+     - That failure now counts the nets it names.
+     - by reading; no unit test
+   * - S7
+     - Above 64 combinations of split-column layouts only the first layout of each column is
+       placed, so joins are never tried in cells with many split columns.
+     - low
+     - None yet; no drawn cell comes near 64.
+     - none
+   * - S8
+     - The order stage keeps up to 4000 covers per row and aligns every pair, which may be slow
+       and arbitrary for ifx_gdimux4_1.
+     - medium
+     - None yet; it matters when that cell is drawn.
+     - none

@@ -45,11 +45,7 @@ def test_figures_list_every_contact_given_up(request, fixture):
     assert given_up(cell) == cell.short
 
 
-@pytest.mark.parametrize("fixture, name", [
-    pytest.param("einvn", "einvn_1", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss ifmux:figure:contact_columns: at 5 sites VDD and Z give up contacts")),
-    ("fsf1", "fsf1_1"),
-])
+@pytest.mark.parametrize("fixture, name", [("einvn", "einvn_1"), ("fsf1", "fsf1_1")])
 def test_only_pass_nets_give_up_contacts(request, fixture, name):
     assert set(given_up(request.getfixturevalue(fixture))) <= pass_nets(name)
 

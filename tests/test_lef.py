@@ -109,7 +109,8 @@ def test_obs_is_the_inner_metal1(einvn, einvn_lef):
 
 def test_size_is_the_cell(einvn, einvn_lef):
     size, _, _ = read_lef(einvn_lef)
-    assert size == (einvn.width, einvn.height) == (2400, 3780)
+    assert size == (einvn.width, einvn.height)
+    assert einvn.width % 480 == 0 and einvn.height == 3780
 
 
 def test_edited_coordinate_is_caught(einvn, einvn_lef, tmp_path):
@@ -130,8 +131,9 @@ def test_edited_coordinate_is_caught(einvn, einvn_lef, tmp_path):
 
 def test_edited_size_is_caught(einvn, einvn_lef, tmp_path):
     edited = tmp_path / "size.lef"
-    edited.write_text(einvn_lef.read_text().replace("SIZE 2.4 BY", "SIZE 2.88 BY"))
-    assert differences(edited, einvn) == ["SIZE (2880, 3780) is not (2400, 3780)"]
+    wider = einvn.width + 480
+    edited.write_text(einvn_lef.read_text().replace(f"SIZE {einvn.width / 1000:g} BY", f"SIZE {wider / 1000:g} BY"))
+    assert differences(edited, einvn) == [f"SIZE ({wider}, 3780) is not ({einvn.width}, 3780)"]
 
 
 def test_garbled_rect_fails_with_line(einvn_lef, tmp_path):

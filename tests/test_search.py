@@ -64,15 +64,15 @@ def test_search_stops_after_its_counts(monkeypatch):
         synthesis.synthesise(subckt, entry, RULES, ROW, workers=1)
 
     # the least width as placed, then per layer set: each carried candidate with its spare room in every gap and at
-    # either end, the same with filled contacts and as placed, and both ways at each wider width; Metal2 first as placed
+    # either end, and at each wider width that candidate widened and the candidates placed that wide; Metal2 first as placed
     carried, widenings = synthesis.CARRIED, synthesis.WIDENINGS
     geometry = synthesis.Geometry(RULES, ROW, 130)
     fingers = fold(subckt, {"nmos": 760, "pmos": 1135}, RULES.nm("grid"))
     found = synthesis.candidates(subckt, entry, fingers, geometry, synthesis.pass_nets(subckt, entry))
     narrowest = min(synthesis.PLACED, sum(1 for item in found if item[0] == found[0][0]))
     places = max(len(item[3].columns) for item in found) - 1 + 2
-    assert narrowest < len(jobs) <= narrowest + 2 * carried * (2 * places + 1 + 2 * widenings) + carried
-    assert len({(id(job[1]), job[6]) for job in jobs[narrowest:]}) == carried
+    assert narrowest < len(jobs) <= narrowest + 2 * (carried * places + 2 * carried * widenings) + carried
+    assert len({(id(job[1]), job[6]) for job in jobs[narrowest:] if not job[5] and METAL2 not in job[7]}) <= carried * widenings
     layers = [METAL2 in job[7] for job in jobs]
     assert layers == sorted(layers)
     assert any(layers) and not all(layers)
@@ -109,37 +109,21 @@ def test_fewest_metal2_segments_win_before_metal1(monkeypatch, finished, segment
 
 
 def test_narrowest_width_wins(monkeypatch, finished):
-    """Filled contacts at the least width beat a shorter route one site wider."""
+    """A placement at the least width with its spare room moved beats a shorter route one site wider."""
     def answer(number, job):
-        if width_of(job) > least[0]:
+        width = width_of(job)
+        if not least:
+            least.append(width)
+        if width > least[0]:
             return routed("wider", 1)
-        if job[8] != jobs[0][8] and not job[5]:
+        if job[5]:
             return routed("least", 10_000)
         return failed(number, job)
 
-    def first(number, job):
-        if not least:
-            least.append(width_of(job))
-        return answer(number, job)
-
     least = []
-    jobs = scripted(monkeypatch, first)
+    scripted(monkeypatch, answer)
     subckt, entry = inputs("fsf1_1")
     assert synthesis.synthesise(subckt, entry, RULES, ROW, workers=1).chosen == "least"
-
-
-def test_full_contact_columns_win_over_filled(monkeypatch, finished):
-    """At one width, a placement with every junction's contacts comes before a shorter one whose contacts were filled in."""
-    def answer(number, job):
-        if job[5] and job[8] == jobs[0][8]:
-            return routed("full", 900)
-        if job[8] != jobs[0][8]:
-            return routed("filled", 100)
-        return failed(number, job)
-
-    jobs = scripted(monkeypatch, answer)
-    subckt, entry = inputs("fsf1_1")
-    assert synthesis.synthesise(subckt, entry, RULES, ROW, workers=1).chosen == "full"
 
 
 def test_carried_candidates_have_fewest_conflicts(monkeypatch):
@@ -154,10 +138,9 @@ def test_carried_candidates_have_fewest_conflicts(monkeypatch):
     with pytest.raises(ForgeError):
         synthesis.synthesise(subckt, entry, RULES, ROW, workers=1)
     first = jobs[:synthesis.PLACED]
-    later = {(id(job[1]), job[6]) for job in jobs[synthesis.PLACED:]}
     keys = [(id(job[1]), job[6]) for job in first]
-    assert keys[2] in later and keys[5] in later
-    assert len(later) == synthesis.CARRIED
+    spare = {(id(job[1]), job[6]) for job in jobs[synthesis.PLACED:] if job[5] and width_of(job) == width_of(first[0])}
+    assert spare == {keys[2], keys[5]} and len(spare) == synthesis.CARRIED
 
 
 # determinism

@@ -161,3 +161,22 @@ def test_crossing_pass_pair_gets_its_jumper_gap(geometry):
     assert top != bottom
     edges = sorted(gate.x for gate in placement.gates)
     assert max(right - left for left, right in zip(edges, edges[1:])) - geometry.length >= gap
+
+
+def test_every_layout_contacts_every_gate_net(geometry):
+    """Two split columns side by side may each join a half to the other, but never both halves of one net."""
+    from ifmux_forge import netlist
+    from ifmux_forge.fold import fold
+    from ifmux_forge.order import arrange
+
+    subckt = netlist.read(ROOT / "tests/cases/split_side_by_side.cir", RULES)
+    fingers = fold(subckt, {"nmos": 760, "pmos": 1135}, RULES.nm("grid"))
+    arrangement = arrange(fingers)
+    assert [tuple(placed.finger.gate for placed in pair) for pair in arrangement.columns] == [("TE_B", "TE")] * 2
+    variant, joined = 0, 0
+    while (placement := place(subckt.name, arrangement, fingers, subckt.ports, geometry, variant=variant)) is not None:
+        contacted = {gate.nets[kind] for gate in placement.gates for kind in gate.landings}
+        assert contacted == {"TE_B", "TE"}, variant
+        joined += any(shape.role == "bridge" for shape in placement.shapes)
+        variant += 1
+    assert variant > 1 and joined

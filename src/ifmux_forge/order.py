@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from .errors import ForgeError
 
 LIMIT = 4000
-ARRANGEMENTS = 4
+ARRANGEMENTS = 24
 
 
 @dataclass(frozen=True)

@@ -197,7 +197,11 @@ def place(name, arrangement, fingers, ports, geometry, slack=None, variant=0, pa
             xs[column] = x
         if any(not bridges(geometry, arrangement, xs, pieces, {column: join}) for column, join in joins.items()):
             return None
-        return xs[-1] - xs[0], xs, pieces, joins
+        # the end junctions' diffusion and the pieces that stand out past the outer gates
+        end = geometry.gate_to_contact + geometry.contact_reach + geometry.edge["Activ"]
+        low = min([xs[0] - end] + [x + piece.rect.left - geometry.edge.get(piece.layer, 0) for x, one in zip(xs, pieces) for piece in one])
+        high = max([xs[-1] + end] + [x + piece.rect.right + geometry.edge.get(piece.layer, 0) for x, one in zip(xs, pieces) for piece in one])
+        return high - low, xs, pieces, joins
 
     found = sorted(((one[0], index, one) for index, one in enumerate(map(positions, choices)) if one), key=lambda item: item[:2])
     if not found:
@@ -280,6 +284,9 @@ def bridges(geometry, arrangement, xs, pieces, joins):
         for one in (column, column + step):
             stripe = next(piece for piece in pieces[one] if piece.layer == "GatPoly" and piece.role in ("gate", "joined")
                           and (piece.kind in (kind, "both")))
+            # a half joined to a half that is itself joined would reach no contact
+            if one != column and stripe.role == "joined":
+                return []
             ends.append(stripe.rect.moved(xs[one], 0))
         bands = [geometry.band(kind, pair[0 if kind == "pmos" else 1].finger.width)
                  for pair in (arrangement.columns[column], arrangement.columns[column + step])]

@@ -12,16 +12,15 @@ from . import catalogue, kit, netlist, output, template
 from .errors import ForgeError
 from .fold import fold
 from .geometry import Rect, half_up, snap
-from .order import arrangements
+from .order import ARRANGEMENTS, arrangements
 from .pins import check_pins
 from .place import Geometry, place
 from .route import METAL1, METAL2, POLY, RouteError, Router, rules_from
 from .rules import Rules
 
 SUPPLY_PORTS = ("VDD", "VSS")
-# Search bounds, all counts: arrangements and split-column layouts placed, candidates routed at the
-# least width, candidates carried on from there, sites of widening and negotiation passes.
-ARRANGEMENTS = 24
+# Search bounds, all counts: split-column layouts placed for each of the order stage's arrangements,
+# candidates routed at the least width, candidates carried on from there, sites of widening and passes.
 VARIANTS = 3
 PLACED = 16
 CARRIED = 2
@@ -201,7 +200,9 @@ def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
     placement.shapes += router.grow()
     found = router.settle()
     if found:
-        raise RouteError(min(found), f"the contact straps and area growth leave a broken space or a neck, on {', '.join(sorted(found))}")
+        error = RouteError(min(found), f"the contact straps and area growth leave a broken space or a neck, on {', '.join(sorted(found))}")
+        error.conflicts = len(found)
+        raise error
     return router, routes
 
 
@@ -300,7 +301,6 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None):
     directions = directions_of(subckt, entry)
     workers = workers or len(os.sched_getaffinity(0))
     passing = pass_nets(subckt, entry)
-    diffusion = frozenset(net for device in subckt.devices for net in (device.drain, device.source))
     found = candidates(subckt, entry, fingers, geometry, passing)
     least = found[0][0]
     arrangements_of = {(number, variant): arrangement for _, number, variant, arrangement, _ in found}
@@ -308,18 +308,17 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None):
     tried, failing = [], {}
 
     def route(batch, layers):
-        """Route a batch of (key, slack, contacts) in parallel: the outcome with the fewest Metal2 segments, then the
-        shortest Metal1, then the first, and its job; or None."""
-        jobs = [(subckt.name, arrangements_of[key], fingers, subckt.ports, geometry, slack, key[1], layers, contacts)
-                for key, slack, contacts in batch]
+        """Route a batch of (key, slack) in parallel: the outcome with the fewest Metal2 segments, then the shortest
+        Metal1, then the first, and its job; or None."""
+        jobs = [(subckt.name, arrangements_of[key], fingers, subckt.ports, geometry, slack, key[1], layers, passing)
+                for key, slack in batch]
         outcomes = run(jobs, workers)
-        tried.extend(zip([key for key, _, _ in batch], outcomes))
-        for (key, slack, contacts), outcome in zip(batch, outcomes):
+        tried.extend(zip([key for key, _ in batch], outcomes))
+        for (key, slack), outcome in zip(batch, outcomes):
             if not outcome["routed"]:
                 failing.setdefault(key, outcome)
                 if log:
                     print(f"{subckt.name}: {outcome['error']} (arrangement {key[0]}, variant {key[1]}, slack {slack or 'none'}"
-                          f"{', contacts filled after routing' if contacts is diffusion else ''}"
                           f"{', Metal2 allowed' if METAL2 in layers else ''})", file=log)
         routed = [(outcome["metal2"], outcome["metal1"], index, outcome, job)
                   for index, (outcome, job) in enumerate(zip(outcomes, jobs)) if outcome["routed"]]
@@ -329,25 +328,23 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None):
         return rooms(placements[key], failing[key]["net"] if key in failing else None, room, geometry.grid)
 
     def batches(ranked):
-        """Each batch of the search in turn, given the candidates carried on, best first."""
+        """Each batch of the search after the first, given the candidates carried on, best first."""
         # both ends at once is where the spare room already is
-        spare = {key: places(key, placements[key].spare)[:-1] for key in ranked if placements[key].spare}
-        yield [(key, room, passing) for key in ranked for room in spare.get(key, [])]
-        yield [(key, room, diffusion) for key in ranked for room in [{}] + spare.get(key, [])]
+        yield [(key, room) for key in ranked if placements[key].spare for room in places(key, placements[key].spare)[:-1]]
         for extra in range(1, WIDENINGS + 1):
             width = least + extra * geometry.site
-            wider = {key: places(key, width - placements[key].width)[0] for key in ranked}
-            yield [(key, wider[key], passing) for key in ranked] + [(key, wider[key], diffusion) for key in ranked]
+            native = [(number, variant) for placed, number, variant, _, _ in found if placed == width][:CARRIED]
+            yield [(key, places(key, width - placements[key].width)[0]) for key in ranked] + [(key, {}) for key in native]
 
     # Every candidate at the least width is routed as placed; the fewest conflicting nets then pick the ones carried on.
     narrowest = [(number, variant) for placed, number, variant, _, _ in found if placed == least][:PLACED]
-    result = route([(key, {}, passing) for key in narrowest], (POLY, METAL1))
+    result = route([(key, {}) for key in narrowest], (POLY, METAL1))
     ranked = sorted(narrowest, key=lambda key: (failing[key]["conflicts"], narrowest.index(key)))[:CARRIED] if not result else []
     for layers in ((POLY, METAL1), (POLY, METAL1, METAL2)):
         if result:
             break
         if METAL2 in layers:
-            result = route([(key, {}, passing) for key in ranked], layers)
+            result = route([(key, {}) for key in ranked], layers)
         for batch in batches(ranked):
             if result:
                 break

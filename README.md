@@ -37,11 +37,12 @@ on one reaches), which keep one contact and get the rest after routing wherever 
 The search is bounded by counts. Up to 24 arrangements of least cost are placed with up to three
 layouts of their split columns, and up to 16 of those at the least width are routed in parallel,
 eight negotiation passes each. The two that left the fewest conflicting nets are carried on: with
-the spare room of the cell's ends moved to a gap between gates or to either end, with contacts
-filled in after routing instead of full columns, and then one and two sites wider. The first of
+the spare room of the cell's ends moved to a gap between gates or to either end, and then one and
+two sites wider, beside the first two candidates whose own least width is that wide. The first of
 these steps that routes wins, and within it the fewest Metal2 segments, the shortest Metal1 and
 then the order stage's order, so a rebuild gives the same cell with any number of workers. Only
-when all of that fails are the same steps run with Metal2.
+when all of that fails are the same steps run with Metal2. No junction off the pass nets ever
+gives up a contact, even where that costs a site.
 
 Every value derived from a rule is on the 5 nm grid. Half widths, margins and clearances are
 rounded outward, so a table with M1.a = 0.165 draws 0.170 wires at a 0.350 pitch, and exact sizes
