@@ -3,18 +3,17 @@ Synthesis figures
 
 These are the figures of the placement search for the two library cells and the synthesiser's own
 cases in ``tests/cases``. Sites, area, Metal2 segments, placements and contacts come from the
-lines that ``make cells`` and ``make cases`` print, in one run of each on commit e5dc146. The
-CI run of that commit printed the same lines for the two cells, and so did the runs of 4819a2b,
-whose router was slower but drew the same layouts. The area ratio is
-against the kit neighbour that the catalogue names, from the kit's LEF. A placement is one
-arrangement and split-column layout placed at one width and routed once, and "arrangements"
-counts the distinct arrangements among them. All five pass drc, lvs, lef and abutment in
-``signoff run`` (the cases through ``make cases``).
+lines that ``make cells`` and ``make cases`` print, in one run of each on commit 9f18cf7. The
+area ratio is against the kit neighbour that the catalogue names, from the kit's LEF. A placement
+is one arrangement and split-column layout placed at one width and routed once, and
+"arrangements" counts the distinct arrangements among them. All five pass drc, lvs, lef and
+abutment in ``signoff run``: the cells in the CI run of that commit, the cases through
+``make cases``.
 
 Seconds are the whole process of ``synthesis.synth`` on one netlist, without drawing, pinned to one
 core so that the search runs in a single worker: the median of three runs on this machine, made
 while other jobs ran on its other cores (``/usr/bin/time -v`` gives the same figure for one run).
-The slowest of three runs took up to 54 % longer than the fastest (ifx_einvn_1). The figures
+The slowest of three runs took up to 30 % longer than the fastest (case_gdimux_core). The figures
 are kept here and never asserted in a test.
 
 .. list-table::
@@ -31,14 +30,14 @@ are kept here and never asserted in a test.
      - Contacts given up
      - Seconds
    * - ifx_einvn_1
-     - 5
-     - 9.072
+     - 6
+     - 10.886
      - sg13g2_einvn_2
-     - 0.56
+     - 0.67
      - 0
-     - 2 in 20
-     - VDD 1, Z 2
-     - 33
+     - 2 in 14
+     - none
+     - 24
    * - ifx_fsf1_1
      - 7
      - 12.701
@@ -47,34 +46,34 @@ are kept here and never asserted in a test.
      - 0
      - 14 in 24
      - A 1
-     - 126
+     - 109
    * - case_folded_output
-     - 4
-     - 7.258
+     - 6
+     - 10.886
      - sg13g2_inv_2
-     - 1.00
+     - 1.50
      - 0
-     - 4 in 18
-     - VDD 1, VSS 2
-     - 18
+     - 4 in 14
+     - none
+     - 16
    * - case_gdimux_core
      - 6
      - 10.886
      - sg13g2_mux2_1
      - 0.60
      - 2
-     - 16 in 44
+     - 18 in 32
      - A0 1, mid 1
-     - 266
+     - 192
    * - case_tg_pair
      - 6
      - 10.886
      - sg13g2_mux2_1
      - 0.60
      - 16
-     - 16 in 44
+     - 18 in 32
      - none
-     - 275
+     - 189
 
 Against the figures asked of this change:
 
@@ -99,6 +98,6 @@ Against the figures asked of this change:
      - ifx_einvn_1 and the folded output case (missed for the other three)
    * - contact columns
      - full except on pass nets
-     - ifx_fsf1_1 and the transmission-gate case; ifx_einvn_1 and the folded case give up contacts on VDD, VSS and Z (missed)
+     - every cell and case (met); ifx_einvn_1 and the folded case pay a site or two for it
 
 Every figure that is not reached has its row in ``signoff/pending``.
