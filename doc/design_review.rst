@@ -365,8 +365,9 @@ the review. Its findings, and what we did:
      - Metal2 is tried only after Metal1 fails within two sites, for pass-gate cells too, and
        the cell reports a count of Metal2 segments, not each segment.
      - medium
-     - None yet; listed as a miss.
-     - row ``ifmux:review:pass_gate_metal2``
+     - ``make cells`` and ``make cases`` now print each Metal2 segment with its net. The rule
+       itself is not changed yet and is listed as a miss.
+     - ``tests/test_output.py``: every segment printed; row ``ifmux:review:pass_gate_metal2``
    * - S6
      - A placement that routes every net and then fails the last spacing test had no conflict
        count, so it ranked last and was never carried on.

@@ -157,3 +157,20 @@ def test_prepare_removes_partial_files_of_a_killed_build(tmp_path):
     kept.write_text("VERSION 5.8 ;\n")
     output.prepare(tmp_path)
     assert not stale.exists() and kept.exists()
+
+
+def test_every_metal2_segment_printed(einvn, fsf1, tmp_path, monkeypatch, capsys):
+    from dataclasses import replace
+
+    from ifmux_forge.geometry import Rect
+
+    wires = [("B_n", Rect(480, 1680, 1440, 1880)), ("x", Rect(960, 2100, 1120, 2520))]
+    cells = {"einvn_1": einvn, "fsf1_1": replace(fsf1, metal2=2, metal2_wires=wires)}
+    monkeypatch.setattr(synthesis, "synth", lambda path, *rest: cells[Path(path).stem])
+    monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
+    build(tmp_path)
+    printed = capsys.readouterr().out.splitlines()
+    start = next(index for index, line in enumerate(printed) if line.startswith("ifx_fsf1_1: "))
+    assert "2 Metal2 segments" in printed[start]
+    assert printed[start + 1:start + 3] == ["  Metal2 B_n: 0.48 1.68 1.44 1.88 um", "  Metal2 x: 0.96 2.1 1.12 2.52 um"]
+    assert not any(line.startswith("  Metal2") for line in printed[:start])

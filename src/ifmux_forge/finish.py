@@ -49,6 +49,8 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
                 stacked, geometry.site, arrangement)
     cell.antenna = antenna_areas(subckt, placement, geometry)
     cell.short = contacts_short(placement, routes)
+    cell.metal2_wires = sorted((shape.net, shape.rect) for route in routes.values() for shape in route.shapes
+                               if shape.layer == "Metal2" and shape.role == "wire")
     cell.junctions = [(junction.row, junction.net, junction.x, junction.band) for row in placement.junctions.values()
                       for junction in row if junction.kind == "contacted"]
     return cell

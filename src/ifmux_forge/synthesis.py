@@ -50,6 +50,7 @@ class Cell:
     attempts: int = 0
     arrangements: int = 0
     short: dict = field(default_factory=dict)
+    metal2_wires: list = field(default_factory=list)
     junctions: list = field(default_factory=list)
 
     @property
@@ -73,7 +74,9 @@ class Cell:
         return {"cell": self.name, "width_sites": self.width // self.site, "width_um": self.width / 1000, "area_um2": self.area_um2,
                 "metal2_segments": self.metal2, "stack_gate_spaces_nm": sorted(set(self.gate_spaces)),
                 "arrangements_tried": self.arrangements, "placements_routed": self.attempts,
-                "contacts_given_up": dict(sorted(self.short.items()))}
+                "contacts_given_up": dict(sorted(self.short.items())),
+                "metal2_wires_um": [(net, rect.left / 1000, rect.bottom / 1000, rect.right / 1000, rect.top / 1000)
+                                    for net, rect in self.metal2_wires]}
 
 
 def directions_of(subckt, entry):
@@ -460,6 +463,8 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
               f"{figures['metal2_segments']} Metal2 segments, {figures['arrangements_tried']} arrangements in "
               f"{figures['placements_routed']} placements, contacts given up: {given_up}, "
               f"stack gate spaces {figures['stack_gate_spaces_nm']} nm")
+        for net, left, bottom, right, top in figures["metal2_wires_um"]:
+            print(f"  Metal2 {net}: {left:g} {bottom:g} {right:g} {top:g} um")
 
     # one line per failed cell
     if failures:

@@ -88,7 +88,7 @@ make check    # unit tests, a rebuild from source, and the library sign-off
 
 `make cells` builds every cell of the catalogue into `build/gds`, `build/lef` and `build/cdl`, one
 cell at a time with its placements routed on every core, and prints each cell's sites, area
-against its kit neighbour, Metal2 segments, placements tried and any contacts given up.
+against its kit neighbour, placements tried, any contacts given up and every Metal2 segment.
 `make cases` does the same for the synthesiser's own pass-gate cases in `tests/cases/` (a
 transmission-gate pair, the GDI multiplexer core and a folded output stage) into `build/cases`,
 and runs drc, lvs, lef and abutment on them with `signoff/cases.toml`. The cases are test inputs
