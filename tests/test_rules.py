@@ -224,37 +224,27 @@ def test_bad_table_names_file_rule_and_value(case, named):
     assert "Gat.b" in message and named in message
 
 
-@pytest.mark.parametrize("value, refused", [
-    ("0.005", None),
-    ("0.0", "value 0.0, but the layout needs it positive"),
-    ("0.18", None),
-    ("0.182", "value 0.182, which is off the 0.005 um grid"),
-    ("0.1825", "value 0.1825, which is off the 0.005 um grid"),
-    ("0.185", None),
-    ("inf", "value inf, which is not finite"),
-    ("true", "value True, which is not a number"),
-    ("-0.005", "value -0.005, which is negative"),
+@pytest.mark.parametrize("rule, value, refused", [
+    ("Gat.b", "0.005", None),
+    ("Gat.b", "0.0", "value 0.0, but the layout needs it positive"),
+    ("Gat.b", "0.18", None),
+    ("Gat.b", "0.182", "value 0.182, which is off the 0.005 um grid"),
+    ("Gat.b", "0.1825", "value 0.1825, which is off the 0.005 um grid"),
+    ("Gat.b", "0.185", None),
+    ("Gat.b", "inf", "value inf, which is not finite"),
+    ("Gat.b", "true", "value True, which is not a number"),
+    ("Gat.b", "-0.005", "value -0.005, which is negative"),
+    # areas take no grid
+    ("Act.d", "0.001", None),
+    ("Act.d", "0.0", "value 0.0, but the layout needs it positive"),
+    ("Act.d", "0.1225", None),
 ])
-def test_gat_b_limits(tmp_path, value, refused):
-    path = with_value(tmp_path, "Gat.b", value)
+def test_rule_value_limits(tmp_path, rule, value, refused):
+    path = with_value(tmp_path, rule, value)
     if refused is None:
-        assert Rules.load(path)["Gat.b"] == float(value)
+        assert Rules.load(path)[rule] == float(value)
     else:
-        with pytest.raises(ForgeError, match=f"{path}: rule Gat.b has {refused}"):
-            Rules.load(path)
-
-
-@pytest.mark.parametrize("value, refused", [
-    ("0.001", None),
-    ("0.0", "value 0.0, but the layout needs it positive"),
-    ("0.1225", None),
-])
-def test_area_limits_take_no_grid(tmp_path, value, refused):
-    path = with_value(tmp_path, "Act.d", value)
-    if refused is None:
-        assert Rules.load(path)["Act.d"] == float(value)
-    else:
-        with pytest.raises(ForgeError, match=f"{path}: rule Act.d has {refused}"):
+        with pytest.raises(ForgeError, match=f"{path}: rule {rule} has {refused}"):
             Rules.load(path)
 
 

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .errors import ForgeError
 from .place import Shape
-from .route import merged_region
+from .route import merged_region, wires
 
 SPACE_RULES = {"GatPoly": "gat_b", "Metal1": "m1_b", "Metal2": "m2_b"}
 
@@ -27,7 +27,7 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
         region = merged_region([shape.rect for shape in shapes], space).snapped(geometry.grid, geometry.grid)
         final.append(Shape(layer, region, net, "merged"))
 
-    metal2 = sum(1 for route in routes.values() for shape in route.shapes if shape.layer == "Metal2" and shape.role == "wire")
+    metal2_wires = wires(routes, "Metal2")
     labels = []
     for port in subckt.ports:
         if port == "VDD":
@@ -45,12 +45,11 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
 
     stacked = sorted({right.x - left.x - geometry.length for row in placement.junctions.values() for junction in row
                       if junction.kind == "stacked" for left, right in [neighbours(placement, junction)]})
-    cell = Cell(subckt.name, subckt, entry, placement.width, placement.height, final, labels, dict(pins), directions, metal2,
+    cell = Cell(subckt.name, subckt, entry, placement.width, placement.height, final, labels, dict(pins), directions, len(metal2_wires),
                 stacked, geometry.site, arrangement)
     cell.antenna = antenna_areas(subckt, placement, geometry)
     cell.short = contacts_short(placement, routes)
-    cell.metal2_wires = sorted((shape.net, shape.rect) for route in routes.values() for shape in route.shapes
-                               if shape.layer == "Metal2" and shape.role == "wire")
+    cell.metal2_wires = metal2_wires
     cell.junctions = [(junction.row, junction.net, junction.x, junction.band) for row in placement.junctions.values()
                       for junction in row if junction.kind == "contacted"]
     return cell

@@ -186,6 +186,12 @@ class Route:
     landed: set = field(default_factory=set)
 
 
+def wires(routes, layer):
+    """(net, rect) of every wire a set of routes draws on one layer, in a fixed order."""
+    return sorted((shape.net, shape.rect) for route in routes.values() for shape in route.shapes
+                  if shape.layer == layer and shape.role == "wire")
+
+
 def runs(path):
     """Steps of a path, with straight runs on one layer joined into one step."""
     found, start = [], 0

@@ -15,7 +15,7 @@ from .geometry import Rect, half_up, snap
 from .order import ARRANGEMENTS, arrangements
 from .pins import check_pins
 from .place import Geometry, place
-from .route import METAL1, METAL2, POLY, RouteError, Router, rules_from
+from .route import METAL1, METAL2, POLY, RouteError, Router, rules_from, wires
 from .rules import Rules
 
 SUPPLY_PORTS = ("VDD", "VSS")
@@ -247,8 +247,7 @@ def pass_nets(subckt, entry):
 
 
 def metal1_length(routes):
-    return sum(max(shape.rect.width, shape.rect.height) for route in routes.values() for shape in route.shapes
-               if shape.layer == "Metal1" and shape.role == "wire")
+    return sum(max(rect.width, rect.height) for _, rect in wires(routes, "Metal1"))
 
 
 def attempt(job):
@@ -260,8 +259,7 @@ def attempt(job):
     except RouteError as error:
         return {"routed": False, "net": error.net, "error": str(error), "width": placement.width,
                 "conflicts": getattr(error, "conflicts", len(ports) + 1)}
-    metal2 = sum(1 for route in routes.values() for shape in route.shapes if shape.layer == "Metal2" and shape.role == "wire")
-    return {"routed": True, "placement": placement, "routes": routes, "metal1": metal1_length(routes), "metal2": metal2,
+    return {"routed": True, "placement": placement, "routes": routes, "metal1": metal1_length(routes), "metal2": len(wires(routes, "Metal2")),
             "width": placement.width, "passes": router.passes}
 
 
