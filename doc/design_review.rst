@@ -365,9 +365,12 @@ the review. Its findings, and what we did:
      - Metal2 is tried only after Metal1 fails within two sites, for pass-gate cells too, and
        the cell reports a count of Metal2 segments, not each segment.
      - medium
-     - ``make cells`` and ``make cases`` now print each Metal2 segment with its net. The rule
-       itself is not changed yet and is listed as a miss.
-     - ``tests/test_output.py``: every segment printed; row ``ifmux:review:pass_gate_metal2``
+     - ``make cells`` and ``make cases`` now print each Metal2 segment with its net. A pass-gate
+       cell now tries Metal2 at each width before the next width, so Metal2 is taken where it
+       saves area; other cells keep Metal2 for the end.
+     - ``tests/test_output.py``: every segment printed; ``tests/test_search.py``: Metal2 at the
+       least width before Metal1 one site wider in ifx_fsf1_1, and Metal2 only after two sites
+       in ifx_einvn_1
    * - S6
      - A placement that routes every net and then fails the last spacing test had no conflict
        count, so it ranked last and was never carried on.
@@ -386,3 +389,69 @@ the review. Its findings, and what we did:
      - medium
      - None yet; it matters when that cell is drawn.
      - none
+
+The rest of the first five
+--------------------------
+
+Drawing ifx_fsf2_1, ifx_gdimux2_1 and ifx_ebufn_2 found these cases. Figures are from ``make cells``
+on the commit that adds the three cells (``doc/figures.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - ifx_ebufn_2 written as one stack of w = 2.24u over 1.48u folds each device into two
+       fingers, so each inner stack node has four terminals and two junctions that a wire must
+       join. That build needed 21 Metal2 segments at 9 sites.
+     - high
+     - The doubled stack is written as two stacks of the ifx_einvn_1 sizes, each inner node
+       shared by two gates with no contact. LVS merges the parallel devices.
+     - ``tests/test_cells.py``: two stacks of the einvn_1 stack; ``make cells``
+   * - D2
+     - A width that the least finger count does not split on the grid was refused, 2.5 um in a
+       1.135 um band among them.
+     - medium
+     - The fold stage takes the next count that splits the width into equal fingers on the grid
+       (four of 625 nm), and refuses a width that no count up to 16 splits.
+     - ``tests/test_fold.py``: both cases, the band edge and one grid step past it, the
+       finger maximum and one past it
+   * - D3
+     - Metal2 ran along the cell's lower edge (net xg of ifx_gdimux2_1, y from -0.1 to 0.1 um),
+       into the next row: signoff's lef item found a wire outside the cell and abutment found
+       M2.b between neighbours.
+     - high
+     - GatPoly and Metal2 keep their edge margin on all four sides of the cell; Metal1 alone
+       reaches the rails on the edges.
+     - ``tests/test_search.py``: the routing bounds of each layer; signoff lef and abutment
+   * - D4
+     - A stack beside a split column does not sit at Gat.b between its gate stripes: the split
+       column's gate contact pad stands 85 nm past its gate toward the stack, so the stripes are
+       265 nm apart. The GatPoly space across the stack, pad to gate, is Gat.b.
+     - medium
+     - None. A 0.73 um channel holds no pad that stays off both the stack and the contact
+       strap on the other side, and stripes at Gat.b would need PMOS and NMOS gates out of one
+       column. ``make cells`` reports both spaces.
+     - ``tests/test_stack.py``: the GatPoly space equals Gat.b at 0.175, 0.18 and 0.185 um
+       and the stripes move by exactly the step; the poly space fault is caught on Gat.b
+   * - D5
+     - ifx_ebufn_2 routes only with Metal2. In every arrangement of least cost the Z junction
+       lies between the two A_n gates and the two TE gates lie on either side of it. Z's straps
+       and its wire through the channel cut the cell in two for Metal1, and the A_n gates cross
+       the channel, so no GatPoly wire passes under Z.
+     - high
+     - None yet; the kit's ebufn_2 uses PMOS and NMOS gates out of one column to manage with
+       Metal1. Listed as a miss of finding 14.
+     - ``make cells``; row ``ifmux:figure:ebufn_2_metal1``
+   * - D6
+     - The least-cost arrangements of ifx_gdimux2_1 pair its pass devices by gate net, so A0
+       and A1 cross and no placement routes on GatPoly and Metal1 (finding 15).
+     - medium
+     - Metal2 is accepted in pass-gate cells where it saves area (S5), so the cell routes at its
+       least width with Metal2 after 30 placements, where the earlier order routed 50.
+     - ``make cells``; row ``ifmux:review:pass_pair_contacts``

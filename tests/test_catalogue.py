@@ -24,8 +24,9 @@ def only_entry(path):
 def test_real_catalogue():
     path = ROOT / "cells/catalogue.toml"
     entries = catalogue.load(path)
-    assert set(entries) == {"ifx_einvn_1", "ifx_fsf1_1"}
+    assert set(entries) == {"ifx_einvn_1", "ifx_fsf1_1", "ifx_fsf2_1", "ifx_gdimux2_1", "ifx_ebufn_2"}
     assert entries["ifx_fsf1_1"].inner == ("x",)
+    assert entries["ifx_gdimux2_1"].inner == ("xg",)
     for entry in entries.values():
         catalogue.check(entry, netlist.read(ROOT / entry.source), path)
 

@@ -73,9 +73,18 @@ def test_search_stops_after_its_counts(monkeypatch):
     places = max(len(item[3].columns) for item in found) - 1 + 2
     assert narrowest < len(jobs) <= narrowest + 2 * (carried * places + 2 * carried * widenings) + carried
     assert len({(id(job[1]), job[6]) for job in jobs[narrowest:] if not job[5] and METAL2 not in job[7]}) <= carried * widenings
-    layers = [METAL2 in job[7] for job in jobs]
-    assert layers == sorted(layers)
-    assert any(layers) and not all(layers)
+    # a pass-gate cell tries Metal2 at each width before the next width
+    steps = [(width_of(job), METAL2 in job[7]) for job in jobs]
+    assert steps == sorted(steps)
+    assert any(metal2 for _, metal2 in steps) and not all(metal2 for _, metal2 in steps)
+
+
+def test_metal2_at_the_least_width_before_wider_metal1_in_a_pass_gate_cell(monkeypatch, finished):
+    jobs = scripted(monkeypatch, lambda number, job: routed(job, 1) if METAL2 in job[7] else failed(number, job))
+    subckt, entry = inputs("fsf1_1")
+    chosen = synthesis.synthesise(subckt, entry, RULES, ROW, workers=1)
+    assert {width_of(job) for job in jobs} == {width_of(chosen.chosen)}
+    assert METAL2 in chosen.chosen[7]
 
 
 def test_metal2_only_after_two_sites_fail(monkeypatch, finished):
@@ -163,3 +172,20 @@ def test_same_cell_with_one_or_four_workers():
     drawn = [sorted((shape.layer, shape.net or "", str(shape.rect)) for shape in cell.shapes) for cell in cells]
     assert drawn[0] == drawn[1]
     assert cells[0].attempts == cells[1].attempts > 1
+
+
+def test_poly_and_metal2_stay_inside_the_cell():
+    # Metal2 on y = 0 once ran into the next row; Metal1 alone may reach the rails on the cell's edge.
+    from ifmux_forge.place import Geometry
+    from ifmux_forge.route import METAL1, POLY
+
+    subckt, entry = inputs("einvn_1")
+    geometry = Geometry(RULES, ROW, 130)
+    fingers = fold(subckt, {"nmos": geometry.nmos[1] - geometry.nmos[0], "pmos": geometry.pmos[1] - geometry.pmos[0]}, 5)
+    placement = synthesis.place(subckt.name, arrangements(fingers)[0], fingers, subckt.ports, geometry)
+    _, _, area = synthesis.grid_of(placement, geometry)
+    for layer, name in ((POLY, "GatPoly"), (METAL2, "Metal2")):
+        edge = geometry.edge[name]
+        assert (area[layer].left, area[layer].bottom, area[layer].right, area[layer].top) == (
+            edge, edge, placement.width - edge, placement.height - edge)
+    assert area[METAL1].bottom < 0 and area[METAL1].top > placement.height

@@ -43,10 +43,9 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
             raise ForgeError(f"{subckt.path}: inner node {net} of {subckt.name} has no Metal1 to label")
         labels.append((net, *spot))
 
-    stacked = sorted({right.x - left.x - geometry.length for row in placement.junctions.values() for junction in row
-                      if junction.kind == "stacked" for left, right in [neighbours(placement, junction)]})
     cell = Cell(subckt.name, subckt, entry, placement.width, placement.height, final, labels, dict(pins), directions, len(metal2_wires),
-                stacked, geometry.site, arrangement)
+                sorted({stripes for stripes, _ in placement.spaces.values()}), geometry.site, arrangement)
+    cell.stack_poly_spaces = sorted({poly for _, poly in placement.spaces.values()})
     cell.antenna = antenna_areas(subckt, placement, geometry)
     cell.short = contacts_short(placement, routes)
     cell.metal2_wires = metal2_wires
@@ -92,8 +91,3 @@ def antenna_areas(subckt, placement, geometry):
         found[port] = (round(gate, 6), round(diffusion, 6))
     return found
 
-
-def neighbours(placement, junction):
-    left = max((gate for gate in placement.gates if gate.x < junction.x), key=lambda gate: gate.x)
-    right = min((gate for gate in placement.gates if gate.x > junction.x), key=lambda gate: gate.x)
-    return left, right

@@ -19,18 +19,23 @@ class Finger:
 
 
 def fingers_of(device, band, grid, path="<netlist>"):
-    """The fingers of one device: ng and m first, then as many equal splits as the band needs."""
+    """The fingers of one device: ng times m at least, and as many as the band needs.
+
+    Fingers are equal and on the grid. Where the least count does not split the width so, the next
+    count that does is taken, up to the row cell's maximum; past it the device is refused.
+    """
     total = round(device.w * 1000) * device.m
     length = round(device.l * 1000)
-    count = max(device.ng * device.m, -(-total // band))
-    if count > MAX_FINGERS:
+    least = max(device.ng * device.m, -(-total // band))
+    count = next((count for count in range(least, MAX_FINGERS + 1) if total % (count * grid) == 0), None)
+    if count is None:
         size = f"w={device.w:g}u" + (f" times m={device.m}" if device.m > 1 else "")
-        raise SourceError(path, device.line, f"{device.name}: {size} needs {count} fingers to fit its {band} nm band, "
-                                             f"above the row cell's maximum of {MAX_FINGERS}")
-    each = total / count
-    if each != int(each) or int(each) % grid:
-        raise SourceError(path, device.line, f"{device.name}: w={device.w:g}u does not split into {count} equal fingers on the {grid} nm grid")
-    each = int(each)
+        if least > MAX_FINGERS:
+            reason = f"needs {least} fingers to fit its {band} nm band, above the row cell's maximum of {MAX_FINGERS}"
+        else:
+            reason = f"does not split into {least} to {MAX_FINGERS} equal fingers on the {grid} nm grid"
+        raise SourceError(path, device.line, f"{device.name}: {size} {reason}")
+    each = total // count
     if count == 1:
         return [Finger(device.name, device.name, device.kind, device.drain, device.gate, device.source, each, length)]
     return [Finger(f"{device.name}.{index}", device.name, device.kind, device.drain, device.gate, device.source, each, length)

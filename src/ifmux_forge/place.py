@@ -273,7 +273,19 @@ def place(name, arrangement, fingers, ports, geometry, slack=None, variant=0, pa
         bands = {kind: geometry.band(kind, placed.finger.width) for kind, placed in (("pmos", top), ("nmos", bottom)) if placed}
         gates.append(Gate(column, x, nets, stripes, bands, landings))
 
-    return frame(name, shapes, gates, junctions, geometry, slack.get("left", 0), slack.get("right", 0))
+    # GatPoly spaces across each stack, pads included
+    spaces = {}
+    for kind, row in links.items():
+        for entry in row["junctions"]:
+            if entry["kind"] != "shared" or uses.get(entry["net"], 0) != 2:
+                continue
+            left, right = column_of[entry["left"]], column_of[entry["right"]]
+            polys = [[piece.moved(xs[column]).rect for piece in pieces[column] if piece.layer == "GatPoly"] for column in (left, right)]
+            spaces[(kind, entry["net"])] = (xs[right] - xs[left] - geometry.length, round(min(one.gap(other) for one in polys[0] for other in polys[1])))
+
+    placement = frame(name, shapes, gates, junctions, geometry, slack.get("left", 0), slack.get("right", 0))
+    placement.spaces = spaces
+    return placement
 
 
 def bridges(geometry, arrangement, xs, pieces, joins):

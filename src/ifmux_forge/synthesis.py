@@ -52,6 +52,7 @@ class Cell:
     short: dict = field(default_factory=dict)
     metal2_wires: list = field(default_factory=list)
     junctions: list = field(default_factory=list)
+    stack_poly_spaces: list = field(default_factory=list)
 
     @property
     def area_um2(self):
@@ -73,6 +74,7 @@ class Cell:
     def figures(self):
         return {"cell": self.name, "width_sites": self.width // self.site, "width_um": self.width / 1000, "area_um2": self.area_um2,
                 "metal2_segments": self.metal2, "stack_gate_spaces_nm": sorted(set(self.gate_spaces)),
+                "stack_poly_spaces_nm": sorted(set(self.stack_poly_spaces)),
                 "arrangements_tried": self.arrangements, "placements_routed": self.attempts,
                 "contacts_given_up": dict(sorted(self.short.items())),
                 "metal2_wires_um": [(net, rect.left / 1000, rect.bottom / 1000, rect.right / 1000, rect.top / 1000)
@@ -113,8 +115,11 @@ def grid_of(placement, geometry):
         xs.add(landing.centre[0])
         ys.add(landing.centre[1])
     ys.add(snap((geometry.nmos[1] + geometry.pmos[0]) // 2, geometry.grid))
+    # Metal1 reaches the rails on the cell's edges; GatPoly and Metal2 keep their margin on all four sides.
     margin = [geometry.edge["GatPoly"], geometry.edge["Metal1"], geometry.edge["Metal2"], geometry.edge["Activ"]]
     area = [Rect(edge, -10_000, width - edge, height + 10_000) for edge in margin]
+    for layer in (POLY, METAL2):
+        area[layer] = Rect(margin[layer], margin[layer], width - margin[layer], height - margin[layer])
     return sorted(xs), sorted(y for y in ys if 0 <= y <= height), area
 
 
@@ -337,19 +342,28 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None):
             native = [(number, variant) for placed, number, variant, _, _ in found if placed == width][:CARRIED]
             yield [(key, places(key, width - placements[key].width)[0]) for key in ranked] + [(key, {}) for key in native]
 
+    def steps(ranked):
+        """(layers, batch) of every step after the first, in order.
+
+        A pass-gate cell accepts Metal2 where it saves area, so each width is tried with Metal2 before the
+        next width; any other cell tries Metal2 only once GatPoly and Metal1 fail two sites wider.
+        """
+        metal1, metal2 = (POLY, METAL1), (POLY, METAL1, METAL2)
+        moved, *wider = list(batches(ranked))
+        as_placed = [(key, {}) for key in ranked]
+        if passing:
+            return [(metal1, moved), (metal2, as_placed), (metal2, moved)] + [(layers, batch) for batch in wider for layers in (metal1, metal2)]
+        return [(metal1, batch) for batch in [moved] + wider] + [(metal2, batch) for batch in [as_placed, moved] + wider]
+
     # Every candidate at the least width is routed as placed; the fewest conflicting nets then pick the ones carried on.
     narrowest = [(number, variant) for placed, number, variant, _, _ in found if placed == least][:PLACED]
     result = route([(key, {}) for key in narrowest], (POLY, METAL1))
-    ranked = sorted(narrowest, key=lambda key: (failing[key]["conflicts"], narrowest.index(key)))[:CARRIED] if not result else []
-    for layers in ((POLY, METAL1), (POLY, METAL1, METAL2)):
-        if result:
-            break
-        if METAL2 in layers:
-            result = route([(key, {}) for key in ranked], layers)
-        for batch in batches(ranked):
+    if not result:
+        ranked = sorted(narrowest, key=lambda key: (failing[key]["conflicts"], narrowest.index(key)))[:CARRIED]
+        for layers, batch in steps(ranked):
+            result = route(batch, layers)
             if result:
                 break
-            result = route(batch, layers)
     if result is None:
         first = next(outcome["error"] for _, outcome in tried)
         raise ForgeError(f"{subckt.path}: {subckt.name} does not route after {len(tried)} placements; first: {first}")
@@ -460,7 +474,8 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
               f"({figures['area_um2'] / (width * height):.2f} of {result.entry.neighbour}), "
               f"{figures['metal2_segments']} Metal2 segments, {figures['arrangements_tried']} arrangements in "
               f"{figures['placements_routed']} placements, contacts given up: {given_up}, "
-              f"stack gate spaces {figures['stack_gate_spaces_nm']} nm")
+              f"stack gate spaces {figures['stack_gate_spaces_nm']} nm, least GatPoly space across them "
+              f"{figures['stack_poly_spaces_nm']} nm")
         for net, left, bottom, right, top in figures["metal2_wires_um"]:
             print(f"  Metal2 {net}: {left:g} {bottom:g} {right:g} {top:g} um")
 

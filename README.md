@@ -11,11 +11,11 @@ Each cell goes through these stages:
 | Stage | What it does |
 |---|---|
 | read | parses `cells/NAME.cir` and refuses bad input with the file and line |
-| fold | splits a device wider than its diffusion band into equal fingers |
+| fold | splits a device wider than its diffusion band into equal fingers on the grid, taking the next count up where the least count does not split it evenly |
 | order | finds diffusion chains by Euler trails, pairs the PMOS and NMOS gate columns, and hands over every arrangement of least cost |
 | place | turns an arrangement into gate and contact positions, looking every space up by rule name, and draws the gate contacts of split columns and the contact columns of the junctions |
 | search | places each arrangement at its least width and routes the narrowest candidates in worker processes, widening one site at a time |
-| route | joins the nets on GatPoly and Metal1, and on Metal2 only where nothing routes without it within two sites of the least width, then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
+| route | joins the nets on GatPoly and Metal1, and on Metal2 where nothing routes without it at the same width in a pass-gate cell, or within two sites of the least width in any other cell; then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
 | pins | gives each signal pin a Metal1 bar over two points of the 0.48 x 0.42 um access grid |
 | draw | writes the GDS through gdsfactory with the ihp-gdsfactory layer map, and the LEF and CDL |
 
@@ -40,9 +40,11 @@ eight negotiation passes each. The two that left the fewest conflicting nets are
 the spare room of the cell's ends moved to a gap between gates or to either end, and then one and
 two sites wider, beside the first two candidates whose own least width is that wide. The first of
 these steps that routes wins, and within it the fewest Metal2 segments, the shortest Metal1 and
-then the order stage's order, so a rebuild gives the same cell with any number of workers. Only
-when all of that fails are the same steps run with Metal2. No junction off the pass nets ever
-gives up a contact, even where that costs a site.
+then the order stage's order, so a rebuild gives the same cell with any number of workers. A cell
+without diffusion inputs runs the same steps with Metal2 only when all of that fails. A pass-gate
+cell (one with a diffusion input) accepts Metal2 where it saves area, so each of its widths is
+tried with Metal2 before the next width. No junction off the pass nets ever gives up a contact,
+even where that costs a site.
 
 Every value derived from a rule is on the 5 nm grid. Half widths, margins and clearances are
 rounded outward, so a table with M1.a = 0.165 draws 0.170 wires at a 0.350 pitch, and exact sizes
@@ -57,7 +59,7 @@ Every refusal is one `ifmux-forge: FILE[:LINE]: ...` line and exit 1, found befo
 | rule table | a value is not a finite number or is negative, or a rule the layout reads is missing, zero or off the grid |
 | row template | a height, width or pitch is not positive, an overhang is negative, or a length is off the grid |
 | netlist | l is below Gat.a, a finger is narrower than Act.a, w or l is off the grid, or a value is not a plain SPICE number (digits, an exponent and at most one scale suffix such as u or meg) |
-| netlist | w times m is above 20 um, ng times m or the folded finger count is above 16, or l is above 1 um (the kit's largest cell, sg13g2_buf_16, has w = 17.92u and ng = 16) |
+| netlist | w times m is above 20 um, ng times m or the folded finger count is above 16, no count up to 16 splits w into equal fingers on the grid, or l is above 1 um (the kit's largest cell, sg13g2_buf_16, has w = 17.92u and ng = 16) |
 | netlist | an inner net reaches only gates, or only one device terminal |
 | netlist | a column's PMOS and NMOS gates are different nets and the channel between their bands can't hold a contact for each |
 | catalogue | the file is not UTF-8 TOML, a field has the wrong type, or an output, diffusion pin or inner node does not fit the netlist; an inner node must reach a contact, not only a stack |
@@ -73,6 +75,9 @@ leaves all three files of a cell or none.
 |---|---|---|---|
 | ifx_einvn_1 | Z = !A, off while TE_B is high | none | sg13g2_einvn_2 |
 | ifx_fsf1_1 | Y = !A & B | A | sg13g2_nor2b_1 |
+| ifx_fsf2_1 | Y = !A \| B | A | sg13g2_nand2b_1 |
+| ifx_gdimux2_1 | X = S ? A1 : A0 | A0, A1 | sg13g2_mux2_1 |
+| ifx_ebufn_2 | Z = A, off while TE_B is high | none | sg13g2_ebufn_2 |
 
 `cells/catalogue.toml` holds each cell's function, three-state condition, diffusion pins, inner
 nodes and kit neighbour. The plan's other cells are listed in `signoff/pending` until they are drawn.
