@@ -394,7 +394,8 @@ The rest of the first five
 --------------------------
 
 Drawing ifx_fsf2_1, ifx_gdimux2_1 and ifx_ebufn_2 found these cases. Figures are from ``make cells``
-on the commit that adds the three cells (``doc/figures.rst``).
+on commit 6af34cf (``doc/figures.rst``), and for the builds that came before a fix, from one
+``ifmux-forge synth`` run of that build.
 
 .. list-table::
    :header-rows: 1
@@ -453,5 +454,5 @@ on the commit that adds the three cells (``doc/figures.rst``).
        and A1 cross and no placement routes on GatPoly and Metal1 (finding 15).
      - medium
      - Metal2 is accepted in pass-gate cells where it saves area (S5), so the cell routes at its
-       least width with Metal2 after 30 placements, where the earlier order routed 50.
+       least width with Metal2 after 30 placements, where the order before that routed 50.
      - ``make cells``; row ``ifmux:review:pass_pair_contacts``

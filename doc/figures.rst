@@ -1,31 +1,36 @@
 Synthesis figures
 =================
 
-These are the figures of the placement search for the two library cells and the synthesiser's own
-cases in ``tests/cases``. Sites, area, Metal2 segments, placements and contacts come from the
-lines that ``make cells`` and ``make cases`` print, in one run of each on commit 9f18cf7. The
-area ratio is against the kit neighbour that the catalogue names, from the kit's LEF. A placement
-is one arrangement and split-column layout placed at one width and routed once, and
-"arrangements" counts the distinct arrangements among them. All five pass drc, lvs, lef and
-abutment in ``signoff run``: the cells in the CI run of that commit, the cases through
+These are the figures of the placement search for the five library cells and the synthesiser's own
+cases in ``tests/cases``. Sites, area, Metal2 segments, stack spaces, placements and contacts come
+from the lines that ``make cells`` and ``make cases`` print, in one run of each on commit 6af34cf.
+The area ratio is against the kit neighbour that the catalogue names, from the kit's LEF. A
+placement is one arrangement and split-column layout placed at one width and routed once, and
+"arrangements" counts the distinct arrangements among them. The stack spaces are the gap between
+the gate stripes on either side of each uncontacted stack junction, and the least GatPoly space
+across it, gate contact pads included. All eight pass drc, lvs, lef and abutment in ``signoff run``
+on that commit: the cells in the CI run (with pex, original and rebuilt too), the cases through
 ``make cases``.
 
 Seconds are the whole process of ``synthesis.synth`` on one netlist, without drawing, pinned to one
-core so that the search runs in a single worker: the median of three runs on this machine, made
-while other jobs ran on its other cores (``/usr/bin/time -v`` gives the same figure for one run).
-The slowest of three runs took up to 30 % longer than the fastest (case_gdimux_core). The figures
-are kept here and never asserted in a test.
+core so that the search runs in a single worker: the median of three runs on this machine, made on
+commit 6af34cf while other jobs ran on its other cores. The slowest of three runs took up to 16 %
+longer than the fastest (case_folded_output). The figures are kept here and never asserted in a test.
+
+Library cells
+-------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 7 9 16 7 8 12 12 8
+   :widths: 16 6 8 14 6 8 11 11 10 7
 
-   * - Cell or case
+   * - Cell
      - Sites
      - Area (um2)
      - Kit neighbour
      - Ratio
      - Metal2 segments
+     - Stack spaces, stripes / GatPoly (nm)
      - Arrangements in placements
      - Contacts given up
      - Seconds
@@ -35,18 +40,67 @@ are kept here and never asserted in a test.
      - sg13g2_einvn_2
      - 0.67
      - 0
+     - 265 / 180
      - 2 in 14
      - none
-     - 24
+     - 27
    * - ifx_fsf1_1
      - 7
      - 12.701
      - sg13g2_nor2b_1
      - 1.40
      - 0
+     - none
      - 14 in 24
      - A 1
-     - 109
+     - 138
+   * - ifx_fsf2_1
+     - 7
+     - 12.701
+     - sg13g2_nand2b_1
+     - 1.40
+     - 0
+     - none
+     - 14 in 24
+     - A 1
+     - 172
+   * - ifx_gdimux2_1
+     - 9
+     - 16.330
+     - sg13g2_mux2_1
+     - 0.90
+     - 22
+     - none
+     - 16 in 30
+     - A1 1, xg 1
+     - 361
+   * - ifx_ebufn_2
+     - 8
+     - 14.515
+     - sg13g2_ebufn_2
+     - 0.80
+     - 37
+     - 265 / 180
+     - 6 in 32
+     - none
+     - 54
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 9 16 7 8 12 12 8
+
+   * - Case
+     - Sites
+     - Area (um2)
+     - Kit neighbour
+     - Ratio
+     - Metal2 segments
+     - Arrangements in placements
+     - Contacts given up
+     - Seconds
    * - case_folded_output
      - 6
      - 10.886
@@ -55,31 +109,32 @@ are kept here and never asserted in a test.
      - 0
      - 4 in 14
      - none
-     - 16
+     - 20
    * - case_gdimux_core
      - 6
      - 10.886
      - sg13g2_mux2_1
      - 0.60
      - 2
-     - 18 in 32
+     - 16 in 26
      - A0 1, mid 1
-     - 192
+     - 177
    * - case_tg_pair
      - 6
      - 10.886
      - sg13g2_mux2_1
      - 0.60
-     - 16
-     - 18 in 32
-     - none
-     - 189
+     - 10
+     - 16 in 34
+     - A0 1, A1 1, Y 1
+     - 283
 
-Against the figures asked of this change:
+Against the figures asked
+-------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 30 30 40
 
    * - Figure
      - Asked
@@ -87,15 +142,27 @@ Against the figures asked of this change:
    * - ifx_fsf1_1 sites
      - at most 6
      - 7, its least width with one diffusion break (missed)
+   * - ifx_fsf2_1 sites
+     - as few as the rules allow
+     - 7; like ifx_fsf1_1, each row has four nets of odd degree and needs a diffusion break
    * - GatPoly and Metal1 only
-     - ifx_einvn_1, ifx_fsf1_1, the static and the transmission-gate cases
-     - all but the transmission-gate case, which needs 16 Metal2 segments (missed)
+     - ifx_einvn_1, ifx_fsf1_1, ifx_fsf2_1, ifx_ebufn_2 (review finding 14), the static and the
+       transmission-gate cases
+     - all but ifx_ebufn_2 (37 Metal2 segments) and the transmission-gate case (10), both missed
+   * - Metal2 in pass-gate cells
+     - only where it saves area
+     - ifx_gdimux2_1 (22 segments) and the GDI core (2): nothing routes on GatPoly and Metal1 at
+       their width
    * - GDI multiplexer core
      - at most 7 sites and 2 Metal2 segments
      - 6 sites and 2 segments (met)
+   * - stacks
+     - gates in a stack at the GatPoly space Gat.b
+     - the least GatPoly space across every stack is Gat.b; the stripes are 265 nm apart, because
+       each stack in the library stands beside a split column's gate contact pad
    * - synthesis time
      - under 40 s on one core each
-     - ifx_einvn_1 and the folded output case (missed for the other three)
+     - ifx_einvn_1 and the folded output case (missed for the other six)
    * - contact columns
      - full except on pass nets
      - every cell and case (met); ifx_einvn_1 and the folded case pay a site or two for it

@@ -1,18 +1,17 @@
 """The library's circuits against the plan: port order, inner nodes, pass pairs and stacks."""
 
-import os
 from pathlib import Path
 
 import pytest
 
-from ifmux_forge import catalogue, netlist
+from ifmux_forge import catalogue, kit, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 ENTRIES = catalogue.load(ROOT / "cells/catalogue.toml")
 
 
 def kit_ports(name):
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+    path = kit.root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
     for line in path.read_text(encoding="utf-8").splitlines():
         words = line.split()
         if words[:2] == [".SUBCKT", name]:

@@ -21,20 +21,22 @@ def table_with_gat_b(folder, value):
     return Rules.load(path)
 
 
-def stack_spaces(rules, name):
+def stack_spaces(rules, name, number=0):
     row = template.load(ROOT / "templates/sg13g2_row.toml")
     subckt = netlist.read(ROOT / f"cells/{name}.cir", rules)
     geometry = Geometry(rules, row, 130)
     fingers = fold(subckt, {"nmos": geometry.nmos[1] - geometry.nmos[0], "pmos": geometry.pmos[1] - geometry.pmos[0]}, rules.nm("grid"))
-    placement = place(subckt.name, arrangements(fingers)[0], fingers, subckt.ports, geometry)
-    return placement.spaces
+    arrangement = arrangements(fingers)[number]
+    placement = place(subckt.name, arrangement, fingers, subckt.ports, geometry)
+    gates = [(top.finger.gate, bottom.finger.gate) for top, bottom in arrangement.columns]
+    return placement.spaces, gates
 
 
 @pytest.mark.parametrize("name", ["einvn_1", "ebufn_2"])
 def test_stack_poly_sits_at_gat_b_and_moves_with_it(tmp_path, name):
     found = {}
     for value in (0.175, 0.18, 0.185):
-        spaces = stack_spaces(table_with_gat_b(tmp_path, value), name)
+        spaces, _ = stack_spaces(table_with_gat_b(tmp_path, value), name)
         assert spaces
         assert {poly for _, poly in spaces.values()} == {round(value * 1000)}
         found[value] = spaces
@@ -43,8 +45,13 @@ def test_stack_poly_sits_at_gat_b_and_moves_with_it(tmp_path, name):
         assert found[0.185][key][0] == stripes + 5
 
 
-def test_stack_beside_split_column_stands_off_by_the_pad(tmp_path):
+@pytest.mark.parametrize("number, gates", [
+    (0, [("TE_B", "TE_B"), ("TE_B", "TE"), ("A", "A")]),
+    (1, [("A", "A"), ("TE_B", "TE"), ("TE_B", "TE_B")]),
+])
+def test_stack_beside_split_column_stands_off_by_the_pad(number, gates):
     # The split column's gate contact pad is Cnt.a plus twice Cnt.d wide on a 130 nm gate: 300 nm,
-    # so it stands 85 nm past the gate toward the stacked neighbour.
-    spaces = stack_spaces(Rules.load(TABLE), "einvn_1")
-    assert {stripes for stripes, _ in spaces.values()} == {180 + 85}
+    # so it stands 85 nm past the gate toward the stacked neighbour, on either side of it.
+    spaces, found = stack_spaces(Rules.load(TABLE), "einvn_1", number)
+    assert found == gates
+    assert sorted(spaces.values()) == [(180 + 85, 180)] * 2

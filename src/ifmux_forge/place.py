@@ -281,7 +281,8 @@ def place(name, arrangement, fingers, ports, geometry, slack=None, variant=0, pa
                 continue
             left, right = column_of[entry["left"]], column_of[entry["right"]]
             polys = [[piece.moved(xs[column]).rect for piece in pieces[column] if piece.layer == "GatPoly"] for column in (left, right)]
-            spaces[(kind, entry["net"])] = (xs[right] - xs[left] - geometry.length, round(min(one.gap(other) for one in polys[0] for other in polys[1])))
+            least = min(one.gap(other) for one in polys[0] for other in polys[1])
+            spaces[(kind, entry["net"])] = (xs[right] - xs[left] - geometry.length, round(least))
 
     placement = frame(name, shapes, gates, junctions, geometry, slack.get("left", 0), slack.get("right", 0))
     placement.spaces = spaces
