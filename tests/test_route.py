@@ -268,3 +268,24 @@ def test_conflict_count_agrees_with_the_spacing_test(rules):
         rect = Rect(left, bottom, left + draw.choice((160, 330)), bottom + draw.choice((160, 330)))
         expected = sum(1 for other, owner in others if owner != "n0" and too_close(rect, other, wall.space(METAL1, rect, other)))
         assert wall.soft(METAL1, rect, "n0") == expected
+
+
+
+
+@pytest.mark.parametrize("bend", [None, (0, 0, 0)])
+def test_metal2_turns_once_between_offset_pads(rules, monkeypatch, bend):
+    """Metal1 and GatPoly are walled off between the pads, which sit a row apart, so Metal2 must climb."""
+    import ifmux_forge.route
+
+    if bend:
+        monkeypatch.setattr(ifmux_forge.route, "BEND_COST", bend)
+    pads = [Shape("Metal1", Rect(220, 200, 380, 400), "N", "pad"), Shape("Metal1", Rect(2020, 1200, 2180, 1400), "N", "pad")]
+    walls = [Shape(layer, rect, "W", "wall") for layer in ("Metal1", "GatPoly")
+             for rect in (Rect(700, -1000, 1700, 2600), Rect(-1000, 700, 700, 2600), Rect(1700, -1000, 3400, 900))]
+    made = Router(pads + walls, rules, range(0, WIDTH + 1, 100), range(0, HEIGHT + 1, 100), [Rect(0, 0, WIDTH, HEIGHT)] * 4)
+    route = made.route("N", [made.nodes_on(METAL1, pad.rect, "N") for pad in pads], set(), [], {POLY, METAL1, METAL2})
+    segments = len(layers_of(route, "Metal2", "wire"))
+    if bend:
+        assert segments > 2
+    else:
+        assert segments == 2

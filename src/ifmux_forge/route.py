@@ -23,6 +23,9 @@ POLY, METAL1, METAL2, ACTIV = range(4)
 LAYER_OF = {"GatPoly": POLY, "Metal1": METAL1, "Metal2": METAL2}
 BIN = 600
 WIRE_COST = (3, 1, 6)
+# A turn on Metal2 costs as much as a wire width of it, so that a Metal2 wire turns once where it can
+# instead of climbing in steps of the routing mesh.
+BEND_COST = (0, 0, 1200)
 CONTACT_COST = 600
 VIA_COST = 6000
 SEARCHES = 20
@@ -463,11 +466,15 @@ class Router:
                     path.append(back[path[-1]])
                 return path[::-1]
             x, y = self.xs[node[1]], self.ys[node[2]]
+            before = back.get(node)
+            heading = (node[1] - before[1], node[2] - before[2]) if before and before[0] == node[0] else None
             for after, base, kind, rect in self.legal_moves(node, net, layers):
                 if after in done:
                     continue
                 if isinstance(kind, int):
                     conflicts = self.soft(kind, rect, net)
+                    if heading and heading != (after[1] - node[1], after[2] - node[2]):
+                        base += BEND_COST[kind]
                 else:
                     if (x, y) in self.banned:
                         continue
