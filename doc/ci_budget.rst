@@ -5,9 +5,9 @@ CI must end within 60 minutes on a machine with 2 cores, so every stage has a bu
 cores. ``.ci/run`` prints the minutes of each stage as it ends, and every change that adds work
 to CI is timed again with ``taskset -c 0,1`` before it lands.
 
-The measured column is one run of ``.ci/run`` on a clean clone of commit 6af34cf, with an empty
-HOME, under ``taskset -c 0,1``. It ran 407 unit tests (and one expected failure that stands for a
-listed miss), built the five first cells, caught the poly space fault and took 23.1 minutes in all.
+The measured column is one run of ``.ci/run`` on a clean clone of commit 5899dc6, with an empty
+HOME, under ``taskset -c 0,1``. It ran 410 unit tests (and one expected failure that stands for a
+listed miss), built the five first cells, caught the poly space fault and took 18.3 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -18,10 +18,10 @@ listed miss), built the five first cells, caught the poly space fault and took 2
      - Measured (min)
    * - environment and unit tests
      - 5
-     - 0.6 + 2.7
+     - 0.7 + 2.5
    * - cells and extraction
      - 4
-     - 7.1 + 0.1 (over)
+     - 7.3 + 0.1 (over)
    * - Liberty at two corners, views
      - 20
      - not built yet
@@ -30,20 +30,21 @@ listed miss), built the five first cells, caught the poly space fault and took 2
      - not built yet
    * - signoff run of the library, with its faults
      - 20
-     - 12.6
+     - 7.7
    * - total
      - 57
-     - 23.1
+     - 18.3
 
 The unit tests synthesise ifx_einvn_1 and ifx_fsf1_1 once per run, ifx_einvn_1 once more with
 M1.a = 0.165, and the folded output case twice (with one and with four workers). ``make cells``
 builds one cell at a time, each routing its candidate placements in one worker process per core,
 and draws them all in one process, so gdsfactory is imported once. The placement search is most of
-the cells stage: on one core the five cells take 27, 138, 172, 361 and 54 s (``doc/figures.rst``),
-12.5 minutes of processor time, so the stage misses its 4 minutes on 2 cores
+the cells stage: on one core the five cells take 27, 138, 172, 478 and 53 s (``doc/figures.rst``),
+14.5 minutes of processor time, so the stage misses its 4 minutes on 2 cores
 (``ifmux:figure:synthesis_seconds`` in ``signoff/pending``). The signoff stage is mostly the poly
-space fault (11.7 of its 12.6 minutes), whose build runs ``make cells`` again in a copy of the
-project.
+space fault (7.2 of its 7.7 minutes), whose build runs ``make cells`` again in a copy of the
+project. An earlier run, on commit 6af34cf, took 7.1 and 12.6 minutes for these two stages; the
+fault's build alone varied from 7.2 to 11.7 minutes between the two runs.
 
-``make cases`` is not part of CI. It took 4.6 minutes in all on three cores, sign-off included, in
-the run on commit 6af34cf that ``doc/figures.rst`` reports.
+``make cases`` is not part of CI. It took 3.2 minutes in all on four cores, sign-off included, in
+the run on commit 5899dc6 that ``doc/figures.rst`` reports.

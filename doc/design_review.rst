@@ -394,7 +394,7 @@ The rest of the first five
 --------------------------
 
 Drawing ifx_fsf2_1, ifx_gdimux2_1 and ifx_ebufn_2 found these cases. Figures are from ``make cells``
-on commit 6af34cf (``doc/figures.rst``), and for the builds that came before a fix, from one
+on commit 5899dc6 (``doc/figures.rst``), and for the builds that came before a fix, from one
 ``ifmux-forge synth`` run of that build.
 
 .. list-table::
@@ -441,7 +441,7 @@ on commit 6af34cf (``doc/figures.rst``), and for the builds that came before a f
      - ``tests/test_stack.py``: the GatPoly space equals Gat.b at 0.175, 0.18 and 0.185 um
        and the stripes move by exactly the step; the poly space fault is caught on Gat.b
    * - D5
-     - ifx_ebufn_2 routes only with Metal2. In every arrangement of least cost the Z junction
+     - ifx_ebufn_2 routes only with Metal2 (18 segments). In every arrangement of least cost the Z junction
        lies between the two A_n gates and the two TE gates lie on either side of it. Z's straps
        and its wire through the channel cut the cell in two for Metal1, and the A_n gates cross
        the channel, so no GatPoly wire passes under Z.
@@ -454,5 +454,15 @@ on commit 6af34cf (``doc/figures.rst``), and for the builds that came before a f
        and A1 cross and no placement routes on GatPoly and Metal1 (finding 15).
      - medium
      - Metal2 is accepted in pass-gate cells where it saves area (S5), so the cell routes at its
-       least width with Metal2 after 30 placements, where the order before that routed 50.
+       least width with Metal2 and never tries Metal1 one or two sites wider. It took 42
+       placements on 5899dc6; one build with the earlier order took 50.
      - ``make cells``; row ``ifmux:review:pass_pair_contacts``
+   * - D7
+     - Metal2 wires climbed in steps of the routing mesh: 37 segments in ifx_ebufn_2 and 22 in
+       ifx_gdimux2_1, many of them one mesh step long, which leaves a staircase of Metal2 that a
+       block's router must pass around.
+     - medium
+     - A turn on Metal2 costs as much as a Metal2 wire one wire width long. The same cells now
+       have 18 and 6 segments, and the transmission-gate case 4 where it had 10.
+     - ``tests/test_route.py``: Metal2 between pads a row apart turns once, and more than once
+       without the cost of a turn

@@ -3,7 +3,7 @@ Synthesis figures
 
 These are the figures of the placement search for the five library cells and the synthesiser's own
 cases in ``tests/cases``. Sites, area, Metal2 segments, stack spaces, placements and contacts come
-from the lines that ``make cells`` and ``make cases`` print, in one run of each on commit 6af34cf.
+from the lines that ``make cells`` and ``make cases`` print, in one run of each on commit 5899dc6.
 The area ratio is against the kit neighbour that the catalogue names, from the kit's LEF. A
 placement is one arrangement and split-column layout placed at one width and routed once, and
 "arrangements" counts the distinct arrangements among them. The stack spaces are the gap between
@@ -13,9 +13,12 @@ on that commit: the cells in the CI run (with pex, original and rebuilt too), th
 ``make cases``.
 
 Seconds are the whole process of ``synthesis.synth`` on one netlist, without drawing, pinned to one
-core so that the search runs in a single worker: the median of three runs on this machine, made on
-commit 6af34cf while other jobs ran on its other cores. The slowest of three runs took up to 16 %
-longer than the fastest (case_folded_output). The figures are kept here and never asserted in a test.
+core so that the search runs in a single worker: the median of three runs on this machine, made
+while other jobs ran on its other cores. ifx_einvn_1, ifx_fsf1_1, ifx_fsf2_1 and the folded case
+were timed on commit 6af34cf; they route before any Metal2 attempt, and 5899dc6 changed only the
+cost of a Metal2 turn. The other four were timed on 5899dc6. The slowest of three runs took up to
+46 % longer than the fastest (ifx_gdimux2_1, whose first run shared the machine with a CI run), and
+up to 20 % for the others. The figures are kept here and never asserted in a test.
 
 Library cells
 -------------
@@ -69,21 +72,21 @@ Library cells
      - 16.330
      - sg13g2_mux2_1
      - 0.90
-     - 22
+     - 6
      - none
-     - 16 in 30
-     - A1 1, xg 1
-     - 361
+     - 16 in 42
+     - A0 1, A1 2, xg 2
+     - 478
    * - ifx_ebufn_2
      - 8
      - 14.515
      - sg13g2_ebufn_2
      - 0.80
-     - 37
+     - 18
      - 265 / 180
      - 6 in 32
      - none
-     - 54
+     - 53
 
 Cases
 -----
@@ -118,16 +121,16 @@ Cases
      - 2
      - 16 in 26
      - A0 1, mid 1
-     - 177
+     - 183
    * - case_tg_pair
      - 6
      - 10.886
      - sg13g2_mux2_1
      - 0.60
-     - 10
-     - 16 in 34
-     - A0 1, A1 1, Y 1
-     - 283
+     - 4
+     - 16 in 26
+     - A1 1, Y 1
+     - 193
 
 Against the figures asked
 -------------------------
@@ -148,10 +151,10 @@ Against the figures asked
    * - GatPoly and Metal1 only
      - ifx_einvn_1, ifx_fsf1_1, ifx_fsf2_1, ifx_ebufn_2 (review finding 14), the static and the
        transmission-gate cases
-     - all but ifx_ebufn_2 (37 Metal2 segments) and the transmission-gate case (10), both missed
+     - all but ifx_ebufn_2 (18 Metal2 segments) and the transmission-gate case (4), both missed
    * - Metal2 in pass-gate cells
      - only where it saves area
-     - ifx_gdimux2_1 (22 segments) and the GDI core (2): nothing routes on GatPoly and Metal1 at
+     - ifx_gdimux2_1 (6 segments) and the GDI core (2): nothing routes on GatPoly and Metal1 at
        their width
    * - GDI multiplexer core
      - at most 7 sites and 2 Metal2 segments

@@ -15,7 +15,7 @@ Each cell goes through these stages:
 | order | finds diffusion chains by Euler trails, pairs the PMOS and NMOS gate columns, and hands over every arrangement of least cost |
 | place | turns an arrangement into gate and contact positions, looking every space up by rule name, and draws the gate contacts of split columns and the contact columns of the junctions |
 | search | places each arrangement at its least width and routes the narrowest candidates in worker processes, widening one site at a time |
-| route | joins the nets on GatPoly and Metal1, and on Metal2 where nothing routes without it at the same width in a pass-gate cell, or within two sites of the least width in any other cell; then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
+| route | joins the nets on GatPoly and Metal1, and on Metal2 where nothing routes without it at the same width in a pass-gate cell, or within two sites of the least width in any other cell; a turn on Metal2 costs a wire width of it, so Metal2 wires turn once where they can; then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
 | pins | gives each signal pin a Metal1 bar over two points of the 0.48 x 0.42 um access grid |
 | draw | writes the GDS through gdsfactory with the ihp-gdsfactory layer map, and the LEF and CDL |
 
@@ -93,7 +93,8 @@ make check    # unit tests, a rebuild from source, and the library sign-off
 
 `make cells` builds every cell of the catalogue into `build/gds`, `build/lef` and `build/cdl`, one
 cell at a time with its placements routed on every core, and prints each cell's sites, area
-against its kit neighbour, placements tried, any contacts given up and every Metal2 segment.
+against its kit neighbour, placements tried, any contacts given up, every Metal2 segment, and the
+gaps between the gate stripes of each stack with the least GatPoly space across it.
 `make cases` does the same for the synthesiser's own pass-gate cases in `tests/cases/` (a
 transmission-gate pair, the GDI multiplexer core and a folded output stage) into `build/cases`,
 and runs drc, lvs, lef and abutment on them with `signoff/cases.toml`. The cases are test inputs
