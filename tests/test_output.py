@@ -165,7 +165,7 @@ def test_every_metal2_segment_printed(einvn, fsf1, tmp_path, monkeypatch, capsys
     from ifmux_forge.geometry import Rect
 
     wires = [("B_n", Rect(480, 1680, 1440, 1880)), ("x", Rect(960, 2100, 1120, 2520))]
-    cells = {"einvn_1": einvn, "fsf1_1": replace(fsf1, metal2=2, metal2_wires=wires)}
+    cells = {"einvn_1": einvn, "fsf1_1": replace(fsf1, metal2_wires=wires)}
     monkeypatch.setattr(synthesis, "synth", lambda path, *rest: cells[Path(path).stem])
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
     build(tmp_path)

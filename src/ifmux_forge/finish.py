@@ -43,12 +43,11 @@ def finish(subckt, entry, placement, geometry, routes, directions, arrangement):
             raise ForgeError(f"{subckt.path}: inner node {net} of {subckt.name} has no Metal1 to label")
         labels.append((net, *spot))
 
-    cell = Cell(subckt.name, subckt, entry, placement.width, placement.height, final, labels, dict(pins), directions, len(metal2_wires),
-                sorted({stripes for stripes, _ in placement.spaces.values()}), geometry.site, arrangement)
-    cell.stack_poly_spaces = sorted({poly for _, poly in placement.spaces.values()})
+    cell = Cell(subckt.name, subckt, entry, placement.width, placement.height, final, labels, dict(pins), directions, metal2_wires,
+                sorted({stripes for stripes, _ in placement.spaces.values()}), sorted({poly for _, poly in placement.spaces.values()}),
+                geometry.site, arrangement)
     cell.antenna = antenna_areas(subckt, placement, geometry)
     cell.short = contacts_short(placement, routes)
-    cell.metal2_wires = metal2_wires
     cell.junctions = [(junction.row, junction.net, junction.x, junction.band) for row in placement.junctions.values()
                       for junction in row if junction.kind == "contacted"]
     return cell

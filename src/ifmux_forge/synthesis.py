@@ -42,17 +42,16 @@ class Cell:
     labels: list
     pins: dict
     directions: dict
-    metal2: int
+    metal2_wires: list
     gate_spaces: list
+    stack_poly_spaces: list
     site: int
     arrangement: object = None
     antenna: dict = field(default_factory=dict)
     attempts: int = 0
     arrangements: int = 0
     short: dict = field(default_factory=dict)
-    metal2_wires: list = field(default_factory=list)
     junctions: list = field(default_factory=list)
-    stack_poly_spaces: list = field(default_factory=list)
 
     @property
     def area_um2(self):
@@ -73,8 +72,8 @@ class Cell:
 
     def figures(self):
         return {"cell": self.name, "width_sites": self.width // self.site, "width_um": self.width / 1000, "area_um2": self.area_um2,
-                "metal2_segments": self.metal2, "stack_gate_spaces_nm": sorted(set(self.gate_spaces)),
-                "stack_poly_spaces_nm": sorted(set(self.stack_poly_spaces)),
+                "metal2_segments": len(self.metal2_wires), "stack_gate_spaces_nm": self.gate_spaces,
+                "stack_poly_spaces_nm": self.stack_poly_spaces,
                 "arrangements_tried": self.arrangements, "placements_routed": self.attempts,
                 "contacts_given_up": dict(sorted(self.short.items())),
                 "metal2_wires_um": [(net, rect.left / 1000, rect.bottom / 1000, rect.right / 1000, rect.top / 1000)
