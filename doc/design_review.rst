@@ -466,3 +466,112 @@ on commit 5899dc6 (``doc/figures.rst``), and for the builds that came before a f
        have 18 and 6 segments, and the transmission-gate case 4 where it had 10.
      - ``tests/test_route.py``: Metal2 between pads a row apart turns once, and more than once
        without the cost of a turn
+
+Bad-input probes of c5f9e57
+---------------------------
+
+A round of 77 bad-input probes on commit c5f9e57 found 70 refused cleanly and the seven cases B1
+to B7 still wrong, and two smaller points (B8, B9). Probing the change that answered them found
+B10 to B12, and building it found B13 and B14. Each bad input is kept in ``tests/cases/``, and
+each of B1 to B12 now ends in a refusal that names the file and line (or the argument) before any
+routing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - An inverter whose output net joins two drains and nothing else was accepted and routed.
+     - medium
+     - The reader walks from every inner net across channels, stopping at VDD and VSS, and refuses
+       a group of nets that reaches no gate and no port. With the catalogue, which names the
+       output, the walk also stops at inputs and only the output counts as a port.
+     - ``tests/test_netlist.py``, cases ``netlist_unread_net.cir`` and
+       ``netlist_unread_through_input.cir``
+   * - B2
+     - An output port that reaches one gate and no source or drain was accepted and routed.
+     - medium
+     - The catalogue check refuses an output that reaches no source or drain, at the
+       ``.subckt`` line.
+     - ``tests/test_netlist.py``, case ``netlist_output_undriven.cir``
+   * - B3
+     - A chain of 100 inverters gave no message after 120 s, aligning every PMOS chain option with
+       every NMOS one.
+     - high
+     - The reader refuses a 25th device at its line. The order stage aligns at most 20,000 pairs
+       of chain options, says where it stopped, and works out each option's rows and gates once,
+       so a 6-inverter chain takes 1.7 s where 230,400 alignments of a 5-inverter chain took 45 s
+       (the order stage alone on one core, timed before and after the change).
+     - ``tests/test_netlist.py``, cases ``netlist_devices_23.cir`` to ``_25.cir`` and
+       ``netlist_inverter_chain_100.cir``; ``tests/test_order.py``, case
+       ``order_inverter_chain_6.cir``
+   * - B4
+     - A NUL byte in a net name was written into the CDL.
+     - high
+     - Subcircuit, port, device and node names are ASCII letters, digits and ``_ . [ ] < >``.
+     - ``tests/test_netlist.py``, case ``netlist_name_nul.cir``
+   * - B5
+     - A non-ASCII net name was written into the CDL.
+     - medium
+     - As B4.
+     - ``tests/test_netlist.py``, case ``netlist_name_non_ascii.cir``
+   * - B6
+     - ``synth`` with a ``Rules`` object whose M1.b is nan ended in a ValueError traceback.
+     - medium
+     - ``Rules.check`` holds an object to what ``Rules.load`` holds a file to, with the same
+       message, and ``synth`` runs it on a ``Rules`` object it is given.
+     - ``tests/test_cli.py``, case ``table_m1_b_nan.toml``
+   * - B7
+     - ``synth`` with a ``Rules`` object whose M1.b is 0.182, off the grid, returned a cell.
+     - high
+     - As B6.
+     - ``tests/test_cli.py``, case ``table_m1_b_off_grid.toml``
+   * - B8
+     - A refused netlist left empty ``gds``, ``lef`` and ``cdl`` folders under ``--out``.
+     - low
+     - The output folder is checked without making anything, and the folders are made when the
+       first cell is written.
+     - ``tests/test_output.py``
+   * - B9
+     - A multi-cell run routed every cell before writing any, so an interrupt kept nothing.
+     - medium
+     - Every netlist is read and checked first, then each cell is written as soon as it routes.
+     - ``tests/test_output.py``: an interrupt while the second of two cells routes keeps the
+       first cell's three files and none of the second's
+   * - B10
+     - A device whose drain and source are one net was accepted and drawn.
+     - medium
+     - The reader refuses it.
+     - ``tests/test_netlist.py``, case ``netlist_channel_to_itself.cir``
+   * - B11
+     - A PMOS from VDD straight to VSS was accepted and drawn.
+     - medium
+     - The reader refuses a channel between the two supplies.
+     - ``tests/test_netlist.py``, case ``netlist_channel_across_supplies.cir``
+   * - B12
+     - A gate on a supply was refused only by the route stage, with no line.
+     - low
+     - The reader refuses it at the gate's line, and the route stage's check is gone.
+     - ``tests/test_netlist.py``, case ``netlist_gate_on_supply.cir``
+   * - B13
+     - Writing each cell as soon as it routes drew the first cell, and so imported gdsfactory and
+       its JAX threads, before the next cell forked its route workers. Python warned that the
+       fork could deadlock.
+     - high
+     - A build forks one set of route workers before it draws its first cell and keeps them
+       for every cell.
+     - ``tests/test_output.py``: the workers start before the first draw; ``make cells`` printed
+       no fork warning and gave the committed LEF
+   * - B14
+     - At the device limit, a 12-inverter chain routes, but only after 415 s on two cores, at 23
+       sites with 14 Metal2 segments.
+     - medium
+     - None in this change: the order stage is bounded, and the time is the maze router's,
+       which the constraint model of the plan replaces. Listed in ``signoff/pending``.
+     - one ``ifmux-forge synth`` run of ``netlist_devices_24.cir`` on two cores; row
+       ``ifmux:review:device_limit_route``

@@ -1,8 +1,10 @@
+import math
 import os
 import re
 import shutil
 import signal
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -31,10 +33,10 @@ def stand_in_gds(cell, path):
 
 @pytest.fixture
 def no_routing(monkeypatch):
-    def routed(*arguments):
+    def routed(*arguments, **options):
         pytest.fail("routing started before the output folder was checked")
 
-    monkeypatch.setattr(synthesis, "synth", routed)
+    monkeypatch.setattr(synthesis, "synthesise", routed)
 
 
 def run_synth(capsys, *arguments):
@@ -68,8 +70,8 @@ def test_lef_folder_on_a_file_refused_at_once(tmp_path, capsys, no_routing):
 # failures and interrupts
 
 def test_every_failed_cell_reported(einvn, tmp_path, capsys, monkeypatch):
-    synth = synthesis.synth
-    monkeypatch.setattr(synthesis, "synth", lambda path, *rest: einvn if Path(path) == EINVN else synth(path, *rest))
+    # the two others are refused before routing
+    monkeypatch.setattr(synthesis, "synthesise", lambda subckt, *rest, **options: einvn)
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
     garbled, unknown = CASES / "netlist_garbled.cir", CASES / "netlist_unknown_model.cir"
     code, error = run_synth(capsys, garbled, EINVN, unknown, "--out", tmp_path)
@@ -87,7 +89,7 @@ def test_interrupt_exits_130_with_outputs_cleaned(einvn, tmp_path, capsys, monke
         stand_in_gds(cell, path)
         raise KeyboardInterrupt
 
-    monkeypatch.setattr(synthesis, "synth", lambda *arguments: einvn)
+    monkeypatch.setattr(synthesis, "synthesise", lambda *arguments, **options: einvn)
     monkeypatch.setattr(Cell, "write_gds", interrupted)
     code, error = run_synth(capsys, EINVN, "--out", tmp_path)
     assert (code, error) == (130, "ifmux-forge: interrupted\n")
@@ -102,7 +104,7 @@ def test_interrupt_turned_into_another_exception(einvn, tmp_path, capsys, monkey
         except KeyboardInterrupt:
             raise AttributeError("partially initialized module") from None
 
-    monkeypatch.setattr(synthesis, "synth", lambda *arguments: einvn)
+    monkeypatch.setattr(synthesis, "synthesise", lambda *arguments, **options: einvn)
     monkeypatch.setattr(Cell, "write_gds", import_swallowing_interrupt)
     code, error = run_synth(capsys, EINVN, "--out", tmp_path)
     assert (code, error) == (130, "ifmux-forge: interrupted\n")
@@ -122,7 +124,7 @@ def test_bug_still_raises(einvn, tmp_path, monkeypatch):
     def broken(cell, path):
         raise AttributeError("a bug in the draw stage")
 
-    monkeypatch.setattr(synthesis, "synth", lambda *arguments: einvn)
+    monkeypatch.setattr(synthesis, "synthesise", lambda *arguments, **options: einvn)
     monkeypatch.setattr(Cell, "write_gds", broken)
     with pytest.raises(AttributeError):
         cli.main(["synth", str(EINVN), *INPUTS, "--out", str(tmp_path)])
@@ -135,14 +137,14 @@ def test_rules_as_a_string(monkeypatch):
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(synthesis, "synthesise", lambda subckt, entry, rules, row, log: rules)
     rules = ifmux_forge.synth("cells/einvn_1.cir", "rules/sg13g2.toml")
-    assert rules.values == Rules.load(ROOT / "rules/sg13g2.toml").values
+    assert rules.entries == Rules.load(ROOT / "rules/sg13g2.toml").entries
 
 
 def test_rules_as_a_path_from_another_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(synthesis, "synthesise", lambda subckt, entry, rules, row, log: rules)
     rules = ifmux_forge.synth(EINVN, ROOT / "rules/sg13g2.toml")
-    assert rules.values == Rules.load(ROOT / "rules/sg13g2.toml").values
+    assert rules.entries == Rules.load(ROOT / "rules/sg13g2.toml").entries
 
 
 def test_defaults_from_another_folder(tmp_path, monkeypatch):
@@ -159,6 +161,52 @@ def test_missing_rule_table(rules, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(ForgeError, match=rf"^{re.escape(str(rules))}: no such rule table"):
         ifmux_forge.synth(EINVN, rules)
+
+
+def changed(rule, value, path):
+    """table_layout.toml as a Rules object with one value changed in Python, named as path."""
+    table = Rules.load(CASES / "table_layout.toml")
+    entries = dict(table.entries)
+    entries[rule] = replace(entries[rule], value=value)
+    return Rules(entries, table.grid, path)
+
+
+@pytest.mark.parametrize("case, value, refused", [
+    ("table_m1_b_nan.toml", math.nan, "rule M1.b has value nan, which is not finite"),
+    ("table_m1_b_off_grid.toml", 0.182, "rule M1.b has value 0.182, which is off the 0.005 um grid"),
+])
+def test_rules_object_refused_as_its_table_is(no_routing, case, value, refused):
+    path = CASES / case
+    with pytest.raises(ForgeError) as loaded:
+        Rules.load(path)
+    assert str(loaded.value) == f"{path}: {refused}"
+    with pytest.raises(ForgeError) as given:
+        ifmux_forge.synth(EINVN, changed("M1.b", value, path))
+    assert str(given.value) == str(loaded.value)
+
+
+@pytest.mark.parametrize("value", [0.185, 0.175])
+def test_rules_object_on_the_grid_is_taken(monkeypatch, value):
+    monkeypatch.setattr(synthesis, "synthesise", lambda subckt, entry, rules, row, log: rules)
+    assert ifmux_forge.synth(EINVN, changed("M1.b", value, "changed"))["M1.b"] == value
+
+
+@pytest.mark.parametrize("entries, grid, refused", [
+    ({"grid": "0.005"}, 0.005, "not a rule table"),
+    ("rules", 0.005, "not a rule table"),
+    (None, 0.01, "grid = 0.01 disagrees with rule.grid = 0.005"),
+])
+def test_rules_object_garbled(no_routing, entries, grid, refused):
+    table = Rules.load(CASES / "table_layout.toml")
+    with pytest.raises(ForgeError, match=f"^garbled: {re.escape(refused)}"):
+        ifmux_forge.synth(EINVN, Rules(table.entries if entries is None else entries, grid, "garbled"))
+
+
+def test_rules_object_with_a_bare_value(no_routing):
+    table = Rules.load(CASES / "table_layout.toml")
+    entries = {**table.entries, "M1.b": 0.18}
+    with pytest.raises(ForgeError, match=r"^bare: rule M1\.b is 0\.18, not a rule entry$"):
+        ifmux_forge.synth(EINVN, Rules(entries, table.grid, "bare"))
 
 
 @pytest.mark.parametrize("rules", [42, {"grid": 0.005}, b"rules/sg13g2.toml"])

@@ -85,6 +85,14 @@ def test_accepted_spellings():
     ("second_subckt", 5, "second .subckt"),
     ("missing_ends", 2, "has no .ends"),
     ("case_clash", 3, "node y differs from Y"),
+    ("unread_net", 13, "net spare reaches no gate and no port, directly or through a channel; nothing reads it"),
+    ("name_nul", 5, "node 'pull\\x00up' is not made of ASCII letters, digits and _ . [ ] < >"),
+    ("name_non_ascii", 7, "node 'pull_d\\xf3wn' is not made of ASCII letters, digits and _ . [ ] < >"),
+    ("devices_25", 27, "XN12 is device 25 of .subckt ifx_chain_25; a row cell holds at most 24 devices"),
+    ("inverter_chain_100", 27, "XP12 is device 25 of .subckt ifx_chain_200; a row cell holds at most 24 devices"),
+    ("channel_to_itself", 5, "XN1: drain and source are both Y, so the channel joins the net to itself"),
+    ("channel_across_supplies", 5, "XP1: its channel joins VDD and VSS directly"),
+    ("gate_on_supply", 3, "XP0: gate on VSS; a gate tied to a supply is not supported"),
 ])
 def test_refused(name, line, message):
     path = case(name)
@@ -211,6 +219,37 @@ def test_refused_nets(name, line, words):
     refused(case(name), line, words)
 
 
+def transistor(name, drain, gate, source, line):
+    kind = "nmos" if name.startswith("XN") else "pmos"
+    bulk = netlist.BULKS[kind]
+    return netlist.Device(name, kind, f"sg13_lv_{kind}", drain, gate, source, bulk, 0.74, 0.13, line=line)
+
+
+# a spare inverter on A into near, and a pass device from near into far, with no gate on either
+SPARE = [transistor("XP3", "near", "A", "VDD", 12), transistor("XN3", "near", "A", "VSS", 13),
+         transistor("XN4", "far", "B", "near", 14)]
+
+
+@pytest.mark.parametrize("devices", [SPARE, SPARE[::-1]])
+def test_unread_group_named_at_its_first_device(devices):
+    ((group, first),) = netlist.unread(devices, netlist.SUPPLIES, {"A", "B", "Y"})
+    assert (group, first.name) == (["far", "near"], "XP3")
+
+
+@pytest.mark.parametrize("reader", ["near", "far"])
+def test_group_read_by_a_port_or_a_gate_passes(reader):
+    assert netlist.unread(SPARE, netlist.SUPPLIES, {reader}) == []
+    assert netlist.unread(SPARE + [transistor("XP5", "VSS", reader, "VDD", 15)], netlist.SUPPLIES, set()) == []
+
+
+def test_unread_walk_stops_at_its_bounds():
+    # across the input A, the spare net is read by nothing
+    devices = SPARE[:2] + [transistor("XP5", "A", "B", "near", 15), transistor("XN5", "Y", "A", "VSS", 16)]
+    assert netlist.unread(devices, netlist.SUPPLIES, {"A", "Y"}) == []
+    ((group, first),) = netlist.unread(devices, {"VDD", "VSS", "A"}, {"Y"})
+    assert (group, first.name) == (["near"], "XP3")
+
+
 # Folding
 
 @pytest.fixture(scope="module")
@@ -252,9 +291,15 @@ def test_fold_refuses_before_splitting(bands):
     ("floating_gate_net", 7, ["net TE reaches only gates"]),
     # refused because synth passes its rule table to netlist.read
     ("length_below_gat_a", 5, ["l=0.125u", "below Gat.a"]),
+    # refused with the catalogue, which names the output
+    ("unread_through_input", 13, ["net spare reaches no gate and not the output Z", "nothing reads it"]),
+    ("output_undriven", 2, ["output Y reaches only gates (XP0) and no source or drain; nothing drives it"]),
+    ("inverter_chain_100", 27, ["device 25", "at most 24 devices"]),
+    ("name_nul", 5, ["node 'pull\\x00up'"]),
 ])
 def test_synthesiser_refuses(monkeypatch, tmp_path, name, line, words):
     monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(synthesis, "synthesise", lambda *arguments, **options: pytest.fail("routing started"))
     path = Path(f"tests/cases/netlist_{name}.cir")
     with pytest.raises(ForgeError) as caught:
         synthesis.build([path], rules_path=ROOT / "rules/sg13g2.toml", template_path=ROOT / "templates/sg13g2_row.toml",
@@ -263,6 +308,7 @@ def test_synthesiser_refuses(monkeypatch, tmp_path, name, line, words):
     assert message.startswith(f"{path}:{line}: ")
     for word in words:
         assert word in message
+    assert list(tmp_path.iterdir()) == []
 
 
 # CDL
@@ -314,3 +360,43 @@ def test_cdl_bad_directions(tmp_path, directions, message):
                                            (1.0, "1.00u"), (1.12, "1.12u"), (1.045, "1.045u")])
 def test_cdl_length(microns, text):
     assert netlist.length(microns) == text
+
+
+# Device limit and the order stage's count
+
+def inverter_chain(inverters, parallel=False):
+    """A chain of inverters from A to Y, as the chain cases hold it; parallel adds a second NMOS to the last one."""
+    devices = 2 * inverters + parallel
+    second = " and a second NMOS on the last" if parallel else ""
+    name = f"ifx_chain_{devices}"
+    lines = [f"* Written by inverter_chain() in tests/test_netlist.py: {inverters} inverters from A to Y{second}, "
+             f"{devices} devices", f".subckt {name} Y A VDD VSS"]
+    source = "A"
+    for index in range(inverters):
+        drain = "Y" if index == inverters - 1 else f"n{index}"
+        lines += [f"XP{index} {drain} {source} VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1",
+                  f"XN{index} {drain} {source} VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1"]
+        source = drain
+    if parallel:
+        lines.append(f"XN{inverters} Y n{inverters - 2} VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1")
+    return "\n".join(lines + [f".ends {name}", ""])
+
+
+CHAINS = {
+    "netlist_devices_23.cir": (11, True),
+    "netlist_devices_24.cir": (12, False),
+    "netlist_devices_25.cir": (12, True),
+    "netlist_inverter_chain_100.cir": (100, False),
+    "order_inverter_chain_6.cir": (6, False),
+}
+
+
+@pytest.mark.parametrize("name, devices", [("devices_23", 23), ("devices_24", 24)])
+def test_devices_up_to_the_limit_are_accepted(rules, name, devices):
+    assert devices <= netlist.MAX_DEVICES
+    assert len(netlist.read(case(name), rules).devices) == devices
+
+
+@pytest.mark.parametrize("name", sorted(CHAINS))
+def test_chain_cases_are_their_generator_output(name):
+    assert (CASES / name).read_text(encoding="utf-8") == inverter_chain(*CHAINS[name])

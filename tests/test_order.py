@@ -1,15 +1,17 @@
+import io
 import random
 from pathlib import Path
 
 import pytest
 
-from ifmux_forge import netlist, template
+from ifmux_forge import catalogue, netlist, synthesis, template
 from ifmux_forge.fold import Finger, fold
-from ifmux_forge.order import align, arrange, chains, rows_of
+from ifmux_forge.order import ALIGNMENTS, align, arrange, arrangements, chains, kept, rows_of
 from ifmux_forge.place import Geometry
 from ifmux_forge.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
+CHAIN = ROOT / "tests/cases/order_inverter_chain_6.cir"
 
 
 def finger(name, kind, drain, gate, source, width=740):
@@ -25,10 +27,18 @@ def hand_cost(top, bottom, pairs):
     return cost
 
 
+def geometry():
+    return Geometry(Rules.load(ROOT / "rules/sg13g2.toml"), template.load(ROOT / "templates/sg13g2_row.toml"), 130)
+
+
+def fingers_of(path):
+    found = geometry()
+    bands = {"nmos": found.nmos[1] - found.nmos[0], "pmos": found.pmos[1] - found.pmos[0]}
+    return fold(netlist.read(path), bands, found.grid)
+
+
 def real_fingers(name):
-    geometry = Geometry(Rules.load(ROOT / "rules/sg13g2.toml"), template.load(ROOT / "templates/sg13g2_row.toml"), 130)
-    bands = {"nmos": geometry.nmos[1] - geometry.nmos[0], "pmos": geometry.pmos[1] - geometry.pmos[0]}
-    return fold(netlist.read(ROOT / f"cells/{name}.cir"), bands, geometry.grid)
+    return fingers_of(ROOT / f"cells/{name}.cir")
 
 
 def breaks_in(row):
@@ -146,3 +156,54 @@ def test_einvn_stack_gates_adjacent():
     assert (gate["XP1"], gate["XP2"]) == ("TE_B", "A")
     assert abs(column["XP1"] - column["XP2"]) == 1
     assert abs(column["XN2"] - column["XN1"]) == 1
+
+
+# Counts
+
+@pytest.mark.parametrize("tops, bottoms, expected", [
+    (100, 200, (100, 200)),
+    (100, 201, (100, 200)),
+    (201, 100, (200, 100)),
+    (142, 142, (141, 141)),
+    (4000, 4000, (141, 141)),
+    (4000, 10, (2000, 10)),
+    (10, 4000, (10, 2000)),
+])
+def test_alignments_kept_within_the_count(tops, bottoms, expected):
+    assert ALIGNMENTS == 20_000
+    assert kept(tops, bottoms, ALIGNMENTS) == expected
+
+
+def test_alignment_count_stops_and_says_so():
+    messages = []
+    found = arrangements(fingers_of(CHAIN), log=messages.append)
+    assert messages == ["order stage: stopped at 19881 of 518400 alignments, the first 141 PMOS by the first 141 NMOS chain options"]
+    assert len(found) == 24
+    # six leaves on VDD and six on VSS: three chains a row
+    assert {arrangement.breaks for arrangement in found} == {4}
+
+
+def test_chain_count_says_so():
+    star = [finger(f"N{index}", "nmos", f"out{index}", f"G{index}", "VSS") for index in range(4)]
+    messages = []
+    assert len(chains(star, limit=3, log=messages.append)) == 3
+    assert messages == ["order stage: stopped at 3 NMOS chain options"]
+    assert len(chains(star, log=messages.append)) == 24 and len(messages) == 1
+
+
+def test_the_run_says_where_the_order_stage_stopped():
+    subckt = netlist.read(CHAIN)
+    entry = catalogue.Entry(subckt.name, str(CHAIN), "Y", "A", "", (), (), "sg13g2_buf_1")
+    log = io.StringIO()
+    synthesis.candidates(subckt, entry, fingers_of(CHAIN), geometry(), frozenset(), log)
+    assert log.getvalue() == f"{subckt.name}: order stage: stopped at 19881 of 518400 alignments, the first 141 PMOS by the first 141 NMOS chain options\n"
+
+
+def test_no_count_reached_in_the_library_cells():
+    # gdimux2_1 aligns 108 PMOS by 108 NMOS chain options, the most of the five
+    fingers = real_fingers("gdimux2_1")
+    messages = []
+    found = arrangements(fingers, log=messages.append)
+    assert messages == []
+    assert found == arrangements(fingers, alignments=108 * 108)
+    assert found != arrangements(fingers, alignments=108 * 108 - 1)

@@ -29,8 +29,8 @@ def stand_in_gds(cell, path):
 @pytest.fixture
 def routed(einvn, fsf1, monkeypatch):
     """build with the test run's two routed cells in place of routing, and a stand-in GDS writer."""
-    cells = {"einvn_1": einvn, "fsf1_1": fsf1}
-    monkeypatch.setattr(synthesis, "synth", lambda path, *rest: cells[Path(path).stem])
+    cells = {cell.name: cell for cell in (einvn, fsf1)}
+    monkeypatch.setattr(synthesis, "synthesise", lambda subckt, *rest, **options: cells[subckt.name])
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
     return cells
 
@@ -105,6 +105,54 @@ def test_interrupt_between_renames_removes_moved_file(einvn, tmp_path, monkeypat
     assert moved and files(tmp_path) == set()
 
 
+def test_refused_netlist_makes_no_folder(routed, tmp_path):
+    out = tmp_path / "build"
+    garbled = CASES / "netlist_garbled.cir"
+    with pytest.raises(ForgeError, match=f"^{garbled}:5: "):
+        synthesis.build([garbled], ROOT / "rules/sg13g2.toml", ROOT / "templates/sg13g2_row.toml", out,
+                        ROOT / "cells/catalogue.toml")
+    assert not out.exists()
+
+
+def test_folders_made_at_the_first_write(routed, tmp_path):
+    out = tmp_path / "build"
+    build(out)
+    assert files(out) == FIRST | {"gds/ifx_fsf1_1.gds", "lef/ifx_fsf1_1.lef", "cdl/ifx_fsf1_1.cdl"}
+
+
+def test_each_cell_written_as_it_routes(routed, tmp_path, monkeypatch):
+    seen = []
+
+    def routing(subckt, *rest, **options):
+        seen.append(files(tmp_path))
+        return routed[subckt.name]
+
+    monkeypatch.setattr(synthesis, "synthesise", routing)
+    build(tmp_path)
+    assert seen == [set(), FIRST]
+
+
+def test_interrupt_after_the_first_of_two_cells(routed, tmp_path, monkeypatch):
+    def routing(subckt, *rest, **options):
+        if subckt.name == "ifx_fsf1_1":
+            raise KeyboardInterrupt
+        return routed[subckt.name]
+
+    monkeypatch.setattr(synthesis, "synthesise", routing)
+    with pytest.raises(KeyboardInterrupt):
+        build(tmp_path)
+    assert files(tmp_path) == FIRST
+
+
+def test_workers_forked_before_the_first_draw(routed, tmp_path, monkeypatch):
+    # drawing imports gdsfactory, after which a fork is unsafe
+    events = []
+    monkeypatch.setattr(synthesis.Workers, "start", lambda workers: events.append("start"))
+    monkeypatch.setattr(Cell, "write_gds", lambda cell, path: (events.append(f"draw {cell.name}"), stand_in_gds(cell, path)))
+    build(tmp_path)
+    assert events.index("start") < events.index("draw ifx_einvn_1")
+
+
 def test_renames_hold_sigint_and_sigterm(einvn, tmp_path, monkeypatch):
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
     output.prepare(tmp_path)
@@ -165,8 +213,8 @@ def test_every_metal2_segment_printed(einvn, fsf1, tmp_path, monkeypatch, capsys
     from ifmux_forge.geometry import Rect
 
     wires = [("B_n", Rect(480, 1680, 1440, 1880)), ("x", Rect(960, 2100, 1120, 2520))]
-    cells = {"einvn_1": einvn, "fsf1_1": replace(fsf1, metal2_wires=wires)}
-    monkeypatch.setattr(synthesis, "synth", lambda path, *rest: cells[Path(path).stem])
+    cells = {"ifx_einvn_1": einvn, "ifx_fsf1_1": replace(fsf1, metal2_wires=wires)}
+    monkeypatch.setattr(synthesis, "synthesise", lambda subckt, *rest, **options: cells[subckt.name])
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
     build(tmp_path)
     printed = capsys.readouterr().out.splitlines()

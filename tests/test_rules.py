@@ -300,6 +300,6 @@ def test_synth_refuses_bad_table(tmp_path, capsys, monkeypatch, case):
 
 
 def test_rules_from_kit():
-    assert Rules.from_kit().values == Rules.load(TABLE).values
+    assert Rules.from_kit().entries == Rules.load(TABLE).entries
     with pytest.raises(ForgeError, match="nokit"):
         Rules.from_kit("nokit")

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import ForgeError, load_toml
+from .errors import ForgeError, SourceError, load_toml
+from .netlist import SUPPLIES, nets_named, unread
 
 KEYS = {"source", "output", "function", "three_state", "diffusion", "inner", "neighbour"}
 TEXTS = ("source", "output", "function", "three_state", "neighbour")
@@ -51,6 +52,10 @@ def check(entry, subckt, path):
     diffusion = {node for device in subckt.devices for node in (device.drain, device.source)}
     if entry.output not in subckt.ports:
         raise ForgeError(f"{where} output {entry.output} is not a port of {subckt.name}")
+    if entry.output not in diffusion:
+        gates = ", ".join(device.name for device in subckt.devices if device.gate == entry.output)
+        raise SourceError(subckt.path, subckt.line, f"output {entry.output} reaches only gates ({gates}) and no source "
+                                                    "or drain; nothing drives it")
     for pin in entry.diffusion:
         if pin not in subckt.ports:
             raise ForgeError(f"{where} diffusion pin {pin} is not a port of {subckt.name}")
@@ -65,6 +70,15 @@ def check(entry, subckt, path):
             raise ForgeError(f"{where} inner node {node} is not a net of {subckt.name}")
         if node not in diffusion:
             raise ForgeError(f"{where} inner node {node} reaches no source or drain of {subckt.name}")
+
+    # The reader let a net through that reaches an input port, but an input is driven from outside.
+    inputs = set(subckt.ports) - set(SUPPLIES) - {entry.output}
+    unseen = unread(subckt.devices, set(SUPPLIES) | inputs, {entry.output})
+    if unseen:
+        group, device = unseen[0]
+        raise SourceError(subckt.path, device.line, f"{nets_named(group)} no gate and not the output {entry.output}; "
+                                                    "across its channels it meets only inputs and supplies, so nothing "
+                                                    "reads it")
 
 
 def entry_for(source, path="cells/catalogue.toml"):

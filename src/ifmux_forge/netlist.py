@@ -21,6 +21,13 @@ MICRON = Decimal("1e6")
 MAX_WIDTH = Decimal(20)
 MAX_FINGERS = 16
 MAX_LENGTH = Decimal(1)
+# Devices a cell may list; the largest planned cell, ifx_gdimux4_1, has 22.
+MAX_DEVICES = 24
+
+# Names as LVS, LEF and GDS text read them
+NAME = re.compile(r"[A-Za-z0-9_.\[\]<>]+")
+NAME_CHARACTERS = "ASCII letters, digits and _ . [ ] < >"
+SUPPLIES = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)
@@ -49,6 +56,7 @@ class Subckt:
     ports: tuple
     devices: tuple
     path: Path
+    line: int = 0
 
 
 def spice_number(text):
@@ -111,6 +119,9 @@ class Parser:
             elif keyword.startswith("x"):
                 if self.name is None or self.closed:
                     self.fail(line, "device line outside a .subckt")
+                if len(self.devices) == MAX_DEVICES:
+                    self.fail(line, f"{tokens[0][0]} is device {MAX_DEVICES + 1} of .subckt {self.name}; "
+                                    f"a row cell holds at most {MAX_DEVICES} devices")
                 self.devices.append(self.device(tokens))
             else:
                 self.fail(line, f"unsupported element {tokens[0][0]}; transistors are X instances "
@@ -122,7 +133,7 @@ class Parser:
             self.fail(self.opened, f".subckt {self.name} has no .ends")
         self.check_ports()
         self.check_nets()
-        return Subckt(self.name, self.ports, tuple(self.devices), self.path)
+        return Subckt(self.name, self.ports, tuple(self.devices), self.path, self.opened)
 
     def statements(self, text):
         """Logical statements as lists of (token, line); '+' lines continue the previous one."""
@@ -151,6 +162,7 @@ class Parser:
             if "=" in token:
                 self.fail(where, f"subcircuit parameter {token} is not supported")
 
+        self.named(tokens[1][0], line, "subcircuit name")
         self.name, self.opened = tokens[1][0], line
         ports = []
         for token, where in tokens[2:]:
@@ -170,7 +182,13 @@ class Parser:
             self.fail(line, f".ends {tokens[1][0]} does not close .subckt {self.name}")
         self.closed = True
 
+    def named(self, name, line, what):
+        if not NAME.fullmatch(name):
+            self.fail(line, f"{what} {ascii(name)} is not made of {NAME_CHARACTERS}, as LVS and LEF read names")
+
     def spell(self, node, line):
+        self.named(node, line, "node")
+
         # SPICE node names ignore case, the layout's nets do not, so refuse two spellings.
         first = self.spellings.setdefault(node.lower(), (node, line))
         if first[0] != node:
@@ -178,6 +196,7 @@ class Parser:
 
     def device(self, tokens):
         name, line = tokens[0]
+        self.named(name, line, "device")
         split = next((index for index, (token, _) in enumerate(tokens) if "=" in token), len(tokens))
         head, parameters = tokens[:split], tokens[split:]
 
@@ -230,6 +249,12 @@ class Parser:
         self.check_sizes(name, line, values, texts, counts)
 
         drain, gate, source, bulk = (node for node, _ in head[1:5])
+        if drain == source:
+            self.fail(line, f"{name}: drain and source are both {drain}, so the channel joins the net to itself")
+        if {drain, source} == set(SUPPLIES):
+            self.fail(line, f"{name}: its channel joins VDD and VSS directly")
+        if gate in SUPPLIES:
+            self.fail(head[2][1], f"{name}: gate on {gate}; a gate tied to a supply is not supported")
         if bulk != BULKS[kind]:
             self.fail(head[4][1], f"{name}: {kind} bulk is {bulk}; every {kind.upper()} bulk must be "
                                   f"{BULKS[kind]}, because the row has one common substrate and NWell")
@@ -281,6 +306,7 @@ class Parser:
                 self.fail(self.opened, f"port {port} is not connected to any device")
 
     def check_nets(self):
+        signals = set(self.ports) - set(SUPPLIES)
         terminals = {}
         for device in self.devices:
             for role in ("drain", "gate", "source"):
@@ -295,6 +321,49 @@ class Parser:
             if len(uses) == 1:
                 self.fail(device.line, f"net {net} is on the {role} of {device.name} only; "
                                        "an inner net must join at least two terminals")
+
+        unseen = unread(self.devices, SUPPLIES, signals)
+        if unseen:
+            group, device = unseen[0]
+            self.fail(device.line, f"{nets_named(group)} no gate and no port, directly or through a channel; "
+                                   "nothing reads it")
+
+
+def unread(devices, bounds, readers):
+    """Groups of inner nets joined by channels that no gate and none of readers can see, each with its first device.
+
+    A walk from net to net across channels stops at the nets in bounds, because something else drives them.
+    """
+    gates = {device.gate for device in devices}
+    across = {}
+    for device in devices:
+        across.setdefault(device.drain, []).append((device.source, device))
+        across.setdefault(device.source, []).append((device.drain, device))
+
+    found, seen = [], set(bounds)
+    for start in across:
+        if start in seen or start in readers:
+            continue
+        group, stack, first = [], [start], None
+        seen.add(start)
+        while stack:
+            net = stack.pop()
+            group.append(net)
+            for other, device in across[net]:
+                if first is None or device.line < first.line:
+                    first = device
+                if other not in seen and other not in bounds:
+                    seen.add(other)
+                    stack.append(other)
+        if not any(net in gates or net in readers for net in group):
+            found.append((sorted(group), first))
+    return found
+
+
+def nets_named(group):
+    if len(group) == 1:
+        return f"net {group[0]} reaches"
+    return f"nets {', '.join(group)} reach"
 
 
 def metres(text):

@@ -1,11 +1,13 @@
 """Diffusion chains by Euler trails, and the pairing of PMOS and NMOS gate columns."""
 
 from dataclasses import dataclass
+from math import isqrt
 
 from .errors import ForgeError
 
 LIMIT = 4000
 ARRANGEMENTS = 24
+ALIGNMENTS = 20_000
 
 
 @dataclass(frozen=True)
@@ -40,8 +42,8 @@ class Arrangement:
     shared: int = 0
 
 
-def chains(fingers, limit=LIMIT):
-    """Every way to cover the devices with the fewest chains of shared diffusion, in a fixed order."""
+def chains(fingers, limit=LIMIT, log=None):
+    """Every way to cover the devices with the fewest chains of shared diffusion, in a fixed order, up to limit of them."""
     fingers = sorted(fingers, key=lambda one: one.name)
     if not fingers:
         return [()]
@@ -103,8 +105,9 @@ def chains(fingers, limit=LIMIT):
                 walk(left - {index}, closed, [Placed(one, flipped)], one.source if flipped else one.drain)
 
     walk(frozenset(range(len(fingers))), [], [], None)
-    unique = list(dict.fromkeys(found))
-    return unique
+    if log and len(found) >= limit:
+        log(f"order stage: stopped at {limit} {fingers[0].kind.upper()} chain options")
+    return list(dict.fromkeys(found))
 
 
 def align(top, bottom):
@@ -166,38 +169,79 @@ def spread(columns):
     return sum(max(spots) - min(spots) for spots in reach.values())
 
 
-def arrangements(fingers, limit=ARRANGEMENTS):
+def kept(tops, bottoms, count):
+    """How many of each side's chain options to align so that their product stays within count.
+
+    The smaller side is kept whole where the count allows, and otherwise both sides are cut to a square.
+    """
+    if tops * bottoms <= count:
+        return tops, bottoms
+    side = isqrt(count)
+    if min(tops, bottoms) >= side:
+        return side, side
+    if tops < bottoms:
+        return tops, count // tops
+    return count // bottoms, bottoms
+
+
+def arrangements(fingers, limit=ARRANGEMENTS, alignments=ALIGNMENTS, log=None):
     """The arrangements of least cost, at most limit of them, in a fixed order.
 
     Least cost is fewest diffusion breaks, then fewest columns whose P and N gates differ, then the
     least gate mismatch; among those, the estimate of Metal1 length and then device names set the order.
+    At most alignments pairs of PMOS and NMOS chain options are aligned, and log (a callable) hears
+    of every count that the search stopped at.
     """
     pmos = [one for one in fingers if one.kind == "pmos"]
     nmos = [one for one in fingers if one.kind == "nmos"]
-    top_options, bottom_options = chains(pmos), chains(nmos)
+    top_options, bottom_options = chains(pmos, log=log), chains(nmos, log=log)
     if not top_options or not bottom_options:
         raise ForgeError("no diffusion ordering was found")
-    found = {}
-    for top in top_options:
-        top_gates = [placed for chain in top for placed in chain.devices]
-        for bottom in bottom_options:
-            bottom_gates = [placed for chain in bottom for placed in chain.devices]
-            mismatch, pairs = align([one.finger.gate for one in top_gates], [one.finger.gate for one in bottom_gates])
+
+    tops, bottoms = kept(len(top_options), len(bottom_options), alignments)
+    if log and (tops, bottoms) != (len(top_options), len(bottom_options)):
+        log(f"order stage: stopped at {tops * bottoms} of {len(top_options) * len(bottom_options)} alignments, "
+            f"the first {tops} PMOS by the first {bottoms} NMOS chain options")
+    top_options, bottom_options = top_options[:tops], bottom_options[:bottoms]
+
+    # Every option of one side is aligned with many of the other, so its rows and gates are worked out once.
+    rows = {"pmos": [rows_of(top) for top in top_options], "nmos": [rows_of(bottom) for bottom in bottom_options]}
+    gates = {kind: [[placed for chain in option for placed in chain.devices] for option in options]
+             for kind, options in (("pmos", top_options), ("nmos", bottom_options))}
+    nets = {kind: [tuple(one.finger.gate for one in option) for option in gates[kind]] for kind in gates}
+    alignments_of = {}
+
+    found, least = {}, None
+    for top_index, top in enumerate(top_options):
+        top_gates = gates["pmos"][top_index]
+        for bottom_index, bottom in enumerate(bottom_options):
+            bottom_gates = gates["nmos"][bottom_index]
+            sequences = (nets["pmos"][top_index], nets["nmos"][bottom_index])
+            if sequences not in alignments_of:
+                alignments_of[sequences] = align(*sequences)
+            mismatch, pairs = alignments_of[sequences]
             columns = [(top_gates[i] if i is not None else None, bottom_gates[j] if j is not None else None) for i, j in pairs]
             shared = sum(1 for a, b in columns if a and b and a.finger.gate == b.finger.gate)
             breaks = max(0, len(top) - 1) + max(0, len(bottom) - 1)
+
+            # only the least of these three is handed over
+            prefix = (breaks, len(columns) - shared, mismatch)
+            if least is not None and prefix > least:
+                continue
+            least = prefix
+
             names = tuple((a.finger.name if a else "", b.finger.name if b else "", a.flipped if a else 0, b.flipped if b else 0)
                           for a, b in columns)
-            cost = (breaks, len(columns) - shared, mismatch, spread(columns), names)
-            rows = {"pmos": rows_of(top), "nmos": rows_of(bottom)}
+            cost = prefix + (spread(columns), names)
+            rows_here = {"pmos": rows["pmos"][top_index], "nmos": rows["nmos"][bottom_index]}
             # fingers of one device are interchangeable, so arrangements that differ only in them are one
             key = tuple((a.finger.device if a else "", b.finger.device if b else "", a.flipped if a else 0, b.flipped if b else 0)
                         for a, b in columns)
-            key += tuple(tuple(item[1].finger.device if item[0] == "gate" else item[1:] for item in rows[kind]) for kind in rows)
+            key += tuple(tuple(item[1].finger.device if item[0] == "gate" else item[1:] for item in rows_here[kind])
+                         for kind in rows_here)
             if key not in found or cost < found[key][0]:
-                found[key] = (cost, Arrangement(columns=columns, rows=rows, cost=cost[:4], breaks=breaks, shared=shared))
+                found[key] = (cost, Arrangement(columns=columns, rows=rows_here, cost=cost[:4], breaks=breaks, shared=shared))
     ranked = sorted(found.values(), key=lambda item: item[0])
-    least = ranked[0][0][:3]
     return [arrangement for cost, arrangement in ranked if cost[:3] == least][:limit]
 
 

@@ -13,27 +13,36 @@ KINDS = ("gds", "lef", "cdl")
 HELD = {signal.SIGINT, signal.SIGTERM}
 
 
-def prepare(out):
-    """Create OUT/gds, OUT/lef and OUT/cdl, or refuse with the path in the way."""
-    out = Path(out)
+def check(out):
+    """Refuse an output folder that could not be made or written in, without making anything."""
     for kind in KINDS:
-        folder = out / kind
-        try:
-            folder.mkdir(parents=True, exist_ok=True)
-        except OSError as error:
-            blocking = nearest_existing(folder)
-            if blocking == folder and not folder.is_dir():
-                raise ForgeError(f"{folder}: exists and is not a folder, where the output folder must go") from None
-            if blocking is not None and not blocking.is_dir():
-                raise ForgeError(f"{blocking}: is not a folder, and the output folder {folder} must go below it") from None
-            raise ForgeError(f"{folder}: cannot create the output folder ({error.strerror})") from None
+        folder = Path(out) / kind
+        existing = nearest_existing(folder)
+        if existing is None:
+            raise ForgeError(f"{folder}: no folder on its path exists, so the output folder can't be made")
+        if existing == folder and not folder.is_dir():
+            raise ForgeError(f"{folder}: exists and is not a folder, where the output folder must go")
+        if existing != folder and not existing.is_dir():
+            raise ForgeError(f"{existing}: is not a folder, and the output folder {folder} must go below it")
 
         # a real file, because os.access can answer wrongly on NFS
         try:
-            with tempfile.TemporaryFile(dir=folder):
+            with tempfile.TemporaryFile(dir=existing):
                 pass
         except OSError as error:
-            raise ForgeError(f"{folder}: cannot write in the output folder ({error.strerror})") from None
+            raise ForgeError(f"{existing}: cannot write there, where the output folder {folder} must go "
+                             f"({error.strerror})") from None
+
+
+def prepare(out):
+    """Create OUT/gds, OUT/lef and OUT/cdl, or refuse with the path in the way."""
+    check(out)
+    for kind in KINDS:
+        folder = Path(out) / kind
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise ForgeError(f"{folder}: cannot create the output folder ({error.strerror})") from None
 
         # partial files that a killed build left behind
         for stale in folder.glob(f".*.partial.{kind}"):

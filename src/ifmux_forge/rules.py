@@ -519,6 +519,15 @@ def write(table, path):
     path.write_text("\n".join(lines) + "\n", encoding="utf-8")
 
 
+def check_value(path, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is not a number")
+    if not math.isfinite(value):
+        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is not finite")
+    if value < 0:
+        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is negative")
+
+
 def entry_from_toml(path, name, fields):
     if not isinstance(fields, dict):
         raise ForgeError(f"{path}: rule {name} must be a table, not {fields!r}")
@@ -527,12 +536,7 @@ def entry_from_toml(path, name, fields):
         raise ForgeError(f"{path}: rule {name} has no {', '.join(missing)} key")
 
     value = fields["value"]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is not a number")
-    if not math.isfinite(value):
-        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is not finite")
-    if value < 0:
-        raise ForgeError(f"{path}: rule {name} has value {value!r}, which is negative")
+    check_value(path, name, value)
 
     try:
         entry = Entry(
@@ -556,8 +560,6 @@ def read_table(path):
     if not isinstance(rules, dict) or not isinstance(rules.get("grid"), dict) or not isinstance(data.get("grid"), float):
         raise ForgeError(f"{path}: not a rule table (needs grid and [rule.*] tables)")
     entries = {name: entry_from_toml(path, name, fields) for name, fields in rules.items()}
-    if entries["grid"].value != data["grid"]:
-        raise ForgeError(f"{path}: grid = {data['grid']} disagrees with rule.grid = {entries['grid'].value}")
     return entries, data["grid"]
 
 
@@ -584,30 +586,43 @@ class Rules:
         self.entries = entries
         self.grid = grid
         self.path = str(path)
-        self.values = {name: entry.value for name, entry in entries.items()}
 
     @classmethod
     def load(cls, path="rules/sg13g2.toml"):
         """The rule table at path, refused unless it holds every rule the layout reads, positive and on grid."""
         path = Path(path)
         entries, grid = read_table(path)
-        check_layout(path, entries)
-        return cls(entries, grid, path)
+        rules = cls(entries, grid, path)
+        rules.check()
+        return rules
 
     @classmethod
     def from_kit(cls, kit="ihp-sg13g2"):
         table = from_kit(kit)
-        check_layout(table.source, table.entries)
-        return cls(table.entries, table.grid, table.source)
+        rules = cls(table.entries, table.grid, table.source)
+        rules.check()
+        return rules
+
+    def check(self):
+        """Refuse the table as load refuses its file, so that a table built or changed in Python meets the same rules."""
+        if not isinstance(self.entries, dict) or not isinstance(self.entries.get("grid"), Entry):
+            raise ForgeError(f"{self.path}: not a rule table (needs entries with a grid rule)")
+        for name, entry in self.entries.items():
+            if not isinstance(entry, Entry):
+                raise ForgeError(f"{self.path}: rule {name} is {entry!r}, not a rule entry")
+            check_value(self.path, name, entry.value)
+        if self.entries["grid"].value != self.grid:
+            raise ForgeError(f"{self.path}: grid = {self.grid!r} disagrees with rule.grid = {self.entries['grid'].value!r}")
+        check_layout(self.path, self.entries)
 
     def __getitem__(self, name):
         try:
-            return self.values[name]
+            return self.entries[name].value
         except KeyError:
             raise ForgeError(f"{self.path}: no rule named {name!r}") from None
 
     def __contains__(self, name):
-        return name in self.values
+        return name in self.entries
 
     def nm(self, name):
         value = self[name]

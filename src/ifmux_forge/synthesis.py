@@ -185,9 +185,6 @@ def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
     signals = [port for port in ports if port not in SUPPLY_PORTS]
     nets = sorted({junction.net for row in placement.junctions.values() for junction in row if junction.kind == "contacted"}
                   | {stripe.net for gate in placement.gates for stripe in gate.stripes} | set(signals))
-    for net in SUPPLY_PORTS:
-        if any(stripe.net == net for gate in placement.gates for stripe in gate.stripes):
-            raise ForgeError(f"{placement.name}: a gate on {net} is not supported")
     groups, sites = {}, {}
     for net in nets:
         groups[net], sites[net] = terminals(router, placement, net)
@@ -267,10 +264,14 @@ def attempt(job):
             "width": placement.width, "passes": router.passes}
 
 
-def candidates(subckt, entry, fingers, geometry, passing):
+def candidates(subckt, entry, fingers, geometry, passing, log=None):
     """(least width, arrangement number, variant, arrangement, placement) of every arrangement and split-column layout, narrowest first."""
+    def note(message):
+        if log:
+            print(f"{subckt.name}: {message}", file=log, flush=True)
+
     found, refused = [], None
-    for number, arrangement in enumerate(arrangements(fingers, ARRANGEMENTS)):
+    for number, arrangement in enumerate(arrangements(fingers, ARRANGEMENTS, log=note)):
         for variant in range(VARIANTS):
             placement = place(subckt.name, arrangement, fingers, subckt.ports, geometry, variant=variant, passing=passing)
             if placement is None:
@@ -286,17 +287,47 @@ def candidates(subckt, entry, fingers, geometry, passing):
     return sorted(found, key=lambda item: item[:3])
 
 
-def run(jobs, workers):
-    if not jobs:
-        return []
-    if workers > 1 and len(jobs) > 1:
+class Workers:
+    """Route worker processes, forked at the first batch that needs them and kept until closed.
+
+    A build keeps one set for all its cells and starts it before it draws the first, because the draw
+    stage imports gdsfactory, whose JAX threads make a later fork unsafe.
+    """
+
+    def __init__(self, count):
+        self.count = count
+        self.pool = None
+
+    def start(self):
         # Workers ignore SIGINT, so Ctrl-C stops the search here once instead of printing a traceback per worker.
-        with multiprocessing.get_context("fork").Pool(min(workers, len(jobs)), signal.signal, (signal.SIGINT, signal.SIG_IGN)) as pool:
-            return pool.map(attempt, jobs)
-    return [attempt(job) for job in jobs]
+        if self.pool is None and self.count > 1:
+            self.pool = multiprocessing.get_context("fork").Pool(self.count, signal.signal, (signal.SIGINT, signal.SIG_IGN))
+
+    def map(self, jobs):
+        if self.count < 2 or len(jobs) < 2:
+            return [attempt(job) for job in jobs]
+        self.start()
+        return self.pool.map(attempt, jobs)
+
+    def close(self):
+        if self.pool is not None:
+            self.pool.terminate()
+            self.pool.join()
+            self.pool = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
-def synthesise(subckt, entry, rules, row, log=None, workers=None):
+def synthesise(subckt, entry, rules, row, log=None, workers=None, pool=None):
+    """The routed cell; its placements are routed on pool, or on workers processes of its own (all cores by default)."""
+    if pool is None:
+        with Workers(workers or len(os.sched_getaffinity(0))) as pool:
+            return synthesise(subckt, entry, rules, row, log, pool=pool)
+
     lengths = {round(device.l * 1000) for device in subckt.devices}
     if len(lengths) != 1:
         raise ForgeError(f"{subckt.path}: every device of a row cell must have one gate length, found {sorted(lengths)}")
@@ -304,9 +335,8 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None):
     bands = {"nmos": geometry.nmos[1] - geometry.nmos[0], "pmos": geometry.pmos[1] - geometry.pmos[0]}
     fingers = fold(subckt, bands, geometry.grid)
     directions = directions_of(subckt, entry)
-    workers = workers or len(os.sched_getaffinity(0))
     passing = pass_nets(subckt, entry)
-    found = candidates(subckt, entry, fingers, geometry, passing)
+    found = candidates(subckt, entry, fingers, geometry, passing, log)
     least = found[0][0]
     arrangements_of = {(number, variant): arrangement for _, number, variant, arrangement, _ in found}
     placements = {(number, variant): placement for _, number, variant, _, placement in found}
@@ -317,7 +347,7 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None):
         Metal1, then the first, and its job; or None."""
         jobs = [(subckt.name, arrangements_of[key], fingers, subckt.ports, geometry, slack, key[1], layers, passing)
                 for key, slack in batch]
-        outcomes = run(jobs, workers)
+        outcomes = pool.map(jobs)
         tried.extend(zip([key for key, _ in batch], outcomes))
         for (key, slack), outcome in zip(batch, outcomes):
             if not outcome["routed"]:
@@ -377,11 +407,13 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None):
     return cell
 
 
-def synth(path, rules=None, template_file=None, catalogue_file=None):
-    """The routed cell of one netlist; ifmux_forge.synth describes the arguments and their defaults."""
+def inputs(path, rules=None, template_file=None, catalogue_file=None):
+    """The checked netlist, catalogue entry, rule table and row template of one cell, all read before routing."""
     if not isinstance(path, (str, os.PathLike)):
         raise ForgeError(f"the netlist must be given as a path, not {path!r}")
-    if not isinstance(rules, Rules):
+    if isinstance(rules, Rules):
+        rules.check()
+    else:
         if rules is not None and not isinstance(rules, (str, os.PathLike)):
             raise ForgeError(f"rules must be a Rules object, the path of a rule table or None, not {rules!r}")
         rules = Rules.load(input_file(rules, "rules/sg13g2.toml", "rule table"))
@@ -393,7 +425,12 @@ def synth(path, rules=None, template_file=None, catalogue_file=None):
     if entry.name != subckt.name:
         raise ForgeError(f"{path}: the subcircuit is {subckt.name}, and the catalogue names it {entry.name}")
     catalogue.check(entry, subckt, catalogue_file)
-    return synthesise(subckt, entry, rules, row, log=sys.stderr)
+    return subckt, entry, rules, row
+
+
+def synth(path, rules=None, template_file=None, catalogue_file=None):
+    """The routed cell of one netlist; ifmux_forge.synth describes the arguments and their defaults."""
+    return synthesise(*inputs(path, rules, template_file, catalogue_file), log=sys.stderr)
 
 
 def project_file(relative):
@@ -423,17 +460,12 @@ def input_file(value, default, what):
     return path
 
 
-def synth_or_error(job):
-    """synth for one job of build: the cell, or the error's text, which pickles where a SourceError does not."""
-    path = job[0]
-    try:
-        return synth(*job)
-    except ForgeError as error:
-        text = str(error)
-    except OSError as error:
-        if error.filename is None:
-            raise
+def refusal(path, error):
+    """One line for a cell that failed, starting with its netlist's path."""
+    if isinstance(error, OSError):
         text = f"{error.filename}: {error.strerror}"
+    else:
+        text = str(error)
     return text if text.startswith(f"{Path(path)}:") else f"{path}: {text}"
 
 
@@ -443,42 +475,66 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
     template.load(input_file(template_path, "templates/sg13g2_row.toml", "row template"))
     catalogue.load(input_file(catalogue_file, "cells/catalogue.toml", "catalogue"))
     out = Path(out)
-    output.prepare(out)
-    jobs = [(path, rules, template_path, catalogue_file) for path in paths]
+    output.check(out)
 
-    # one cell at a time, each searching its placements in worker processes, and all drawn here, so gdsfactory is imported once
-    results = [synth_or_error(job) for job in jobs]
-
-    cells, failures = [], []
-    for path, result in zip(paths, results):
-        if isinstance(result, str):
-            failures.append(result)
-            continue
+    # every netlist before any routing
+    failures, checked = {}, []
+    for index, path in enumerate(paths):
         try:
-            output.write_cell(result, out)
+            checked.append((index, path, inputs(path, rules, template_path, catalogue_file)))
         except ForgeError as error:
-            failures.append(f"{path}: {result.name} not written ({error}); its GDS, LEF and CDL are removed")
-            continue
+            failures[index] = refusal(path, error)
         except OSError as error:
             if error.filename is None:
                 raise
-            failures.append(f"{path}: {result.name} not written ({error.filename}: {error.strerror}); "
-                            "its GDS, LEF and CDL are removed")
-            continue
-        cells.append(result)
-        figures = result.figures()
-        width, height = kit.cell_size(result.entry.neighbour)
-        given_up = ", ".join(f"{net} {count}" for net, count in figures["contacts_given_up"].items()) or "none"
-        print(f"{result.name}: {figures['width_sites']} sites, {figures['area_um2']:.4f} um2 "
-              f"({figures['area_um2'] / (width * height):.2f} of {result.entry.neighbour}), "
-              f"{figures['metal2_segments']} Metal2 segments, {figures['arrangements_tried']} arrangements in "
-              f"{figures['placements_routed']} placements, contacts given up: {given_up}, "
-              f"stack gate spaces {figures['stack_gate_spaces_nm']} nm, least GatPoly space across them "
-              f"{figures['stack_poly_spaces_nm']} nm")
-        for net, left, bottom, right, top in figures["metal2_wires_um"]:
-            print(f"  Metal2 {net}: {left:g} {bottom:g} {right:g} {top:g} um")
+            failures[index] = refusal(path, error)
+
+    # one cell at a time, each searching its placements on the workers and written as soon as it routes
+    cells = []
+    with Workers(len(os.sched_getaffinity(0))) as pool:
+        for index, path, arguments in checked:
+            try:
+                cell = synthesise(*arguments, log=sys.stderr, pool=pool)
+            except ForgeError as error:
+                failures[index] = refusal(path, error)
+                continue
+            pool.start()
+            failed = write(cell, path, out)
+            if failed:
+                failures[index] = failed
+                continue
+            cells.append(cell)
+            report(cell)
 
     # one line per failed cell
     if failures:
-        raise ForgeError("\n".join(failures))
+        raise ForgeError("\n".join(failures[index] for index in sorted(failures)))
     return cells
+
+
+def write(cell, path, out):
+    """Write a cell's three files, making the output folders first; the failure's line, or None."""
+    try:
+        output.prepare(out)
+        output.write_cell(cell, out)
+    except ForgeError as error:
+        return f"{path}: {cell.name} not written ({error}); its GDS, LEF and CDL are removed"
+    except OSError as error:
+        if error.filename is None:
+            raise
+        return f"{path}: {cell.name} not written ({error.filename}: {error.strerror}); its GDS, LEF and CDL are removed"
+    return None
+
+
+def report(cell):
+    figures = cell.figures()
+    width, height = kit.cell_size(cell.entry.neighbour)
+    given_up = ", ".join(f"{net} {count}" for net, count in figures["contacts_given_up"].items()) or "none"
+    print(f"{cell.name}: {figures['width_sites']} sites, {figures['area_um2']:.4f} um2 "
+          f"({figures['area_um2'] / (width * height):.2f} of {cell.entry.neighbour}), "
+          f"{figures['metal2_segments']} Metal2 segments, {figures['arrangements_tried']} arrangements in "
+          f"{figures['placements_routed']} placements, contacts given up: {given_up}, "
+          f"stack gate spaces {figures['stack_gate_spaces_nm']} nm, least GatPoly space across them "
+          f"{figures['stack_poly_spaces_nm']} nm", flush=True)
+    for net, left, bottom, right, top in figures["metal2_wires_um"]:
+        print(f"  Metal2 {net}: {left:g} {bottom:g} {right:g} {top:g} um", flush=True)

@@ -17,3 +17,20 @@ three_state = "TE_B"
 diffusion = []
 inner = []
 neighbour = "sg13g2_einvn_2"
+
+[ifx_unread_through_input]
+source = "tests/cases/netlist_unread_through_input.cir"
+output = "Z"
+function = "!A"
+three_state = "TE_B"
+diffusion = []
+inner = []
+neighbour = "sg13g2_einvn_2"
+
+[ifx_output_undriven]
+source = "tests/cases/netlist_output_undriven.cir"
+output = "Y"
+function = "!A"
+diffusion = []
+inner = []
+neighbour = "sg13g2_inv_1"

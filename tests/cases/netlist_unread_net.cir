@@ -1,0 +1,15 @@
+* ifx_einvn_1 with a spare inverter on A whose output net goes nowhere
+.subckt ifx_unread_net Z A TE_B VDD VSS
+* enable inverter
+XP0 TE TE_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
+XN0 TE TE_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+* pull-up stack
+XP1 pull_up TE_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XP2 Z A pull_up VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* pull-down stack
+XN2 pull_down TE VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XN1 Z A pull_down VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+* spare inverter: its output joins two drains and nothing else
+XP3 spare A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XN3 spare A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+.ends ifx_unread_net

@@ -12,7 +12,7 @@ Each cell goes through these stages:
 |---|---|
 | read | parses `cells/NAME.cir` and refuses bad input with the file and line |
 | fold | splits a device wider than its diffusion band into equal fingers on the grid, taking the next count up where the least count does not split it evenly |
-| order | finds diffusion chains by Euler trails, pairs the PMOS and NMOS gate columns, and hands over every arrangement of least cost |
+| order | finds diffusion chains by Euler trails, pairs the PMOS and NMOS gate columns, and hands over every arrangement of least cost among a bounded count of alignments |
 | place | turns an arrangement into gate and contact positions, looking every space up by rule name, and draws the gate contacts of split columns and the contact columns of the junctions |
 | search | places each arrangement at its least width and routes the narrowest candidates in worker processes, widening one site at a time |
 | route | joins the nets on GatPoly and Metal1, and on Metal2 where nothing routes without it at the same width in a pass-gate cell, or within two sites of the least width in any other cell; a turn on Metal2 costs a wire width of it, so Metal2 wires turn once where they can; then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
@@ -34,11 +34,14 @@ the other half needs a contact in the channel. Every junction gets the contacts 
 under one Metal1 strap, except on the nets of pass devices (a diffusion input and what each device
 on one reaches), which keep one contact and get the rest after routing wherever they fit.
 
-The search is bounded by counts. Up to 24 arrangements of least cost are placed with up to three
-layouts of their split columns, and up to 16 of those at the least width are routed in parallel,
-eight negotiation passes each. The two that left the fewest conflicting nets are carried on: with
-the spare room of the cell's ends moved to a gap between gates or to either end, and then one and
-two sites wider, beside the first two candidates whose own least width is that wide. The first of
+The search is bounded by counts. The order stage keeps up to 4,000 chain options for each row and
+aligns up to 20,000 pairs of them (ifx_gdimux2_1 has 108 by 108). Past that count it keeps the
+smaller side whole where it can and cuts both sides to 141 otherwise, and it says on stderr where
+it stopped. Up to 24 arrangements of least cost are placed with up to three layouts of their split
+columns, and up to 16 of those at the least width are routed in parallel, eight negotiation passes
+each. The two that left the fewest conflicting nets are carried on: with the spare room of the
+cell's ends moved to a gap between gates or to either end, and then one and two sites wider,
+beside the first two candidates whose own least width is that wide. The first of
 these steps that routes wins, and within it the fewest Metal2 segments, the shortest Metal1 and
 then the order stage's order, so a rebuild gives the same cell with any number of workers. A cell
 without diffusion inputs runs the same steps with Metal2 only when all of that fails. A pass-gate
@@ -60,14 +63,22 @@ Every refusal is one `ifmux-forge: FILE[:LINE]: ...` line and exit 1, found befo
 | row template | a height, width or pitch is not positive, an overhang is negative, or a length is off the grid |
 | netlist | l is below Gat.a, a finger is narrower than Act.a, w or l is off the grid, or a value is not a plain SPICE number (digits, an exponent and at most one scale suffix such as u or meg) |
 | netlist | w times m is above 20 um, ng times m or the folded finger count is above 16, no count up to 16 splits w into equal fingers on the grid, or l is above 1 um (the kit's largest cell, sg13g2_buf_16, has w = 17.92u and ng = 16) |
+| netlist | it lists more than 24 devices (the largest planned cell, ifx_gdimux4_1, has 22) |
+| netlist | a subcircuit, port, device or node name holds anything but ASCII letters, digits and `_ . [ ] < >`, as LVS and LEF read names |
+| netlist | a device's drain and source are one net, its channel joins VDD and VSS, or its gate is on a supply |
 | netlist | an inner net reaches only gates, or only one device terminal |
+| netlist | a net, or a group of nets joined by channels, reaches no gate and no port, so nothing reads it (an inverter whose output goes nowhere) |
+| netlist and catalogue | the output reaches no source or drain, or a net meets only inputs and supplies across its channels |
 | netlist | a column's PMOS and NMOS gates are different nets and the channel between their bands can't hold a contact for each |
 | catalogue | the file is not UTF-8 TOML, a field has the wrong type, or an output, diffusion pin or inner node does not fit the netlist; an inner node must reach a contact, not only a stack |
-| `--out` | it or one of its `gds`, `lef` and `cdl` folders can't be a writable folder |
+| rule table given to `synth` as a `Rules` object | anything `Rules.load` refuses in a file, with the same message |
+| `--out` | it or one of its `gds`, `lef` and `cdl` folders can't be made or written in |
 
-A multi-cell run writes every cell that routes and reports every one that fails. Each cell's GDS,
-LEF and CDL are written under hidden temporary names and renamed together, so an error or Ctrl-C
-leaves all three files of a cell or none.
+A multi-cell run reads and checks every netlist before it routes any, writes each cell as soon as
+it routes, and reports every one that fails. The output folders are made only when the first cell
+is written, so a refused netlist leaves nothing under `--out`. Each cell's GDS, LEF and CDL are
+written under hidden temporary names and renamed together, so an error or Ctrl-C leaves all three
+files of a cell or none, and the cells written before it stay.
 
 ## Cells
 
