@@ -471,10 +471,11 @@ Bad-input probes of c5f9e57
 ---------------------------
 
 A round of 77 bad-input probes on commit c5f9e57 found 70 refused cleanly and the seven cases B1
-to B7 still wrong, and two smaller points (B8, B9). Probing the change that answered them found
-B10 to B12, and building it found B13 and B14. Each bad input is kept in ``tests/cases/``, and
-each of B1 to B12 now ends in a refusal that names the file and line (or the argument) before any
-routing.
+to B7 still wrong, and two smaller points (B8, B9). A few probes of the change that answered them
+found B10 to B12, building it found B13 and B14, and a second round of 53 probes found the cases
+grouped in B15 to B21. Each bad input that a file can hold is kept in ``tests/cases/``; the others
+(a FIFO, a device, a file name with a newline) are made by their tests. Each ends in a refusal that
+names the file and line, or the argument.
 
 .. list-table::
    :header-rows: 1
@@ -575,3 +576,69 @@ routing.
        which the constraint model of the plan replaces. Listed in ``signoff/pending``.
      - one ``ifmux-forge synth`` run of ``netlist_devices_24.cir`` on two cores; row
        ``ifmux:review:device_limit_route``
+   * - B15
+     - A form feed or U+2028 in a comment ended the line there, so comment text was parsed and
+       later lines were misnumbered. A no-break space split two nodes, fullwidth digits and the
+       Kelvin sign read as numbers, a leading byte-order mark was refused as an unknown element,
+       and an escape sequence in a model name or a newline in a file name went raw into the
+       message.
+     - medium
+     - Lines end at a newline alone and tokens at spaces and tabs. Any other character outside
+       printable ASCII is refused at its token, a leading byte-order mark is dropped, and control
+       characters in a message are written as escapes.
+     - ``tests/test_netlist.py``, cases ``netlist_breaks_in_comments.cir``,
+       ``netlist_no_break_space.cir``, ``netlist_fullwidth_digits.cir``,
+       ``netlist_kelvin_sign.cir``, ``netlist_escape_in_model.cir``,
+       ``netlist_byte_order_mark.cir`` and ``netlist_crlf.cir``
+   * - B16
+     - A netlist or catalogue that is a FIFO hung the run, and ``/dev/zero`` as a netlist ended in
+       a MemoryError.
+     - high
+     - Every input file must be a plain file before it is read.
+     - ``tests/test_netlist.py`` and ``tests/test_catalogue.py``, with a FIFO, a folder and
+       ``/dev/zero``
+   * - B17
+     - M1.b = 1e30 in a rule table or a ``Rules`` object, a template height of 1e30 and a grid of
+       1e-30 ended in ``decimal.InvalidOperation``.
+     - medium
+     - The grid test works in exact fractions. A rule the layout reads is refused above 10 um (or
+       um2), a template length above 100 um, and a grid that is not a whole number of nanometres.
+     - ``tests/test_rules.py``, ``tests/test_template.py``; ``tests/test_cli.py``, case
+       ``table_m1_b_huge.toml``
+   * - B18
+     - A catalogue whose output was VDD or the diffusion input A built a cell with the output
+       pin marked as an input. An unknown kit neighbour was found after the first cell was
+       written, in a line that named no netlist, and of two entries whose sources share a file
+       name the first was always taken.
+     - high
+     - The output must not be a supply or a diffusion input, the neighbour is looked up in the
+       kit's LEF before routing, and two entries of one file name are told apart by the path.
+     - ``tests/test_catalogue.py``, cases ``catalogue_output_supply.toml``,
+       ``catalogue_output_diffusion.toml``, ``catalogue_unknown_neighbour.toml`` and
+       ``catalogue_shared_file_name.toml``
+   * - B19
+     - A device named XP0.1 beside XP0 with ng=2 took one of its finger names, so the layout
+       drew two PMOS fingers where the CDL has three. A cell named ``.x.partial`` was deleted as
+       a partial file by the next write, a 70,000-character name failed in KLayout after
+       routing, and a device named X and a node named 0 were accepted.
+     - high
+     - Names follow the patterns in the README's table of refusals, at most 64 characters, and
+       a node is never 0.
+     - ``tests/test_netlist.py``, cases ``netlist_finger_name_clash.cir``,
+       ``netlist_cell_name_dot.cir``, ``netlist_name_64.cir``, ``netlist_name_65.cir``,
+       ``netlist_device_x.cir`` and ``netlist_node_zero.cir``
+   * - B20
+     - The same netlist given twice routed twice, then failed in kfactory and removed the first
+       copy's files. Two gate lengths and a device too wide to fold were found only after the
+       cells before them had routed.
+     - high
+     - A cell given twice is refused before routing, and the gate length and folding are checked
+       with the other inputs.
+     - ``tests/test_output.py``, case ``netlist_two_lengths.cir``
+   * - B21
+     - 24 devices of 16 fingers each were still in the order stage after 300 s.
+     - medium
+     - A cell folds into at most 64 fingers; the kit's largest cell has 50. Chains of inverters
+       folded to 48, 60 and 64 fingers finish the order stage in 1 to 2.3 s on one core.
+     - ``tests/test_netlist.py``, cases ``netlist_cell_fingers_64.cir`` and
+       ``netlist_cell_fingers_65.cir``

@@ -1,3 +1,4 @@
+import os
 from dataclasses import replace
 from pathlib import Path
 
@@ -48,6 +49,13 @@ def test_load_refused(name, words):
         assert word in message
 
 
+def test_catalogue_that_is_no_plain_file(tmp_path):
+    path = tmp_path / "catalogue.toml"
+    os.mkfifo(path)
+    with pytest.raises(ForgeError, match=f"^{path}: the catalogue is not a plain file$"):
+        catalogue.load(path)
+
+
 def test_missing_catalogue(tmp_path):
     path = tmp_path / "absent.toml"
     with pytest.raises(ForgeError, match="catalogue not found"):
@@ -62,6 +70,8 @@ def test_missing_catalogue(tmp_path):
     ("diffusion_gate_only", ["[ifx_einvn_1] diffusion pin TE_B reaches no source or drain"]),
     ("port_inner", ["[ifx_fsf1_1] inner node A is a port of ifx_fsf1_1"]),
     ("unknown_inner", ["[ifx_fsf1_1] inner node x_n is not a net of ifx_fsf1_1"]),
+    ("output_supply", ["[ifx_einvn_1] output VDD is a supply"]),
+    ("output_diffusion", ["[ifx_fsf1_1] output A is a diffusion input"]),
 ])
 def test_check_refused(name, words):
     path = case(name)
@@ -105,3 +115,28 @@ def test_stack_node_refused_after_placement(monkeypatch):
     with pytest.raises(ForgeError, match=r"cells/einvn_1\.cir: the catalogue names pull_up an inner node .* stacked gates"):
         synthesis.synth(ROOT / "cells/einvn_1.cir", Rules.load(ROOT / "rules/sg13g2.toml"), ROOT / "templates/sg13g2_row.toml",
                         case("stack_inner"))
+
+
+def test_unknown_neighbour_refused_before_routing(monkeypatch):
+    from ifmux_forge import synthesis
+
+    monkeypatch.setattr(synthesis, "synthesise", lambda *arguments, **options: pytest.fail("routing started"))
+    path = case("unknown_neighbour")
+    with pytest.raises(ForgeError, match=rf"^{path}: \[ifx_einvn_1\] neighbour sg13g2_nokit_1 is no cell of the kit"):
+        synthesis.synth(ROOT / "cells/einvn_1.cir", None, None, path)
+
+
+@pytest.mark.parametrize("source, name", [
+    ("cells/einvn_1.cir", "ifx_einvn_1"),
+    (ROOT / "cells/einvn_1.cir", "ifx_einvn_1"),
+    ("tests/cases/copy/einvn_1.cir", "ifx_einvn_1_copy"),
+    (None, None),
+])
+def test_shared_file_name_matched_by_path(monkeypatch, source, name):
+    monkeypatch.chdir(ROOT)
+    path = case("shared_file_name")
+    if name:
+        assert catalogue.entry_for(source, path).name == name
+    else:
+        with pytest.raises(ForgeError, match="more than one entry .* has a source named einvn_1.cir"):
+            catalogue.entry_for("elsewhere/einvn_1.cir", path)

@@ -174,6 +174,7 @@ def changed(rule, value, path):
 @pytest.mark.parametrize("case, value, refused", [
     ("table_m1_b_nan.toml", math.nan, "rule M1.b has value nan, which is not finite"),
     ("table_m1_b_off_grid.toml", 0.182, "rule M1.b has value 0.182, which is off the 0.005 um grid"),
+    ("table_m1_b_huge.toml", 1e30, "rule M1.b has value 1e+30, above the 10 um that a rule of a row cell can be"),
 ])
 def test_rules_object_refused_as_its_table_is(no_routing, case, value, refused):
     path = CASES / case

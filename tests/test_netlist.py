@@ -1,4 +1,6 @@
+import os
 import re
+import shutil
 from dataclasses import replace
 from decimal import Decimal
 from pathlib import Path
@@ -86,13 +88,23 @@ def test_accepted_spellings():
     ("missing_ends", 2, "has no .ends"),
     ("case_clash", 3, "node y differs from Y"),
     ("unread_net", 13, "net spare reaches no gate and no port, directly or through a channel; nothing reads it"),
-    ("name_nul", 5, "node 'pull\\x00up' is not made of ASCII letters, digits and _ . [ ] < >"),
-    ("name_non_ascii", 7, "node 'pull_d\\xf3wn' is not made of ASCII letters, digits and _ . [ ] < >"),
+    ("name_nul", 5, "'pull\\x00up' holds '\\x00'; a netlist is printable ASCII outside its comments, as LVS and LEF expect"),
+    ("name_non_ascii", 7, "'pull_d\\xf3wn' holds '\\xf3'; a netlist is printable ASCII outside its comments"),
     ("devices_25", 27, "XN12 is device 25 of .subckt ifx_chain_25; a row cell holds at most 24 devices"),
     ("inverter_chain_100", 27, "XP12 is device 25 of .subckt ifx_chain_200; a row cell holds at most 24 devices"),
     ("channel_to_itself", 5, "XN1: drain and source are both Y, so the channel joins the net to itself"),
     ("channel_across_supplies", 5, "XP1: its channel joins VDD and VSS directly"),
     ("gate_on_supply", 3, "XP0: gate on VSS; a gate tied to a supply is not supported"),
+    ("breaks_in_comments", 5, "XN0: unknown model sg13_hv_nmos"),
+    ("no_break_space", 3, "'A\\xa0VDD' holds '\\xa0'"),
+    ("fullwidth_digits", 3, "'w=\\uff11.\\uff11\\uff12u' holds '\\uff11'"),
+    ("kelvin_sign", 4, "'l=1.3e-10\\u212a' holds '\\u212a'"),
+    ("escape_in_model", 3, "'sg13_lv_pmos\\x1b[31m' holds '\\x1b'"),
+    ("name_65", 2, "node AAAAAAAAAAAAAAAA... is 65 characters long, above the limit of 64"),
+    ("finger_name_clash", 4, "device 'XP0.1' is not made of an X, then ASCII letters, digits and _"),
+    ("cell_name_dot", 2, "subcircuit name '.x.partial' is not made of an ASCII letter or _"),
+    ("device_x", 3, "device 'X' is not made of an X, then ASCII letters"),
+    ("node_zero", 3, "node 0 is SPICE's ground"),
 ])
 def test_refused(name, line, message):
     path = case(name)
@@ -101,6 +113,30 @@ def test_refused(name, line, message):
     assert caught.value.line == line
     assert str(caught.value).startswith(f"{path}:{line}: ")
     assert message in str(caught.value)
+
+
+@pytest.mark.parametrize("name", ["byte_order_mark", "crlf", "name_64"])
+def test_accepted_file_forms(name):
+    cell = netlist.read(case(name))
+    assert len(cell.devices) == 2 and cell.devices[1].line == 4
+
+
+@pytest.mark.parametrize("make", [os.mkfifo, lambda path: path.mkdir()])
+def test_netlist_that_is_no_plain_file(tmp_path, make):
+    path = tmp_path / "cell.cir"
+    make(path)
+    with pytest.raises(ForgeError, match=f"^{path}: the netlist is not a plain file$"):
+        netlist.read(path)
+    with pytest.raises(ForgeError, match="^/dev/zero: the netlist is not a plain file$"):
+        netlist.read("/dev/zero")
+
+
+def test_line_break_in_a_file_name(tmp_path):
+    path = tmp_path / "new\nline.cir"
+    shutil.copy(case("unknown_model"), path)
+    with pytest.raises(SourceError) as caught:
+        netlist.read(path)
+    assert "\n" not in str(caught.value) and str(caught.value).startswith(f"{tmp_path}/new\\nline.cir:4: ")
 
 
 def test_no_subckt():
@@ -143,7 +179,8 @@ def test_suffixes_differ():
 
 
 @pytest.mark.parametrize("text", ["", "u", "1e", "0.84um", "0.5.5u", "1x", "--1",
-                                  "inf", "-inf", "Infinity", "nan", "NaN", "1e99999999999999999999"])
+                                  "inf", "-inf", "Infinity", "nan", "NaN", "1e99999999999999999999",
+                                  "\uff11.\uff11\uff12u", "1.3e-10\u212a", "0.84\u00b5"])
 def test_spice_number_refused(text):
     with pytest.raises(ValueError):
         netlist.spice_number(text)
@@ -275,6 +312,18 @@ def test_fold_refuses_past_maximum(rules, bands):
     assert "maximum of 16" in str(caught.value)
 
 
+@pytest.mark.parametrize("name, refused", [("cell_fingers_64", False), ("cell_fingers_65", True)])
+def test_cell_finger_limit(rules, bands, name, refused):
+    cell = netlist.read(case(name), rules)
+    if not refused:
+        assert len(fold(cell, bands, 5)) == 64
+        return
+    with pytest.raises(SourceError) as caught:
+        fold(cell, bands, 5)
+    assert caught.value.line == 7
+    assert "XN2: the cell folds into more than 64 fingers by this device" in str(caught.value)
+
+
 def test_fold_refuses_before_splitting(bands):
     # 7.6 mm, the width the review's unitless w=0.0076 stood for, once folded into thousands of fingers
     path = case("fingers_at_maximum")
@@ -295,7 +344,7 @@ def test_fold_refuses_before_splitting(bands):
     ("unread_through_input", 13, ["net spare reaches no gate and not the output Z", "nothing reads it"]),
     ("output_undriven", 2, ["output Y reaches only gates (XP0) and no source or drain; nothing drives it"]),
     ("inverter_chain_100", 27, ["device 25", "at most 24 devices"]),
-    ("name_nul", 5, ["node 'pull\\x00up'"]),
+    ("name_nul", 5, ["'pull\\x00up' holds '\\x00'"]),
 ])
 def test_synthesiser_refuses(monkeypatch, tmp_path, name, line, words):
     monkeypatch.chdir(ROOT)

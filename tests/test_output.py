@@ -153,6 +153,43 @@ def test_workers_forked_before_the_first_draw(routed, tmp_path, monkeypatch):
     assert events.index("start") < events.index("draw ifx_einvn_1")
 
 
+def test_the_same_cell_twice_is_routed_once(routed, tmp_path, capsys):
+    with pytest.raises(ForgeError) as caught:
+        synthesis.build([NETLISTS[0], NETLISTS[0]], ROOT / "rules/sg13g2.toml", ROOT / "templates/sg13g2_row.toml", tmp_path,
+                        ROOT / "cells/catalogue.toml")
+    assert str(caught.value) == f"{NETLISTS[0]}: ifx_einvn_1 is given twice in one run; the first is {NETLISTS[0]}"
+    assert files(tmp_path) == FIRST
+    assert capsys.readouterr().out.count("ifx_einvn_1: ") == 1
+
+
+def test_every_refusal_before_the_first_route(routed, tmp_path, monkeypatch):
+    # two gate lengths and a device too wide to fold are found by stages ahead of the search
+    events = []
+    checked = synthesis.inputs
+
+    def checking(path, *rest):
+        events.append(f"check {Path(path).name}")
+        return checked(path, *rest)
+
+    def routing(subckt, *rest, **options):
+        events.append(f"route {subckt.name}")
+        return routed[subckt.name]
+
+    monkeypatch.setattr(synthesis, "inputs", checking)
+    monkeypatch.setattr(synthesis, "synthesise", routing)
+    both = tmp_path / "catalogue.toml"
+    both.write_text((ROOT / "cells/catalogue.toml").read_text() + (CASES / "catalogue_netlist_cases.toml").read_text())
+    refused = [CASES / "netlist_two_lengths.cir", CASES / "netlist_width_at_maximum.cir"]
+    with pytest.raises(ForgeError) as caught:
+        synthesis.build([NETLISTS[0], *refused], ROOT / "rules/sg13g2.toml", ROOT / "templates/sg13g2_row.toml",
+                        tmp_path / "out", both)
+    assert events == ["check einvn_1.cir", "check netlist_two_lengths.cir", "check netlist_width_at_maximum.cir",
+                      "route ifx_einvn_1"]
+    first, second = str(caught.value).split("\n")
+    assert first == f"{refused[0]}:11: XN1: l=0.14u differs from l=0.13u of XP0; every device of a row cell has one gate length"
+    assert second.startswith(f"{refused[1]}:7: XP1: w=20u needs 18 fingers")
+
+
 def test_renames_hold_sigint_and_sigterm(einvn, tmp_path, monkeypatch):
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
     output.prepare(tmp_path)

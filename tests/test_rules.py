@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from dataclasses import replace
 from pathlib import Path
@@ -234,17 +235,37 @@ def test_bad_table_names_file_rule_and_value(case, named):
     ("Gat.b", "inf", "value inf, which is not finite"),
     ("Gat.b", "true", "value True, which is not a number"),
     ("Gat.b", "-0.005", "value -0.005, which is negative"),
+    ("M1.b", "10.0", None),
+    ("M1.b", "10.005", "value 10.005, above the 10 um that a rule of a row cell can be"),
+    ("M1.b", "1e30", "value 1e+30, above the 10 um that a rule of a row cell can be"),
     # areas take no grid
     ("Act.d", "0.001", None),
     ("Act.d", "0.0", "value 0.0, but the layout needs it positive"),
     ("Act.d", "0.1225", None),
+    ("Act.d", "10.0", None),
+    ("Act.d", "10.001", "value 10.001, above the 10 um2 that a rule of a row cell can be"),
 ])
 def test_rule_value_limits(tmp_path, rule, value, refused):
     path = with_value(tmp_path, rule, value)
     if refused is None:
         assert Rules.load(path)[rule] == float(value)
     else:
-        with pytest.raises(ForgeError, match=f"{path}: rule {rule} has {refused}"):
+        with pytest.raises(ForgeError, match=re.escape(f"{path}: rule {rule} has {refused}")):
+            Rules.load(path)
+
+
+@pytest.mark.parametrize("grid, refused", [
+    ("0.001", None),
+    ("0.0005", "rule grid has value 0.0005, which is not a whole number of nanometres"),
+    ("1e-30", "rule grid has value 1e-30, which is not a whole number of nanometres"),
+])
+def test_grid_in_whole_nanometres(tmp_path, grid, refused):
+    path = with_value(tmp_path, "grid", grid)
+    path.write_text(path.read_text(encoding="utf-8").replace("grid = 0.005", f"grid = {grid}"), encoding="utf-8")
+    if refused is None:
+        assert Rules.load(path).nm("grid") == 1
+    else:
+        with pytest.raises(ForgeError, match=f"^{path}: {refused}$"):
             Rules.load(path)
 
 

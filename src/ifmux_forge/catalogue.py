@@ -52,6 +52,9 @@ def check(entry, subckt, path):
     diffusion = {node for device in subckt.devices for node in (device.drain, device.source)}
     if entry.output not in subckt.ports:
         raise ForgeError(f"{where} output {entry.output} is not a port of {subckt.name}")
+    if entry.output in SUPPLIES or entry.output in entry.diffusion:
+        kind = "a supply" if entry.output in SUPPLIES else "a diffusion input"
+        raise ForgeError(f"{where} output {entry.output} is {kind}")
     if entry.output not in diffusion:
         gates = ", ".join(device.name for device in subckt.devices if device.gate == entry.output)
         raise SourceError(subckt.path, subckt.line, f"output {entry.output} reaches only gates ({gates}) and no source "
@@ -82,9 +85,14 @@ def check(entry, subckt, path):
 
 
 def entry_for(source, path="cells/catalogue.toml"):
-    """The catalogue entry whose source is this netlist, matched by file name."""
-    entries = load(path)
-    for entry in entries.values():
-        if Path(entry.source).name == Path(source).name:
-            return entry
-    raise ForgeError(f"{source}: no entry in {path} names it as its source")
+    """The catalogue entry whose source is this netlist, matched by file name, or by the whole path where two share a name."""
+    named = [entry for entry in load(path).values() if Path(entry.source).name == Path(source).name]
+    if len(named) > 1:
+        given = Path(source).resolve().parts
+        named = [entry for entry in named if given[-len(Path(entry.source).parts):] == Path(entry.source).parts]
+        if len(named) != 1:
+            raise ForgeError(f"{source}: more than one entry in {path} has a source named {Path(source).name}; "
+                             "give the netlist by the path its entry states")
+    if not named:
+        raise ForgeError(f"{source}: no entry in {path} names it as its source")
+    return named[0]

@@ -68,7 +68,8 @@ def main(argv=None):
     try:
         args.run(args)
     except ForgeError as error:
-        for line in str(error).splitlines():
+        # split at newlines alone, because a message may quote a form feed or other line break in a name
+        for line in str(error).split("\n"):
             print(f"ifmux-forge: {line}", file=sys.stderr)
         return 1
     except OSError as error:

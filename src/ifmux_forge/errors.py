@@ -1,5 +1,9 @@
+import re
 import tomllib
 from pathlib import Path
+
+# C0 and C1 controls, DEL and the Unicode line breaks, which would colour a terminal or split a message
+CONTROL = re.compile("[\x00-\x1f\x7f-\x9f\u2028\u2029]")
 
 
 class ForgeError(Exception):
@@ -9,11 +13,24 @@ class ForgeError(Exception):
 class SourceError(ForgeError):
     def __init__(self, path, line, message):
         self.path, self.line = str(path), line
-        super().__init__(f"{path}:{line}: {message}" if line else f"{path}: {message}")
+        super().__init__(printable(f"{path}:{line}: {message}" if line else f"{path}: {message}"))
+
+
+def printable(text):
+    """text with every control character written as its escape, so that a message stays one plain line."""
+    return CONTROL.sub(lambda match: ascii(match.group())[1:-1], text)
+
+
+def plain_file(path, what):
+    """Refuse a path that is there but is no plain file, such as a folder, a FIFO or a device, before reading it."""
+    path = Path(path)
+    if path.exists() and not path.is_file():
+        raise ForgeError(printable(f"{path}: the {what} is not a plain file"))
 
 
 def load_toml(path, what, hint=""):
     """A TOML input file as a dict; every way it can't be read ends in a ForgeError naming it."""
+    plain_file(path, what)
     try:
         with Path(path).open("rb") as stream:
             return tomllib.load(stream)

@@ -5,6 +5,9 @@ from dataclasses import dataclass
 from .errors import SourceError
 from .netlist import MAX_FINGERS
 
+# fingers of a whole cell; the kit's largest cell, sg13g2_sdfrbp_2, has 50
+MAX_CELL_FINGERS = 64
+
 
 @dataclass(frozen=True)
 class Finger:
@@ -47,4 +50,7 @@ def fold(subckt, bands, grid):
     fingers = []
     for device in subckt.devices:
         fingers += fingers_of(device, bands[device.kind], grid, subckt.path)
+        if len(fingers) > MAX_CELL_FINGERS:
+            raise SourceError(subckt.path, device.line, f"{device.name}: the cell folds into more than "
+                                                        f"{MAX_CELL_FINGERS} fingers by this device, the row cell's maximum")
     return fingers

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from decimal import Decimal, DecimalException
 from pathlib import Path
 
-from .errors import ForgeError, SourceError
+from .errors import ForgeError, SourceError, plain_file, printable
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 BULKS = {"nmos": "VSS", "pmos": "VDD"}
@@ -14,7 +14,7 @@ IGNORED = {"ad", "as", "pd", "ps"}
 
 # Powers of ten. SPICE reads a trailing M as milli, whatever its case; mega is MEG.
 SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE | re.ASCII)
 MICRON = Decimal("1e6")
 
 # Row cell maxima in um and fingers, just above the kit's largest cell (sg13g2_buf_16: w = 17.92u, ng = 16, l = 130n).
@@ -24,10 +24,18 @@ MAX_LENGTH = Decimal(1)
 # Devices a cell may list; the largest planned cell, ifx_gdimux4_1, has 22.
 MAX_DEVICES = 24
 
-# Names as LVS, LEF and GDS text read them
-NAME = re.compile(r"[A-Za-z0-9_.\[\]<>]+")
-NAME_CHARACTERS = "ASCII letters, digits and _ . [ ] < >"
+# Names as LVS, LEF and GDS read them; a cell name is also a file name
+NAMES = {
+    "subcircuit name": (re.compile(r"[A-Za-z_][A-Za-z0-9_]*"), "an ASCII letter or _, then letters, digits and _"),
+    "device": (re.compile(r"[Xx][A-Za-z0-9_]+"), "an X, then ASCII letters, digits and _"),
+    "node": (re.compile(r"[A-Za-z0-9_.\[\]<>]+"), "ASCII letters, digits and _ . [ ] < >"),
+}
+MAX_NAME = 64
 SUPPLIES = ("VDD", "VSS")
+# SPICE separates tokens with spaces and tabs; other whitespace stays in its token and is refused there.
+BLANKS = re.compile(r"[ \t]+")
+OUTSIDE_ASCII = re.compile(r"[^\t\x20-\x7e]")
+EQUALS = re.compile(r"[ \t]*=[ \t]*")
 
 
 @dataclass(frozen=True)
@@ -81,12 +89,13 @@ def shifted(value, places):
 
 def read(path, rules=None):
     path = Path(path)
+    plain_file(path, "netlist")
     try:
-        text = path.read_text(encoding="utf-8")
+        text = path.read_text(encoding="utf-8-sig")
     except FileNotFoundError:
-        raise ForgeError(f"{path}: netlist not found") from None
+        raise ForgeError(printable(f"{path}: netlist not found")) from None
     except (OSError, UnicodeDecodeError) as error:
-        raise ForgeError(f"{path}: cannot read netlist: {error}") from None
+        raise ForgeError(printable(f"{path}: cannot read netlist: {error}")) from None
     return Parser(path, rules).parse(text)
 
 
@@ -137,13 +146,19 @@ class Parser:
 
     def statements(self, text):
         """Logical statements as lists of (token, line); '+' lines continue the previous one."""
+        # Lines end at a newline alone, so a form feed or U+2028 in a comment neither ends it nor moves the line count.
         statements = []
-        for number, raw in enumerate(text.splitlines(), 1):
-            line = raw.strip()
+        for number, raw in enumerate(text.split("\n"), 1):
+            line = raw.strip(" \t\r")
             if not line or line.startswith("*"):
                 continue
+            unreadable = OUTSIDE_ASCII.search(line)
+            if unreadable:
+                token = next(token for token in BLANKS.split(line) if unreadable.group() in token)
+                self.fail(number, f"{ascii(token)} holds {ascii(unreadable.group())}; a netlist is printable ASCII "
+                                  "outside its comments, as LVS and LEF expect")
             continued = line.startswith("+")
-            tokens = [(token, number) for token in re.sub(r"\s*=\s*", "=", line.lstrip("+")).split()]
+            tokens = [(token, number) for token in BLANKS.split(EQUALS.sub("=", line.lstrip("+")).strip(" \t")) if token]
             if continued:
                 if not statements:
                     self.fail(number, "continuation line with nothing to continue")
@@ -183,11 +198,16 @@ class Parser:
         self.closed = True
 
     def named(self, name, line, what):
-        if not NAME.fullmatch(name):
-            self.fail(line, f"{what} {ascii(name)} is not made of {NAME_CHARACTERS}, as LVS and LEF read names")
+        pattern, characters = NAMES[what]
+        if not pattern.fullmatch(name):
+            self.fail(line, f"{what} {ascii(name)} is not made of {characters}, as LVS and LEF read names")
+        if len(name) > MAX_NAME:
+            self.fail(line, f"{what} {name[:16]}... is {len(name)} characters long, above the limit of {MAX_NAME}")
 
     def spell(self, node, line):
         self.named(node, line, "node")
+        if node == "0":
+            self.fail(line, "node 0 is SPICE's ground wherever the netlist is simulated; give the net a name")
 
         # SPICE node names ignore case, the layout's nets do not, so refuse two spellings.
         first = self.spellings.setdefault(node.lower(), (node, line))

@@ -2,7 +2,7 @@ import json
 import math
 import re
 from dataclasses import dataclass, replace
-from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 from typing import NamedTuple
 
@@ -27,6 +27,8 @@ LAYOUT_DISTANCES = (
 LAYOUT_AREAS = ("Act.d", "Gat.e", "M1.d", "M2.d")
 # may be zero, as the kit's M1.c is
 LAYOUT_ZEROS = ("M1.c",)
+# in um or um2; the kit's largest is M1.e_w at 0.3 um, and a row is 3.78 um high
+LAYOUT_MAXIMUM = 10
 ENTRY_KEYS = ("value", "unit", "check", "limit", "layers", "deck", "file", "line", "description")
 
 LAYER_NAMES = (
@@ -576,8 +578,14 @@ def check_layout(path, entries):
         if entry.value == 0 and name not in LAYOUT_ZEROS:
             raise ForgeError(f"{path}: rule {name} has value {entry.value!r}, but the layout needs it positive")
 
+        if name == "grid" and (Fraction(repr(entry.value)) * 1000).denominator != 1:
+            raise ForgeError(f"{path}: rule grid has value {entry.value!r}, which is not a whole number of nanometres")
+        if entry.value > LAYOUT_MAXIMUM:
+            raise ForgeError(f"{path}: rule {name} has value {entry.value!r}, above the {LAYOUT_MAXIMUM} {unit} "
+                             "that a rule of a row cell can be")
+
         # judged on the decimal text, because 0.18 % 0.005 in floats is 0.00499..., not 0
-        if unit == "um" and Decimal(repr(entry.value)) % Decimal(repr(grid)):
+        if unit == "um" and Fraction(repr(entry.value)) % Fraction(repr(grid)):
             raise ForgeError(f"{path}: rule {name} has value {entry.value!r}, which is off the {grid!r} um grid")
 
 

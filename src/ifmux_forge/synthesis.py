@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import catalogue, kit, netlist, output, template
-from .errors import ForgeError
+from .errors import ForgeError, SourceError, printable
 from .fold import fold
 from .geometry import Rect, half_up, snap
 from .order import ARRANGEMENTS, arrangements
@@ -78,6 +78,18 @@ class Cell:
                 "contacts_given_up": dict(sorted(self.short.items())),
                 "metal2_wires_um": [(net, rect.left / 1000, rect.bottom / 1000, rect.right / 1000, rect.top / 1000)
                                     for net, rect in self.metal2_wires]}
+
+
+def folded(subckt, rules, row):
+    """The geometry of the cell's gate length and its fingers."""
+    first, *others = subckt.devices
+    for device in others:
+        if round(device.l * 1000) != round(first.l * 1000):
+            raise SourceError(subckt.path, device.line, f"{device.name}: l={device.l:g}u differs from l={first.l:g}u of "
+                                                        f"{first.name}; every device of a row cell has one gate length")
+    geometry = Geometry(rules, row, round(first.l * 1000))
+    bands = {"nmos": geometry.nmos[1] - geometry.nmos[0], "pmos": geometry.pmos[1] - geometry.pmos[0]}
+    return geometry, fold(subckt, bands, geometry.grid)
 
 
 def directions_of(subckt, entry):
@@ -328,12 +340,7 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None, pool=None):
         with Workers(workers or len(os.sched_getaffinity(0))) as pool:
             return synthesise(subckt, entry, rules, row, log, pool=pool)
 
-    lengths = {round(device.l * 1000) for device in subckt.devices}
-    if len(lengths) != 1:
-        raise ForgeError(f"{subckt.path}: every device of a row cell must have one gate length, found {sorted(lengths)}")
-    geometry = Geometry(rules, row, lengths.pop())
-    bands = {"nmos": geometry.nmos[1] - geometry.nmos[0], "pmos": geometry.pmos[1] - geometry.pmos[0]}
-    fingers = fold(subckt, bands, geometry.grid)
+    geometry, fingers = folded(subckt, rules, row)
     directions = directions_of(subckt, entry)
     passing = pass_nets(subckt, entry)
     found = candidates(subckt, entry, fingers, geometry, passing, log)
@@ -425,6 +432,13 @@ def inputs(path, rules=None, template_file=None, catalogue_file=None):
     if entry.name != subckt.name:
         raise ForgeError(f"{path}: the subcircuit is {subckt.name}, and the catalogue names it {entry.name}")
     catalogue.check(entry, subckt, catalogue_file)
+    try:
+        kit.cell_size(entry.neighbour)
+    except ForgeError as error:
+        raise ForgeError(f"{catalogue_file}: [{entry.name}] neighbour {entry.neighbour} is no cell of the kit ({error})") from None
+
+    # the stages before the search, so that a build finds every refusal before it routes
+    folded(subckt, rules, row)
     return subckt, entry, rules, row
 
 
@@ -466,7 +480,7 @@ def refusal(path, error):
         text = f"{error.filename}: {error.strerror}"
     else:
         text = str(error)
-    return text if text.startswith(f"{Path(path)}:") else f"{path}: {text}"
+    return printable(text if text.startswith(printable(f"{Path(path)}:")) else f"{path}: {text}")
 
 
 def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue.toml"):
@@ -477,17 +491,25 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
     out = Path(out)
     output.check(out)
 
-    # every netlist before any routing
-    failures, checked = {}, []
+    # every netlist before any routing, and each cell once, because its name is its files' name
+    failures, checked, named = {}, [], {}
     for index, path in enumerate(paths):
         try:
-            checked.append((index, path, inputs(path, rules, template_path, catalogue_file)))
+            arguments = inputs(path, rules, template_path, catalogue_file)
         except ForgeError as error:
             failures[index] = refusal(path, error)
+            continue
         except OSError as error:
             if error.filename is None:
                 raise
             failures[index] = refusal(path, error)
+            continue
+        name = arguments[0].name
+        if name in named:
+            failures[index] = refusal(path, ForgeError(f"{name} is given twice in one run; the first is {named[name]}"))
+            continue
+        named[name] = path
+        checked.append((index, path, arguments))
 
     # one cell at a time, each searching its placements on the workers and written as soon as it routes
     cells = []

@@ -4,7 +4,7 @@ import math
 import re
 from collections import Counter
 from dataclasses import dataclass
-from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -15,6 +15,8 @@ from .errors import ForgeError, load_toml
 CELLS = ("sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_mux2_1", "sg13g2_einvn_2")
 SITE = "CoreSite"
 GRID = 5
+# the largest length a template may state, in um; the kit's row is 3.78 um high
+MAXIMUM = 100
 
 LAYERS = {
     "Activ": (1, 0),
@@ -531,7 +533,9 @@ class Reader:
             self.fail(f"{where} = {value!r} must be positive")
         if where in NOT_NEGATIVE and value < 0:
             self.fail(f"{where} = {value!r} must not be negative")
-        if Decimal(repr(value)) * 1000 % GRID:
+        if value > MAXIMUM:
+            self.fail(f"{where} = {value!r} is above {MAXIMUM} um, far beyond any row")
+        if Fraction(repr(value)) * 1000 % GRID:
             self.fail(f"{where} = {value!r} is off the {um(GRID)} um grid")
         return float(value)
 

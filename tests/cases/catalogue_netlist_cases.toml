@@ -34,3 +34,21 @@ function = "!A"
 diffusion = []
 inner = []
 neighbour = "sg13g2_inv_1"
+
+[ifx_two_lengths]
+source = "tests/cases/netlist_two_lengths.cir"
+output = "Z"
+function = "!A"
+three_state = "TE_B"
+diffusion = []
+inner = []
+neighbour = "sg13g2_einvn_2"
+
+[ifx_width_at_maximum]
+source = "tests/cases/netlist_width_at_maximum.cir"
+output = "Z"
+function = "!A"
+three_state = "TE_B"
+diffusion = []
+inner = []
+neighbour = "sg13g2_einvn_2"

@@ -1,0 +1,5 @@
+* a cell named like the hidden partial files of a build
+.subckt .x.partial Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+.ends .x.partial

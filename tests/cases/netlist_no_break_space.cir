@@ -1,0 +1,5 @@
+* a no-break space between two nodes of XP0, which SPICE does not read as a separator
+.subckt ifx_nbsp Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+.ends ifx_nbsp

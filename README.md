@@ -55,30 +55,35 @@ rounded outward, so a table with M1.a = 0.165 draws 0.170 wires at a 0.350 pitch
 
 ### What synth refuses
 
-Every refusal is one `ifmux-forge: FILE[:LINE]: ...` line and exit 1, found before any routing.
+Every refusal is one `ifmux-forge: FILE[:LINE]: ...` line and exit 1.
 
 | Input | Refused when |
 |---|---|
-| rule table | a value is not a finite number or is negative, or a rule the layout reads is missing, zero or off the grid |
-| row template | a height, width or pitch is not positive, an overhang is negative, or a length is off the grid |
+| any input file | it is not a plain file (a folder, a FIFO or a device) |
+| rule table | a value is not a finite number or is negative, or a rule the layout reads is missing, zero, off the grid or above 10 um (or um2); the grid is not a whole number of nanometres |
+| row template | a height, width or pitch is not positive, an overhang is negative, or a length is off the grid or above 100 um |
+| netlist | a line outside the comments holds a character other than printable ASCII and tab; SPICE separates tokens with spaces and tabs alone, and lines end at a newline (a byte-order mark at the start is dropped) |
+| netlist | a subcircuit name is not an ASCII letter or `_` followed by letters, digits and `_`; a device name is not X followed by those; a node name holds anything but ASCII letters, digits and `_ . [ ] < >`, or is `0`, SPICE's ground; a name is longer than 64 characters |
 | netlist | l is below Gat.a, a finger is narrower than Act.a, w or l is off the grid, or a value is not a plain SPICE number (digits, an exponent and at most one scale suffix such as u or meg) |
 | netlist | w times m is above 20 um, ng times m or the folded finger count is above 16, no count up to 16 splits w into equal fingers on the grid, or l is above 1 um (the kit's largest cell, sg13g2_buf_16, has w = 17.92u and ng = 16) |
-| netlist | it lists more than 24 devices (the largest planned cell, ifx_gdimux4_1, has 22) |
-| netlist | a subcircuit, port, device or node name holds anything but ASCII letters, digits and `_ . [ ] < >`, as LVS and LEF read names |
+| netlist | it lists more than 24 devices (the largest planned cell, ifx_gdimux4_1, has 22), folds into more than 64 fingers (the kit's sg13g2_sdfrbp_2 has 50), or has two gate lengths |
 | netlist | a device's drain and source are one net, its channel joins VDD and VSS, or its gate is on a supply |
 | netlist | an inner net reaches only gates, or only one device terminal |
 | netlist | a net, or a group of nets joined by channels, reaches no gate and no port, so nothing reads it (an inverter whose output goes nowhere) |
-| netlist and catalogue | the output reaches no source or drain, or a net meets only inputs and supplies across its channels |
+| netlist and catalogue | the output is a supply or a diffusion input or reaches no source or drain, or a net meets only inputs and supplies across its channels |
 | netlist | a column's PMOS and NMOS gates are different nets and the channel between their bands can't hold a contact for each |
-| catalogue | the file is not UTF-8 TOML, a field has the wrong type, or an output, diffusion pin or inner node does not fit the netlist; an inner node must reach a contact, not only a stack |
+| catalogue | the file is not UTF-8 TOML, a field has the wrong type, an output, diffusion pin or inner node does not fit the netlist, the kit neighbour is no cell of the kit's LEF, or two entries' sources share a file name and the netlist's path does not tell them apart; an inner node must reach a contact, not only a stack |
 | rule table given to `synth` as a `Rules` object | anything `Rules.load` refuses in a file, with the same message |
+| a run of several netlists | a cell is given twice |
 | `--out` | it or one of its `gds`, `lef` and `cdl` folders can't be made or written in |
 
-A multi-cell run reads and checks every netlist before it routes any, writes each cell as soon as
-it routes, and reports every one that fails. The output folders are made only when the first cell
-is written, so a refused netlist leaves nothing under `--out`. Each cell's GDS, LEF and CDL are
-written under hidden temporary names and renamed together, so an error or Ctrl-C leaves all three
-files of a cell or none, and the cells written before it stay.
+Control characters in a refusal are written as escapes, so it stays one plain line. A multi-cell
+run reads and checks every netlist, up to folding, before it routes any, writes each cell as soon
+as it routes, and reports every one that fails. The checks that need a placement (the split-column
+channel and the inner-node contacts) come at the start of each cell's search. The output folders
+are made only when the first cell is written, so a refused netlist leaves nothing under `--out`.
+Each cell's GDS, LEF and CDL are written under hidden temporary names and renamed together, so an
+error or Ctrl-C leaves all three files of a cell or none, and the cells written before it stay.
 
 ## Cells
 
