@@ -566,16 +566,16 @@ names the file and line, or the argument.
      - high
      - A build forks one set of route workers before it draws its first cell and keeps them
        for every cell.
-     - ``tests/test_output.py``: the workers start before the first draw; ``make cells`` printed
-       no fork warning and gave the committed LEF
+     - ``tests/test_output.py``: the workers start before the first draw; the cells stage of the
+       CI run on bff98d5 printed no fork warning and its LEF matched the committed views
    * - B14
      - At the device limit, a 12-inverter chain routes, but only after 415 s on two cores, at 23
        sites with 14 Metal2 segments.
      - medium
      - None in this change: the order stage is bounded, and the time is the maze router's,
        which the constraint model of the plan replaces. Listed in ``signoff/pending``.
-     - one ``ifmux-forge synth`` run of ``netlist_devices_24.cir`` on two cores; row
-       ``ifmux:review:device_limit_route``
+     - one ``ifmux-forge synth`` run of ``netlist_devices_24.cir`` pinned to two cores, on the
+       working tree that became bb6e15b; row ``ifmux:review:device_limit_route``
    * - B15
      - A form feed or U+2028 in a comment ended the line there, so comment text was parsed and
        later lines were misnumbered. A no-break space split two nodes, fullwidth digits and the
@@ -639,6 +639,7 @@ names the file and line, or the argument.
      - 24 devices of 16 fingers each were still in the order stage after 300 s.
      - medium
      - A cell folds into at most 64 fingers; the kit's largest cell has 50. Chains of inverters
-       folded to 48, 60 and 64 fingers finish the order stage in 1 to 2.3 s on one core.
+       folded to 48, 60 and 64 fingers finish the order stage in 1 to 2.3 s (the order stage alone
+       on one core, timed on the working tree that became bff98d5).
      - ``tests/test_netlist.py``, cases ``netlist_cell_fingers_64.cir`` and
        ``netlist_cell_fingers_65.cir``
