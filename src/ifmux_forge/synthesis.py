@@ -18,7 +18,6 @@ from .place import Geometry, place
 from .route import METAL1, METAL2, POLY, RouteError, Router, rules_from, wires
 from .rules import Rules
 
-SUPPLY_PORTS = ("VDD", "VSS")
 # Search bounds, all counts: split-column layouts placed for each of the order stage's arrangements,
 # candidates routed at the least width, candidates carried on from there, sites of widening and passes.
 VARIANTS = 3
@@ -95,7 +94,7 @@ def folded(subckt, rules, row):
 def directions_of(subckt, entry):
     found = {}
     for port in subckt.ports:
-        if port in SUPPLY_PORTS:
+        if port in netlist.SUPPLIES:
             found[port] = "B"
         elif port == entry.output:
             found[port] = "O"
@@ -194,7 +193,7 @@ def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
     rules = rules_from(geometry)
     xs, ys, area = grid_of(placement, geometry)
     router = Router(placement.shapes, rules, xs, ys, area)
-    signals = [port for port in ports if port not in SUPPLY_PORTS]
+    signals = [port for port in ports if port not in netlist.SUPPLIES]
     nets = sorted({junction.net for row in placement.junctions.values() for junction in row if junction.kind == "contacted"}
                   | {stripe.net for gate in placement.gates for stripe in gate.stripes} | set(signals))
     groups, sites = {}, {}
@@ -203,7 +202,7 @@ def route_cell(placement, geometry, ports, layers=(POLY, METAL1)):
         if any(not group for group in groups[net]):
             raise RouteError(net, "a terminal has no legal grid point")
     pins = {net: pin_options(router, placement, geometry, net) for net in signals}
-    order = sorted(nets, key=lambda net: (net in SUPPLY_PORTS, -len(groups[net]), net))
+    order = sorted(nets, key=lambda net: (net in netlist.SUPPLIES, -len(groups[net]), net))
     routes, found = router.negotiate(order, groups, sites, pins, set(layers), PASSES)
     if found:
         worst = max(found, key=lambda net: len(found[net]))
@@ -256,7 +255,7 @@ def pass_nets(subckt, entry):
     for device in subckt.devices:
         if {device.drain, device.source} & set(entry.diffusion):
             found |= {device.drain, device.source}
-    return frozenset(found - set(SUPPLY_PORTS))
+    return frozenset(found - set(netlist.SUPPLIES))
 
 
 def metal1_length(routes):
