@@ -15,10 +15,11 @@ all: cells extract
 
 env: $(VENV)/.done
 
-$(VENV)/.done: pyproject.toml
+# requirements.lock is generated from requirements.in by the command in its header
+$(VENV)/.done: pyproject.toml requirements.lock
 	python3.12 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet uv
-	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf liberty-parser pytest
+	$(PYTHON) -m pip install --quiet uv==0.13.15
+	$(VENV)/bin/uv pip sync --quiet --python $(PYTHON) requirements.lock
 	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
 	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) --no-deps -e .
 	touch $@

@@ -1,15 +1,19 @@
+import itertools
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from ifmux_forge import catalogue, netlist, template
+from ifmux_forge import catalogue, kit, netlist, synthesis, template
 from ifmux_forge.fold import fold
 from ifmux_forge.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CATALOGUE = ROOT / "tests/cases/generator_catalogue.toml"
 ENTRIES = catalogue.load(CATALOGUE)
+# Static gates drawn with the device widths of their kit neighbour, so that the widths compare.
+STATIC_GATES = ["case_nand3", "case_a21oi", "case_nor3", "case_o21ai", "case_a22oi", "case_xor2", "case_nand2b"]
 
 
 @pytest.fixture(scope="module")
@@ -34,10 +38,91 @@ def pass_pairs(subckt):
             and {top.drain, top.source} == {bottom.drain, bottom.source}]
 
 
+def kit_subckt(name):
+    """Ports and (kind, w in um) of each device of a kit cell, from the kit's CDL."""
+    path = kit.root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+    text = path.read_text(encoding="utf-8")
+    block = re.search(rf"^\.SUBCKT {re.escape(name)} (.*?)$(.*?)^\.ENDS", text, re.M | re.S)
+    assert block, f"{path} has no subcircuit {name}"
+    devices = []
+    for line in block.group(2).splitlines():
+        words = line.split()
+        if words and words[0].startswith("M"):
+            width = next(word for word in words if word.startswith("w="))
+            devices.append((netlist.MODELS[words[5]], float(netlist.spice_number(width[2:]) * netlist.MICRON)))
+    return tuple(block.group(1).split()), devices
+
+
+def liberty(function):
+    """A Liberty function (! ' ^ & * | + and brackets) as a Python function of a dict of pin values."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'^&*|+()]", function)
+    assert "".join(tokens) == re.sub(r"\s", "", function), f"can't read {function!r}"
+    position = 0
+
+    def take(*kinds):
+        nonlocal position
+        if position < len(tokens) and tokens[position] in kinds:
+            position += 1
+            return True
+        return False
+
+    def binary(operators, operand, combine):
+        def parse():
+            value = operand()
+            while take(*operators):
+                value = (lambda left, right: lambda pins: combine(left(pins), right(pins)))(value, operand())
+            return value
+        return parse
+
+    def factor():
+        nonlocal position
+        if take("!"):
+            inner = factor()
+            value = lambda pins: not inner(pins)
+        elif take("("):
+            value = either()
+            assert take(")"), f"unclosed bracket in {function!r}"
+        else:
+            word = tokens[position]
+            position += 1
+            value = (lambda constant: lambda pins: constant)(word == "1") if word in "01" else lambda pins: pins[word]
+        while take("'"):
+            value = (lambda inner: lambda pins: not inner(pins))(value)
+        return value
+
+    # Liberty's order: inversion, then XOR, then AND, then OR
+    exclusive = binary("^", factor, lambda left, right: left != right)
+    both = binary("&*", exclusive, lambda left, right: left and right)
+    either = binary("|+", both, lambda left, right: left or right)
+    parsed = either()
+    assert position == len(tokens), f"trailing tokens in {function!r}"
+    return lambda pins: bool(parsed(pins))
+
+
+def switch_level(subckt, pins):
+    """Each net's rails through the conducting channels, settled from the inputs; PMOS conducts on 0, NMOS on 1."""
+    values = {**pins, "VDD": True, "VSS": False}
+    nets = {node for device in subckt.devices for node in (device.drain, device.gate, device.source)}
+    for _ in range(len(nets) + 1):
+        group = {net: {net} for net in nets}
+        for device in subckt.devices:
+            if device.gate in values and values[device.gate] == (device.kind == "nmos"):
+                joined = group[device.drain] | group[device.source]
+                for net in joined:
+                    group[net] = joined
+        rails = {net: {values[rail] for rail in group[net] if rail in ("VDD", "VSS")} for net in nets}
+        settled = {**pins, "VDD": True, "VSS": False}
+        settled.update({net: next(iter(found)) for net, found in rails.items() if net not in pins and len(found) == 1})
+        if settled == values:
+            return rails
+        values = settled
+    raise AssertionError(f"{subckt.name} does not settle under {pins}")
+
+
 # Catalogue
 
-def test_catalogue_lists_three_cases():
-    assert set(ENTRIES) == {"case_tg_pair", "case_gdimux_core", "case_folded_output"}
+def test_catalogue_lists_the_cases():
+    assert set(ENTRIES) == {"case_tg_pair", "case_gdimux_core", "case_folded_output", *STATIC_GATES}
 
 
 @pytest.mark.parametrize("name", sorted(ENTRIES))
@@ -45,6 +130,30 @@ def test_case_fits_its_entry(name, rules):
     subckt = case(name, rules)
     assert subckt.name == name
     catalogue.check(ENTRIES[name], subckt, CATALOGUE)
+
+
+@pytest.mark.parametrize("name", sorted(ENTRIES))
+def test_case_reads_through_to_folding(name):
+    # synthesis.inputs checks the catalogue entry and the kit neighbour and folds, without routing
+    subckt, entry, _, _ = synthesis.inputs(ROOT / ENTRIES[name].source, catalogue_file=CATALOGUE)
+    assert (subckt.name, entry.name) == (name, name)
+    assert subckt.ports[-2:] == ("VDD", "VSS")
+
+
+@pytest.mark.parametrize("name", sorted(ENTRIES))
+def test_diffusion_lists_exactly_the_inputs_on_a_channel(name, rules):
+    subckt = case(name, rules)
+    channels = {node for device in subckt.devices for node in (device.drain, device.source)}
+    inputs = set(subckt.ports) - set(netlist.SUPPLIES) - {ENTRIES[name].output}
+    assert inputs & channels == set(ENTRIES[name].diffusion)
+
+
+def test_liberty_reader():
+    assert liberty("!(A & B & C)")({"A": True, "B": True, "C": False})
+    assert not liberty("A ^ B")({"A": True, "B": True})
+    assert liberty("A | B & !C")({"A": False, "B": True, "C": False})
+    assert not liberty("(A+B)*C'")({"A": True, "B": False, "C": True})
+    assert liberty("!A ^ B")({"A": True, "B": True})
 
 
 def test_cases_stay_out_of_library():
@@ -95,3 +204,42 @@ def test_folded_output_has_two_fingers_a_device(rules, bands):
         assert len(own) == 2
         assert {finger.width for finger in own} == {round(device.w * 500)}
         assert all(finger.width <= bands[device.kind] for finger in own)
+
+
+# Static gates
+
+@pytest.mark.parametrize("name", [name for name in sorted(ENTRIES) if not ENTRIES[name].diffusion])
+def test_static_case_is_complementary_and_computes_its_function(name, rules):
+    # Under every input no net meets both rails, and each stage output (a net that drives a gate, or the cell's
+    # output) meets exactly one: its pull-up and pull-down are duals, never both on or both off. Nodes inside a
+    # stack may float.
+    subckt, entry = case(name, rules), ENTRIES[name]
+    inputs = sorted(set(subckt.ports) - set(netlist.SUPPLIES) - {entry.output})
+    stages = {device.gate for device in subckt.devices} - set(inputs) | {entry.output}
+    function = liberty(entry.function)
+    for values in itertools.product((False, True), repeat=len(inputs)):
+        pins = dict(zip(inputs, values))
+        rails = switch_level(subckt, pins)
+        for net, found in rails.items():
+            if net not in pins:
+                assert len(found) == 1 if net in stages else len(found) <= 1, f"{net} meets {len(found)} rails under {pins}"
+        assert rails[entry.output] == {function(pins)}, f"{entry.output} under {pins}"
+
+
+@pytest.mark.parametrize("name", STATIC_GATES)
+def test_static_gate_has_its_neighbours_ports_and_widths(name, rules):
+    subckt = case(name, rules)
+    ports, devices = kit_subckt(ENTRIES[name].neighbour)
+    assert subckt.ports == ports
+    assert sorted((device.kind, round(device.w, 3)) for device in subckt.devices) == sorted(
+        (kind, round(width, 3)) for kind, width in devices)
+
+
+def test_static_xor_is_a_nor_into_an_aoi21(rules):
+    subckt = case("case_xor2", rules)
+    assert len(subckt.devices) == 10 <= netlist.MAX_DEVICES
+    gates = {device.gate for device in subckt.devices}
+    assert gates == {"A", "B", "nor_ab"}
+    # nor_ab drives one PMOS and one NMOS of the second stage, whose drains are the output
+    assert sorted((device.kind, device.drain) for device in subckt.devices if device.gate == "nor_ab") == [
+        ("nmos", "X"), ("pmos", "X")]
