@@ -131,6 +131,75 @@ Cases
      - 16 in 26
      - A1 1, Y 1
      - 193
+   * - case_a21oi
+     - 7
+     - 12.701
+     - sg13g2_a21oi_1
+     - 1.40
+     - 2
+     - 4 in 26
+     - none
+     - not timed
+   * - case_a22oi
+     - 8
+     - 14.515
+     - sg13g2_a22oi_1
+     - 1.33
+     - 6
+     - 8 in 30
+     - none
+     - not timed
+   * - case_nand2b
+     - 5
+     - 9.072
+     - sg13g2_nand2b_1
+     - 1.00
+     - 2
+     - 2 in 14
+     - none
+     - not timed
+   * - case_nand3
+     - 6
+     - 10.886
+     - sg13g2_nand3_1
+     - 1.20
+     - 3
+     - 4 in 20
+     - none
+     - not timed
+   * - case_nor3
+     - 8
+     - 14.515
+     - sg13g2_nor3_1
+     - 1.60
+     - 0
+     - 16 in 16
+     - none
+     - not timed
+   * - case_o21ai
+     - 7
+     - 12.701
+     - sg13g2_o21ai_1
+     - 1.40
+     - 2
+     - 4 in 26
+     - none
+     - not timed
+   * - case_xor2
+     - 8
+     - 14.515
+     - sg13g2_xor2_1
+     - 1.00
+     - 11
+     - 16 in 30
+     - none
+     - not timed
+
+The seven static cases were added on commit 8923c51 and drawn by ``make cases`` on that commit in
+a clean clone, pinned to two cores, where all ten cases passed drc, lvs, lef and abutment. Their
+synthesis was not timed on one core. Each carries the device widths of its kit neighbour, and
+case_nor3 folds each NMOS device into two fingers, because the kit's 0.77 um NMOS is wider than
+the row template's NMOS band.
 
 Against the figures asked
 -------------------------
@@ -163,6 +232,11 @@ Against the figures asked
      - gates in a stack at the GatPoly space Gat.b
      - the least GatPoly space across every stack is Gat.b; the stripes are 265 nm apart, because
        each stack in the library stands beside a split column's gate contact pad
+   * - static cases
+     - the kit neighbour's width on GatPoly and Metal1 alone
+     - case_nor3 has no Metal2 but is 3 sites wider than sg13g2_nor3_1, case_nand2b is as wide as
+       sg13g2_nand2b_1 but has 2 Metal2 segments, and the other five are 1 or 2 sites wider with
+       Metal2 (all missed)
    * - synthesis time
      - under 40 s on one core each
      - ifx_einvn_1 and the folded output case (missed for the other six)
