@@ -143,8 +143,9 @@ and filled by uv from `requirements.lock`, which pins every package of gdsfactor
 pdk-schema, scikit-rf, liberty-parser and pytest to one version, and then with
 `ihp-gdsfactory==2.0.1` without its dependencies. The lock is compiled from `requirements.in` by
 the uv command named in its header, so a rebuilt environment holds the same versions on any
-machine. Every package was served at the version asked for. The IHP SG13G2 kit must be under `$PDK_ROOT`. The variable `PDK` may name another kit,
-so the draw stage activates the IHP PDK object itself.
+machine. Every package was served at the version asked for. The IHP SG13G2 kit must be under
+`$PDK_ROOT`. The variable `PDK` may name another kit, so the draw stage activates the IHP PDK
+object itself.
 
 The project needs the `signoff` command, which judges what the flow builds: DRC and LVS in the
 kit's decks, parasitic extraction, LEF, abutment, originality and, as they arrive, Liberty, logic,
