@@ -235,9 +235,9 @@ Against the figures asked
        each stack in the library stands beside a split column's gate contact pad
    * - static cases
      - the kit neighbour's width on GatPoly and Metal1 alone
-     - case_nor3 has no Metal2 but is 3 sites wider than sg13g2_nor3_1, case_nand2b is as wide as
-       sg13g2_nand2b_1 but has 2 Metal2 segments, and the other five are 1 or 2 sites wider with
-       Metal2 (all missed)
+     - case_nor3 has no Metal2 but is 3 sites wider than sg13g2_nor3_1, case_nand2b and case_xor2
+       are as wide as their neighbours but have 2 and 11 Metal2 segments, and the other four are 1
+       or 2 sites wider with Metal2 (all missed)
    * - synthesis time
      - under 40 s on one core each
      - ifx_einvn_1 and the folded output case (missed for the other six)
