@@ -9,7 +9,7 @@ STAGE := scripts/stage
 CONFIG := signoff/ifx.toml
 SOURCES := $(shell sed -n 's/^source = "\(.*\)"/\1/p' cells/catalogue.toml)
 
-.PHONY: all env rules template cells cases extract update test check clean
+.PHONY: all env rules template cells cases extract pin-access update test check clean
 
 all: cells extract
 
@@ -42,6 +42,10 @@ cases: env
 
 extract: cells
 	signoff extract $(CONFIG)
+
+# OpenROAD's pin access on every built cell, beside the kit's neighbours as a control; 3 to 15 minutes
+pin-access: cells
+	LEF_DIR=build/lef OUT=build/pin_access scripts/pin_access.sh
 
 # the only target that writes the committed views
 update:

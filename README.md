@@ -136,6 +136,15 @@ folder is. Errors are `ifmux_forge.errors.ForgeError` exceptions naming the file
 Builds write only under `build/`. `make update` alone copies the built LEF into `lef/`, and
 sign-off compares the committed copy with the one just built.
 
+`make pin-access` asks OpenROAD's detailed router for an access point on every signal pin of the
+built cells, on the platform's Metal2 to Metal5 tracks, before a block exists to route them. Its
+script places each cell at every offset to the tracks, flipped and not (112 instances a cell), runs
+`pin_access` on one thread, and then does the same for the kit cells that the catalogue names as
+neighbours, as a control. It exits 1 when a pin has no access point and 2 when it can't run or the
+control fails. Run on the committed views of 5fe2087, it finds access on every pin except pin A
+of ifx_ebufn_2, whose Metal1 bar lies under and beside the cell's own TE_B Metal2, and the control
+passes.
+
 ## Tools
 
 The environment is made with `python3.12` from pyenv (the Makefile sets `PYENV_VERSION=3.12.1`)
@@ -146,6 +155,9 @@ the uv command named in its header, so a rebuilt environment holds the same vers
 machine. Every package was served at the version asked for. The IHP SG13G2 kit must be under
 `$PDK_ROOT`. The variable `PDK` may name another kit, so the draw stage activates the IHP PDK
 object itself.
+
+`make pin-access` needs `openroad` and the OpenROAD flow's IHP SG13G2 platform, whose track file
+it reads from `/opt/orfs/flow/platforms/ihp-sg13g2/make_tracks.tcl` (or `TRACKS_TCL`).
 
 The project needs the `signoff` command, which judges what the flow builds: DRC and LVS in the
 kit's decks, parasitic extraction, LEF, abutment, originality and, as they arrive, Liberty, logic,
