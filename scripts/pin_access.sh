@@ -6,7 +6,8 @@ project=${PROJECT_DIR:-$(cd "$here/.." && pwd)}
 lef_dir=${LEF_DIR:-$project/lef}
 out=${OUT:-build/pin_access}
 openroad=${OPENROAD:-openroad}
-kit_lef=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+[[ -n ${PDK_ROOT:-} ]] || { echo "pin_access: PDK_ROOT is not set" >&2; exit 2; }
+kit_lef=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 catalogue=$project/cells/catalogue.toml
 
 for file in "$here/pin_access.tcl" "$kit_lef" "$catalogue"; do

@@ -5,6 +5,13 @@ proc env_or {name default} {
   return $default
 }
 
+proc env_required {name} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    error "$name is not set"
+  }
+  return $::env($name)
+}
+
 proc require_file {path} {
   if {![file isfile $path]} {
     error "missing file $path"
@@ -91,10 +98,10 @@ proc parse_statistics {log} {
 proc main {} {
   set lef_dir [env_or LEF_DIR lef]
   set out_dir [file normalize [env_or OUT_DIR build/pin_access]]
-  set kit_lef [file join [env_or PDK_ROOT /opt/pdk] ihp-sg13g2 libs.ref sg13g2_stdcell lef]
+  set kit_lef [file join [env_required PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell lef]
   set tech_lef [require_file [env_or TECH_LEF [file join $kit_lef sg13g2_tech.lef]]]
   set cell_lef [require_file [env_or CELL_LEF [file join $kit_lef sg13g2_stdcell.lef]]]
-  set tracks_tcl [require_file [env_or TRACKS_TCL /opt/orfs/flow/platforms/ihp-sg13g2/make_tracks.tcl]]
+  set tracks_tcl [require_file [env_or TRACKS_TCL [file join [env_required FLOW_HOME] platforms ihp-sg13g2 make_tracks.tcl]]]
   set site_name CoreSite
   set bottom_layer Metal2
   set top_layer Metal5

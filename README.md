@@ -143,7 +143,8 @@ script places each cell at every offset to the tracks, flipped and not (112 inst
 neighbours, as a control. It exits 1 when a pin has no access point and 2 when it can't run or the
 control fails. Run on the committed views of 5fe2087, it finds access on every pin except pin A
 of ifx_ebufn_2, whose Metal1 bar lies under and beside the cell's own TE_B Metal2, and the control
-passes.
+passes. The unit tests run it on copies of those views in `tests/cases/pin_access`, on one row of
+offsets (`ROWS=1`), and expect that one pin to fail and the other 15 to pass.
 
 ## Tools
 
@@ -157,7 +158,7 @@ machine. Every package was served at the version asked for. The IHP SG13G2 kit m
 object itself.
 
 `make pin-access` needs `openroad` and the OpenROAD flow's IHP SG13G2 platform, whose track file
-it reads from `/opt/orfs/flow/platforms/ihp-sg13g2/make_tracks.tcl` (or `TRACKS_TCL`).
+it reads from `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl` (or `TRACKS_TCL`).
 
 The project needs the `signoff` command, which judges what the flow builds: DRC and LVS in the
 kit's decks, parasitic extraction, LEF, abutment, originality and, as they arrive, Liberty, logic,
