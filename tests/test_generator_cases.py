@@ -7,6 +7,7 @@ import pytest
 
 from ifmux_forge import catalogue, kit, netlist, synthesis, template
 from ifmux_forge.fold import fold
+from ifmux_forge.function import parse
 from ifmux_forge.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,52 +52,6 @@ def kit_subckt(name):
             width = next(word for word in words if word.startswith("w="))
             devices.append((netlist.MODELS[words[5]], float(netlist.spice_number(width[2:]) * netlist.MICRON)))
     return tuple(block.group(1).split()), devices
-
-
-def liberty(function):
-    """A Liberty function (! ' ^ & * | + and brackets) as a Python function of a dict of pin values."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'^&*|+()]", function)
-    assert "".join(tokens) == re.sub(r"\s", "", function), f"can't read {function!r}"
-    position = 0
-
-    def take(*kinds):
-        nonlocal position
-        if position < len(tokens) and tokens[position] in kinds:
-            position += 1
-            return True
-        return False
-
-    def binary(operators, operand, combine):
-        def parse():
-            value = operand()
-            while take(*operators):
-                value = (lambda left, right: lambda pins: combine(left(pins), right(pins)))(value, operand())
-            return value
-        return parse
-
-    def factor():
-        nonlocal position
-        if take("!"):
-            inner = factor()
-            value = lambda pins: not inner(pins)
-        elif take("("):
-            value = either()
-            assert take(")"), f"unclosed bracket in {function!r}"
-        else:
-            word = tokens[position]
-            position += 1
-            value = (lambda constant: lambda pins: constant)(word == "1") if word in "01" else lambda pins: pins[word]
-        while take("'"):
-            value = (lambda inner: lambda pins: not inner(pins))(value)
-        return value
-
-    # Liberty's order: inversion, then XOR, then AND, then OR
-    exclusive = binary("^", factor, lambda left, right: left != right)
-    both = binary("&*", exclusive, lambda left, right: left and right)
-    either = binary("|+", both, lambda left, right: left or right)
-    parsed = either()
-    assert position == len(tokens), f"trailing tokens in {function!r}"
-    return lambda pins: bool(parsed(pins))
 
 
 def switch_level(subckt, pins):
@@ -146,14 +101,6 @@ def test_diffusion_lists_exactly_the_inputs_on_a_channel(name, rules):
     channels = {node for device in subckt.devices for node in (device.drain, device.source)}
     inputs = set(subckt.ports) - set(netlist.SUPPLIES) - {ENTRIES[name].output}
     assert inputs & channels == set(ENTRIES[name].diffusion)
-
-
-def test_liberty_reader():
-    assert liberty("!(A & B & C)")({"A": True, "B": True, "C": False})
-    assert not liberty("A ^ B")({"A": True, "B": True})
-    assert liberty("A | B & !C")({"A": False, "B": True, "C": False})
-    assert not liberty("(A+B)*C'")({"A": True, "B": False, "C": True})
-    assert liberty("!A ^ B")({"A": True, "B": True})
 
 
 def test_cases_stay_out_of_library():
@@ -216,14 +163,14 @@ def test_static_case_is_complementary_and_computes_its_function(name, rules):
     subckt, entry = case(name, rules), ENTRIES[name]
     inputs = sorted(set(subckt.ports) - set(netlist.SUPPLIES) - {entry.output})
     stages = {device.gate for device in subckt.devices} - set(inputs) | {entry.output}
-    function = liberty(entry.function)
+    function = parse(entry.function)
     for values in itertools.product((False, True), repeat=len(inputs)):
         pins = dict(zip(inputs, values))
         rails = switch_level(subckt, pins)
         for net, found in rails.items():
             if net not in pins:
                 assert len(found) == 1 if net in stages else len(found) <= 1, f"{net} meets {len(found)} rails under {pins}"
-        assert rails[entry.output] == {function(pins)}, f"{entry.output} under {pins}"
+        assert rails[entry.output] == {function.evaluate(pins)}, f"{entry.output} under {pins}"
 
 
 @pytest.mark.parametrize("name", STATIC_GATES)
