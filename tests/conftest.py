@@ -1,3 +1,4 @@
+import signal
 from functools import lru_cache
 from pathlib import Path
 
@@ -24,3 +25,11 @@ def einvn():
 @pytest.fixture(scope="session")
 def fsf1():
     return synthesised("fsf1_1")
+
+
+@pytest.fixture
+def sigint_default():
+    """SIGINT raises KeyboardInterrupt as in a terminal, also where the test run was started with it ignored."""
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, previous)

@@ -32,19 +32,21 @@ def test_real_catalogue():
         catalogue.check(entry, netlist.read(ROOT / entry.source), path)
 
 
-@pytest.mark.parametrize("name, words", [
-    ("binary", ["not UTF-8 text", "byte 4"]),
-    ("garbled", ["garbled catalogue", "line 3"]),
-    ("wrong_type", ["[ifx_einvn_1] inner must be a list of strings", "'pull_up'"]),
-    ("wrong_type_output", ["[ifx_einvn_1] output must be a string", "['Z']"]),
-    ("wrong_type_item", ["[ifx_fsf1_1] diffusion must be a list of strings", "[1]"]),
+@pytest.mark.parametrize("name, line, words", [
+    ("binary", None, ["not UTF-8 text", "byte 4"]),
+    ("garbled", 3, ["garbled catalogue", "column 13"]),
+    ("wrong_type", 9, ["[ifx_einvn_1] inner must be a list of strings", "'pull_up'"]),
+    ("wrong_type_output", 5, ["[ifx_einvn_1] output must be a string", "['Z']"]),
+    ("wrong_type_item", 7, ["[ifx_fsf1_1] diffusion must be a list of strings", "[1]"]),
+    ("function_garbled", 6, ["[ifx_fsf1_1] function 'A &&& )( ~~' is no Liberty function", "column 3"]),
+    ("three_state_garbled", 7, ["[ifx_einvn_1] three_state 'TE_B)' is no Liberty function", "column 5"]),
 ])
-def test_load_refused(name, words):
+def test_load_refused(name, line, words):
     path = case(name)
     with pytest.raises(ForgeError) as caught:
         catalogue.load(path)
     message = str(caught.value)
-    assert message.startswith(f"{path}: ")
+    assert message.startswith(f"{path}:{line}: " if line else f"{path}: ")
     for word in words:
         assert word in message
 
@@ -64,24 +66,42 @@ def test_missing_catalogue(tmp_path):
 
 # Checking against the netlist
 
-@pytest.mark.parametrize("name, words", [
-    ("output_not_port", ["[ifx_einvn_1] output TE is not a port of ifx_einvn_1"]),
-    ("diffusion_not_port", ["[ifx_fsf1_1] diffusion pin x is not a port"]),
-    ("diffusion_gate_only", ["[ifx_einvn_1] diffusion pin TE_B reaches no source or drain"]),
-    ("port_inner", ["[ifx_fsf1_1] inner node A is a port of ifx_fsf1_1"]),
-    ("unknown_inner", ["[ifx_fsf1_1] inner node x_n is not a net of ifx_fsf1_1"]),
-    ("output_supply", ["[ifx_einvn_1] output VDD is a supply"]),
-    ("output_diffusion", ["[ifx_fsf1_1] output A is a diffusion input"]),
+@pytest.mark.parametrize("name, line, words", [
+    ("output_not_port", 5, ["[ifx_einvn_1] output TE is not a port of ifx_einvn_1"]),
+    ("diffusion_not_port", 7, ["[ifx_fsf1_1] diffusion pin x is not a port"]),
+    ("diffusion_gate_only", 8, ["[ifx_einvn_1] diffusion pin TE_B reaches no source or drain"]),
+    ("port_inner", 8, ["[ifx_fsf1_1] inner node A is a port of ifx_fsf1_1"]),
+    ("unknown_inner", 8, ["[ifx_fsf1_1] inner node x_n is not a net of ifx_fsf1_1"]),
+    ("output_supply", 5, ["[ifx_einvn_1] output VDD is a supply"]),
+    ("output_diffusion", 5, ["[ifx_fsf1_1] output A is a diffusion input"]),
+    ("function_missing_pins", 6, ["[ifx_fsf1_1] function 'R & !A | Q' names Q, which is no port of ifx_fsf1_1"]),
+    ("function_missing_pins_swapped", 6, ["[ifx_fsf1_1] function 'Q & !A | R' names Q, which is no port of ifx_fsf1_1"]),
+    ("function_output", 6, ["[ifx_fsf1_1] function '!A & Y' names the output Y"]),
+    ("function_supply", 6, ["[ifx_fsf1_1] function '!A & B & VDD' names the supply VDD, not an input"]),
+    ("three_state_missing_pin", 7, ["[ifx_einvn_1] three_state 'EN' names EN, which is no port of ifx_einvn_1"]),
+    ("three_state_output", 7, ["[ifx_einvn_1] three_state 'Z' names the output Z"]),
 ])
-def test_check_refused(name, words):
+def test_check_refused(name, line, words):
     path = case(name)
     entry, subckt = only_entry(path)
     with pytest.raises(ForgeError) as caught:
         catalogue.check(entry, subckt, path)
     message = str(caught.value)
-    assert message.startswith(f"{path}: ")
+    assert message.startswith(f"{path}:{line}: ")
     for word in words:
         assert word in message
+
+
+def test_function_in_every_spelling_passes():
+    path = case("function_parses")
+    entry, subckt = only_entry(path)
+    catalogue.check(entry, subckt, path)
+
+
+def test_places_of_keys_and_headers():
+    text = 'top = 1\n[a]\nkey = 2\n  [ "b" ]  # quoted\nkey=3\nlist = [\n  "x = 1",\n]\n[[c]]\nkey = 4\n'
+    assert catalogue.places(text) == {(None, "top"): 1, ("a", ""): 2, ("a", "key"): 3, ("b", ""): 4, ("b", "key"): 5,
+                                      ("b", "list"): 6, ("c", ""): 9, ("c", "key"): 10}
 
 
 def test_stack_node_passes_netlist_check():
@@ -122,7 +142,7 @@ def test_unknown_neighbour_refused_before_routing(monkeypatch):
 
     monkeypatch.setattr(synthesis, "synthesise", lambda *arguments, **options: pytest.fail("routing started"))
     path = case("unknown_neighbour")
-    with pytest.raises(ForgeError, match=rf"^{path}: \[ifx_einvn_1\] neighbour sg13g2_nokit_1 is no cell of the kit"):
+    with pytest.raises(ForgeError, match=rf"^{path}:10: \[ifx_einvn_1\] neighbour sg13g2_nokit_1 is no cell of the kit's LEF "):
         synthesis.synth(ROOT / "cells/einvn_1.cir", None, None, path)
 
 

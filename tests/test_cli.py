@@ -1,8 +1,11 @@
 import math
 import os
+import pickle
 import re
 import shutil
 import signal
+import subprocess
+import sys
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -93,10 +96,22 @@ def test_interrupt_exits_130_with_outputs_cleaned(einvn, tmp_path, capsys, monke
     monkeypatch.setattr(Cell, "write_gds", interrupted)
     code, error = run_synth(capsys, EINVN, "--out", tmp_path)
     assert (code, error) == (130, "ifmux-forge: interrupted\n")
-    assert files(tmp_path) == set()
+    assert list(tmp_path.iterdir()) == []
 
 
-def test_interrupt_turned_into_another_exception(einvn, tmp_path, capsys, monkeypatch):
+def test_interrupt_keeps_folders_made_before(einvn, tmp_path, capsys, monkeypatch):
+    def interrupted(cell, path):
+        raise KeyboardInterrupt
+
+    (tmp_path / "lef").mkdir()
+    monkeypatch.setattr(synthesis, "synthesise", lambda *arguments, **options: einvn)
+    monkeypatch.setattr(Cell, "write_gds", interrupted)
+    code, error = run_synth(capsys, EINVN, "--out", tmp_path)
+    assert (code, error) == (130, "ifmux-forge: interrupted\n")
+    assert [path.name for path in tmp_path.iterdir()] == ["lef"]
+
+
+def test_interrupt_turned_into_another_exception(einvn, tmp_path, capsys, monkeypatch, sigint_default):
     def import_swallowing_interrupt(cell, path):
         try:
             os.kill(os.getpid(), signal.SIGINT)
@@ -129,6 +144,115 @@ def test_bug_still_raises(einvn, tmp_path, monkeypatch):
     with pytest.raises(AttributeError):
         cli.main(["synth", str(EINVN), *INPUTS, "--out", str(tmp_path)])
     assert files(tmp_path) == set()
+
+
+# refusal lines
+
+FORM = re.compile(r"^ifmux-forge: (?P<where>[^:\n]+?)(?::(?P<line>\d+))?: (?P<message>[^\n]+)\n$")
+# a message that begins with a second place, as a doubled prefix does
+SECOND_PLACE = re.compile(r"^(\S+\.(toml|cir|lef|gds)(:\d+)?|PDK_ROOT): ")
+
+
+def kit_states(tmp_path):
+    """PDK_ROOT values, each paired with the place its refusal must name."""
+    empty_kit = tmp_path / "empty_kit"
+    (empty_kit / "ihp-sg13g2").mkdir(parents=True)
+    return {
+        "unset": (None, "PDK_ROOT"),
+        "empty": ("", "PDK_ROOT"),
+        "file": (str(CASES / "kit_root_is_file"), str(CASES / "kit_root_is_file")),
+        "no kit": (str(tmp_path), str(tmp_path / "ihp-sg13g2")),
+        "empty kit": (str(empty_kit), str(empty_kit / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")),
+    }
+
+
+def assert_form(error, where, line=None):
+    found = FORM.match(error)
+    assert found, f"not one refusal line: {error!r}"
+    assert (found["where"], found["line"]) == (str(where), line and str(line))
+    assert not SECOND_PLACE.match(found["message"]), f"a second place in {error!r}"
+    assert str(where) not in found["message"]
+
+
+@pytest.mark.parametrize("command", ["rules", "template"])
+@pytest.mark.parametrize("state", ["unset", "empty", "file", "nokit"])
+def test_from_kit_refusal_form(command, state, tmp_path, monkeypatch, capsys):
+    if state == "nokit":
+        value, where = os.environ["PDK_ROOT"], str(Path(os.environ["PDK_ROOT"]) / "nokit")
+    else:
+        value, where = kit_states(tmp_path)[state]
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    kit = ["nokit"] if state == "nokit" else []
+    code = cli.main([command, "--from-kit", *kit, "--out", str(tmp_path / "out.toml")])
+    assert code == 1
+    assert_form(capsys.readouterr().err, where)
+    assert not (tmp_path / "out.toml").exists()
+
+
+@pytest.mark.parametrize("state", ["unset", "no kit", "empty kit"])
+def test_synth_kit_refusal_form(state, tmp_path, monkeypatch, capsys, no_routing):
+    value, where = kit_states(tmp_path)[state]
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    code, error = run_synth(capsys, EINVN, "--out", tmp_path / "out")
+    assert code == 1
+    assert_form(error, where)
+
+
+@pytest.mark.parametrize("option, case, line", [
+    ("--catalogue", "catalogue_garbled.toml", 3),
+    ("--rules", "table_garbled.toml", 5),
+    ("--template", "template_garbled.toml", 4),
+    ("--catalogue", "catalogue_diffusion_not_port.toml", 7),
+])
+def test_input_refusal_form(option, case, line, tmp_path, capsys, no_routing):
+    arguments = list(INPUTS)
+    arguments[arguments.index(option) + 1] = str(CASES / case)
+    netlist = ROOT / "cells/fsf1_1.cir"
+    code = cli.main(["synth", str(netlist), *arguments, "--out", str(tmp_path / "out")])
+    assert code == 1
+    assert_form(capsys.readouterr().err, CASES / case, line)
+
+
+# real signals
+
+# The child builds the einvn cell from its pickle instead of routing it, so the signal lands in the
+# write stage, while the GDS writer imports gdsfactory. It takes SIGINT as a terminal gives it,
+# because a test run started in the background passes SIGINT on ignored.
+CHILD = """
+import pickle, signal, sys
+from ifmux_forge import cli, synthesis
+signal.signal(signal.SIGINT, signal.default_int_handler)
+with open(sys.argv[1], "rb") as stream:
+    cell = pickle.load(stream)
+synthesis.synthesise = lambda *arguments, **options: cell
+sys.exit(cli.main(sys.argv[2:]))
+"""
+POLLS = 2000
+
+
+@pytest.mark.parametrize("number, word, code", [(signal.SIGINT, "interrupted", 130), (signal.SIGTERM, "terminated", 143)])
+def test_real_signal_in_write_stage(einvn, tmp_path, number, word, code):
+    pickled = tmp_path / "cell.pickle"
+    pickled.write_bytes(pickle.dumps(einvn))
+    out = tmp_path / "build"
+    child = subprocess.Popen([sys.executable, "-c", CHILD, str(pickled), "synth", str(EINVN), *INPUTS, "--out", str(out)],
+                             stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    for _ in range(POLLS):
+        if (out / "gds").is_dir() or child.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert (out / "gds").is_dir(), "the build never reached its write stage"
+    time.sleep(0.5)
+    child.send_signal(number)
+    _, error = child.communicate()
+    assert (child.returncode, error) == (code, f"ifmux-forge: {word}\n")
+    assert not out.exists()
 
 
 # Python API

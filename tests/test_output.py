@@ -89,7 +89,7 @@ def test_failed_rewrite_removes_older_set(routed, tmp_path, monkeypatch):
 
 def test_interrupt_between_renames_removes_moved_file(einvn, tmp_path, monkeypatch):
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
-    output.prepare(tmp_path)
+    output.prepare(tmp_path, [])
     replace = os.replace
     moved = []
 
@@ -192,7 +192,7 @@ def test_every_refusal_before_the_first_route(routed, tmp_path, monkeypatch):
 
 def test_renames_hold_sigint_and_sigterm(einvn, tmp_path, monkeypatch):
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
-    output.prepare(tmp_path)
+    output.prepare(tmp_path, [])
     replace = os.replace
     masks = []
 
@@ -208,9 +208,9 @@ def test_renames_hold_sigint_and_sigterm(einvn, tmp_path, monkeypatch):
     assert files(tmp_path) == FIRST
 
 
-def test_interrupt_during_renames_waits_for_the_set(einvn, tmp_path, monkeypatch):
+def test_interrupt_during_renames_waits_for_the_set(einvn, tmp_path, monkeypatch, sigint_default):
     monkeypatch.setattr(Cell, "write_gds", stand_in_gds)
-    output.prepare(tmp_path)
+    output.prepare(tmp_path, [])
     replace = os.replace
 
     def interrupted(source, target):
@@ -240,7 +240,7 @@ def test_prepare_removes_partial_files_of_a_killed_build(tmp_path):
     stale.write_text("VERSION 5.8 ;\n")
     kept = tmp_path / "lef" / "ifx_fsf1_1.lef"
     kept.write_text("VERSION 5.8 ;\n")
-    output.prepare(tmp_path)
+    output.prepare(tmp_path, [])
     assert not stale.exists() and kept.exists()
 
 

@@ -162,19 +162,20 @@ def test_missing_template(tmp_path):
         template.load(path)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("[rail]", "[rail", "garbled row template"),
-    ("width = 0.44\n", "", r"\[rail\] has no width"),
-    ("vss_y = [-0.22, 0.22]", "vss_y = [0.22, -0.22]", "rail.vss_y is empty"),
-    ("contact_pitch = 0.48", 'contact_pitch = "0.48"', "tie.contact_pitch must be a number"),
-    ("[band]", "[band]\nwidth = 1.0", r"\[band\] has unexpected width"),
+@pytest.mark.parametrize("old, new, located, message", [
+    ("[rail]", "[rail", True, r"garbled row template: Expected '\]' at the end of a table declaration at column 6"),
+    ("width = 0.44\n", "", False, r"\[rail\] has no width"),
+    ("vss_y = [-0.22, 0.22]", "vss_y = [0.22, -0.22]", False, "rail.vss_y is empty"),
+    ("contact_pitch = 0.48", 'contact_pitch = "0.48"', False, "tie.contact_pitch must be a number"),
+    ("[band]", "[band]\nwidth = 1.0", False, r"\[band\] has unexpected width"),
 ])
-def test_garbled_template(tmp_path, old, new, message):
+def test_garbled_template(tmp_path, old, new, located, message):
     text = COMMITTED.read_text()
     assert old in text
     path = tmp_path / "row.toml"
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(ForgeError, match=f"{path}: {message}"):
+    line = f":{text[:text.index(old)].count(chr(10)) + 1}" if located else ""
+    with pytest.raises(ForgeError, match=f"^{path}{line}: {message}"):
         template.load(path)
 
 

@@ -7,6 +7,20 @@ from pathlib import Path
 from .errors import ForgeError
 
 
+DEFAULTS = {signal.SIGINT: signal.default_int_handler, signal.SIGTERM: signal.SIG_DFL}
+STOPPED = {signal.SIGINT: ("interrupted", 130), signal.SIGTERM: ("terminated", 143)}
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, raised as an interrupt so that every cleanup an interrupt runs also runs for it."""
+
+
+def stopped(number):
+    word, code = STOPPED[number]
+    print(f"ifmux-forge: {word}", file=sys.stderr)
+    return code
+
+
 def rules_command(args):
     from . import rules
 
@@ -54,17 +68,19 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
 
-    # A Ctrl-C that lands inside a third-party import can come out as another exception (seen in
-    # shapely under gdsfactory's import), so the handler notes every interrupt it turns into one.
+    # A signal that lands inside a third-party import can come out as another exception (seen in
+    # shapely under gdsfactory's import), so the handler notes every one it turns into an exception.
     interrupts = []
 
     def interrupt(number, frame):
         interrupts.append(number)
-        raise KeyboardInterrupt
+        raise KeyboardInterrupt if number == signal.SIGINT else Terminated
 
-    previous = None
-    if threading.current_thread() is threading.main_thread() and signal.getsignal(signal.SIGINT) is signal.default_int_handler:
-        previous = signal.signal(signal.SIGINT, interrupt)
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        for number, default in DEFAULTS.items():
+            if signal.getsignal(number) is default:
+                previous[number] = signal.signal(number, interrupt)
     try:
         args.run(args)
     except ForgeError as error:
@@ -77,17 +93,15 @@ def main(argv=None):
             raise
         print(f"ifmux-forge: {error.filename}: {error.strerror or error}", file=sys.stderr)
         return 1
-    except KeyboardInterrupt:
-        print("ifmux-forge: interrupted", file=sys.stderr)
-        return 130
     except Exception:
         if not interrupts:
             raise
-        print("ifmux-forge: interrupted", file=sys.stderr)
-        return 130
+        return stopped(interrupts[0])
+    except KeyboardInterrupt as error:
+        return stopped(interrupts[0] if interrupts else signal.SIGTERM if isinstance(error, Terminated) else signal.SIGINT)
     finally:
-        if previous is not None:
-            signal.signal(signal.SIGINT, previous)
+        for number, handler in previous.items():
+            signal.signal(number, handler)
     return 0
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 # C0 and C1 controls, DEL and the Unicode line breaks, which would colour a terminal or split a message
 CONTROL = re.compile("[\x00-\x1f\x7f-\x9f\u2028\u2029]")
+TOML_PLACE = re.compile(r"^(.*) \(at line (\d+), column (\d+)\)$")
 
 
 class ForgeError(Exception):
@@ -11,6 +12,8 @@ class ForgeError(Exception):
 
 
 class SourceError(ForgeError):
+    """A refusal about one place: a file with its line where there is one, a folder, or an environment variable."""
+
     def __init__(self, path, line, message):
         self.path, self.line = str(path), line
         super().__init__(printable(f"{path}:{line}: {message}" if line else f"{path}: {message}"))
@@ -25,7 +28,7 @@ def plain_file(path, what):
     """Refuse a path that is there but is no plain file, such as a folder, a FIFO or a device, before reading it."""
     path = Path(path)
     if path.exists() and not path.is_file():
-        raise ForgeError(printable(f"{path}: the {what} is not a plain file"))
+        raise SourceError(path, None, f"the {what} is not a plain file")
 
 
 def load_toml(path, what, hint=""):
@@ -35,10 +38,14 @@ def load_toml(path, what, hint=""):
         with Path(path).open("rb") as stream:
             return tomllib.load(stream)
     except FileNotFoundError:
-        raise ForgeError(f"{path}: {what} not found{hint}") from None
+        raise SourceError(path, None, f"{what} not found{hint}") from None
     except UnicodeDecodeError as error:
-        raise ForgeError(f"{path}: {what} is not UTF-8 text (byte {error.start}: {error.reason})") from None
+        raise SourceError(path, None, f"{what} is not UTF-8 text (byte {error.start}: {error.reason})") from None
     except OSError as error:
-        raise ForgeError(f"{path}: cannot read the {what} ({error.strerror})") from None
+        raise SourceError(path, None, f"cannot read the {what} ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
-        raise ForgeError(f"{path}: garbled {what}: {error}") from None
+        place = TOML_PLACE.match(str(error))
+        if place is None:
+            raise SourceError(path, None, f"garbled {what}: {error}") from None
+        message, line, column = place.groups()
+        raise SourceError(path, int(line), f"garbled {what}: {message} at column {column}") from None

@@ -1,19 +1,30 @@
 import os
 from pathlib import Path
 
-from .errors import ForgeError
+from .errors import SourceError
 
 KITS = {"ihp-sg13g2"}
 
 
+class UnknownCell(SourceError):
+    """The kit's LEF has no macro of that name."""
+
+
 def root(kit="ihp-sg13g2"):
+    """The kit's folder under PDK_ROOT; a refusal names PDK_ROOT, or the folder it read."""
+    value = os.environ.get("PDK_ROOT")
+    if value is None:
+        raise SourceError("PDK_ROOT", None, f"not set; it must name the folder that holds the {kit} kit")
+    if not value:
+        raise SourceError("PDK_ROOT", None, f"empty; it must name the folder that holds the {kit} kit")
+    folder = Path(value)
+    if not folder.is_dir():
+        raise SourceError(folder, None, "PDK_ROOT names this, which is not a folder")
     if kit not in KITS:
-        raise ForgeError(f"unknown kit {kit!r}; this tool serves {', '.join(sorted(KITS))}")
-    if not os.environ.get("PDK_ROOT"):
-        raise ForgeError("PDK_ROOT is not set")
-    base = Path(os.environ["PDK_ROOT"]) / kit
+        raise SourceError(folder / kit, None, f"{kit} is not a kit this tool serves; it serves {', '.join(sorted(KITS))}")
+    base = folder / kit
     if not base.is_dir():
-        raise ForgeError(f"kit {kit} is not installed under {base.parent} (set PDK_ROOT)")
+        raise SourceError(base, None, f"no such folder, so the {kit} kit is not installed under PDK_ROOT")
     return base
 
 
@@ -29,15 +40,20 @@ def stdcell_lef(kit="ihp-sg13g2"):
     return root(kit) / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
+def lef_text(path):
+    try:
+        return path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise SourceError(path, None, f"can't read the kit's LEF ({error.strerror or error})") from None
+    except UnicodeDecodeError as error:
+        raise SourceError(path, None, f"the kit's LEF is not UTF-8 text (byte {error.start}: {error.reason})") from None
+
+
 def cell_size(name, lef=None):
     """(width, height) in um of a kit cell, from the kit's LEF."""
     path = Path(lef) if lef else stdcell_lef()
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise ForgeError(f"{path}: can't read the kit's LEF ({error})") from None
     inside = False
-    for line in text.splitlines():
+    for number, line in enumerate(lef_text(path).splitlines(), 1):
         words = line.split()
         if words[:2] == ["MACRO", name]:
             inside = True
@@ -49,5 +65,5 @@ def cell_size(name, lef=None):
                     raise ValueError
                 return float(words[1]), float(words[3].rstrip(";"))
             except ValueError:
-                raise ForgeError(f"{path}: {name} has a SIZE line that can't be read: {line.strip()}") from None
-    raise ForgeError(f"{path}: no SIZE for a cell {name}")
+                raise SourceError(path, number, f"{name} has a SIZE line that can't be read: {line.strip()}") from None
+    raise UnknownCell(path, None, f"no SIZE for a cell {name}")

@@ -34,19 +34,37 @@ def check(out):
                              f"({error.strerror})") from None
 
 
-def prepare(out):
-    """Create OUT/gds, OUT/lef and OUT/cdl, or refuse with the path in the way."""
-    check(out)
-    for kind in KINDS:
-        folder = Path(out) / kind
-        try:
-            folder.mkdir(parents=True, exist_ok=True)
-        except OSError as error:
-            raise ForgeError(f"{folder}: cannot create the output folder ({error.strerror})") from None
+def prepare(out, made):
+    """Create OUT/gds, OUT/lef and OUT/cdl, or refuse with the path in the way.
 
-        # partial files that a killed build left behind
-        for stale in folder.glob(f".*.partial.{kind}"):
-            stale.unlink()
+    Every folder it creates is added to made, outermost first, with SIGINT and SIGTERM held, so that
+    an interrupt never leaves a folder that nobody knows was made.
+    """
+    check(out)
+    with signals_held():
+        for kind in KINDS:
+            folder = Path(out) / kind
+            missing = [path for path in (folder, *folder.parents) if not (path.exists() or path.is_symlink())]
+            try:
+                folder.mkdir(parents=True, exist_ok=True)
+            except OSError as error:
+                raise ForgeError(f"{folder}: cannot create the output folder ({error.strerror})") from None
+            finally:
+                made += [path for path in reversed(missing) if path.is_dir() and path not in made]
+
+            # partial files that a killed build left behind
+            for stale in folder.glob(f".*.partial.{kind}"):
+                stale.unlink()
+
+
+def remove_empty(folders):
+    """Remove those of the folders that are still empty, innermost first, so a build that wrote nothing leaves none."""
+    with signals_held():
+        for folder in reversed(folders):
+            try:
+                folder.rmdir()
+            except OSError:
+                pass
 
 
 def nearest_existing(path):

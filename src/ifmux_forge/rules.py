@@ -435,7 +435,8 @@ def parse(deck_dir, kit="ihp-sg13g2", source=None):
         raise ForgeError(f"{deck_dir}: no main-deck script checks the grid (drc_rules['grid'] or GRID = ...)")
     for stated, relative, number in grids:
         if abs(stated - grid) > 1e-9:
-            raise ForgeError(f"grid: {VALUES}:{value_lines.get('grid')} gives {grid} um but {relative}:{number} checks {stated} um, in {deck_dir}")
+            raise SourceError(deck_dir / relative, number, f"checks a grid of {stated} um, but {VALUES}:{value_lines.get('grid')} "
+                                                           f"gives {grid} um")
     main_rules = len(main)
     if "grid" not in main:
         _, relative, number = grids[0]

@@ -298,6 +298,14 @@ def candidates(subckt, entry, fingers, geometry, passing, log=None):
     return sorted(found, key=lambda item: item[:3])
 
 
+def quiet_worker():
+    # Workers ignore SIGINT, so Ctrl-C stops the search in the main process once instead of printing a
+    # traceback per worker, and they die at once on the SIGTERM that closes the pool, whatever handler
+    # the main process had when it forked them.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
 class Workers:
     """Route worker processes, forked at the first batch that needs them and kept until closed.
 
@@ -310,9 +318,8 @@ class Workers:
         self.pool = None
 
     def start(self):
-        # Workers ignore SIGINT, so Ctrl-C stops the search here once instead of printing a traceback per worker.
         if self.pool is None and self.count > 1:
-            self.pool = multiprocessing.get_context("fork").Pool(self.count, signal.signal, (signal.SIGINT, signal.SIG_IGN))
+            self.pool = multiprocessing.get_context("fork").Pool(self.count, quiet_worker)
 
     def map(self, jobs):
         if self.count < 2 or len(jobs) < 2:
@@ -433,8 +440,9 @@ def inputs(path, rules=None, template_file=None, catalogue_file=None):
     catalogue.check(entry, subckt, catalogue_file)
     try:
         kit.cell_size(entry.neighbour)
-    except ForgeError as error:
-        raise ForgeError(f"{catalogue_file}: [{entry.name}] neighbour {entry.neighbour} is no cell of the kit ({error})") from None
+    except kit.UnknownCell as error:
+        raise SourceError(catalogue_file, entry.line("neighbour"), f"[{entry.name}] neighbour {entry.neighbour} is no cell "
+                                                                   f"of the kit's LEF {error.path}") from None
 
     # the stages before the search, so that a build finds every refusal before it routes
     folded(subckt, rules, row)
@@ -443,7 +451,14 @@ def inputs(path, rules=None, template_file=None, catalogue_file=None):
 
 def synth(path, rules=None, template_file=None, catalogue_file=None):
     """The routed cell of one netlist; ifmux_forge.synth describes the arguments and their defaults."""
-    return synthesise(*inputs(path, rules, template_file, catalogue_file), log=sys.stderr)
+    arguments = inputs(path, rules, template_file, catalogue_file)
+    try:
+        return synthesise(*arguments, log=sys.stderr)
+    except ForgeError as error:
+        line = refusal(path, error)
+        if line == str(error):
+            raise
+        raise ForgeError(line) from None
 
 
 def project_file(relative):
@@ -474,12 +489,14 @@ def input_file(value, default, what):
 
 
 def refusal(path, error):
-    """One line for a cell that failed, starting with its netlist's path."""
+    """One line for a cell that failed, starting with the file at fault, or else with its netlist's path."""
     if isinstance(error, OSError):
         text = f"{error.filename}: {error.strerror}"
     else:
         text = str(error)
-    return printable(text if text.startswith(printable(f"{Path(path)}:")) else f"{path}: {text}")
+    if isinstance(error, SourceError) or text.startswith(printable(f"{Path(path)}:")):
+        return printable(text)
+    return printable(f"{path}: {text}")
 
 
 def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue.toml"):
@@ -487,6 +504,7 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
     rules = Rules.load(rules_path)
     template.load(input_file(template_path, "templates/sg13g2_row.toml", "row template"))
     catalogue.load(input_file(catalogue_file, "cells/catalogue.toml", "catalogue"))
+    kit.lef_text(kit.stdcell_lef())
     out = Path(out)
     output.check(out)
 
@@ -511,21 +529,24 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
         checked.append((index, path, arguments))
 
     # one cell at a time, each searching its placements on the workers and written as soon as it routes
-    cells = []
-    with Workers(len(os.sched_getaffinity(0))) as pool:
-        for index, path, arguments in checked:
-            try:
-                cell = synthesise(*arguments, log=sys.stderr, pool=pool)
-            except ForgeError as error:
-                failures[index] = refusal(path, error)
-                continue
-            pool.start()
-            failed = write(cell, path, out)
-            if failed:
-                failures[index] = failed
-                continue
-            cells.append(cell)
-            report(cell)
+    cells, made = [], []
+    try:
+        with Workers(len(os.sched_getaffinity(0))) as pool:
+            for index, path, arguments in checked:
+                try:
+                    cell = synthesise(*arguments, log=sys.stderr, pool=pool)
+                except ForgeError as error:
+                    failures[index] = refusal(path, error)
+                    continue
+                pool.start()
+                failed = write(cell, path, out, made)
+                if failed:
+                    failures[index] = failed
+                    continue
+                cells.append(cell)
+                report(cell)
+    finally:
+        output.remove_empty(made)
 
     # one line per failed cell
     if failures:
@@ -533,10 +554,10 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
     return cells
 
 
-def write(cell, path, out):
-    """Write a cell's three files, making the output folders first; the failure's line, or None."""
+def write(cell, path, out, made):
+    """Write a cell's three files, making the output folders first and adding them to made; the failure's line, or None."""
     try:
-        output.prepare(out)
+        output.prepare(out, made)
         output.write_cell(cell, out)
     except ForgeError as error:
         return f"{path}: {cell.name} not written ({error}); its GDS, LEF and CDL are removed"

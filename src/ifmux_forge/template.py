@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit as kits
-from .errors import ForgeError, load_toml
+from .errors import ForgeError, SourceError, load_toml
 
 CELLS = ("sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_mux2_1", "sg13g2_einvn_2")
 SITE = "CoreSite"
@@ -107,7 +107,14 @@ def measure(kit="ihp-sg13g2"):
         layout.read(str(gds))
     except RuntimeError as error:
         raise ForgeError(f"{gds}: cannot read GDS: {error}") from None
-    return from_layout(layout, site, kit)
+
+    # a fault in one of the kit's cells is a fault of the kit's GDS
+    try:
+        return from_layout(layout, site, kit)
+    except SourceError:
+        raise
+    except ForgeError as error:
+        raise SourceError(gds, None, str(error)) from None
 
 
 def read_site(lef):
