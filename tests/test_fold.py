@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ifmux_forge import netlist, template
+from ifmux_forge import netlist, synthesis, template
 from ifmux_forge.errors import SourceError
 from ifmux_forge.fold import fingers_of, fold
 from ifmux_forge.netlist import MAX_FINGERS, Device
@@ -77,6 +77,25 @@ def test_maximum_count_and_one_step_past_it():
     assert widths(fingers_of(device(MAX_FINGERS * 0.5), 500, GRID)) == [500] * MAX_FINGERS
     with pytest.raises(SourceError, match=f"needs {MAX_FINGERS + 1} fingers to fit its 500 nm band"):
         fingers_of(device(MAX_FINGERS * 0.5 + 0.005), 500, GRID)
+
+
+def test_widest_devices_of_the_template_fold(rules, row):
+    # the committed template's bands are 1135 nm (PMOS) and 760 nm (NMOS), so 16 fingers hold 18.16 and 12.16 um
+    subckt = netlist.read(CASES / "fold_widest.cir", rules)
+    geometry, fingers = synthesis.folded(subckt, rules, row)
+    assert sorted({(finger.kind, finger.width) for finger in fingers}) == [("nmos", 760), ("pmos", 1135)]
+    assert len(fingers) == 2 * MAX_FINGERS
+
+
+@pytest.mark.parametrize("name, line, widest", [("pmos", 4, "18.16"), ("nmos", 6, "12.16")])
+def test_one_step_past_the_widest_device_refused(rules, row, name, line, widest):
+    path = CASES / f"fold_{name}_past_widest.cir"
+    subckt = netlist.read(path, rules)
+    with pytest.raises(SourceError) as caught:
+        synthesis.folded(subckt, rules, row)
+    message = str(caught.value)
+    assert message.startswith(f"{path}:{line}: X{name[0].upper()}0: w={float(widest) + 0.005:g}u needs 17 fingers")
+    assert message.endswith(f"so the widest {name.upper()} this row holds is {widest} um")
 
 
 # Placement of the fingers

@@ -34,7 +34,8 @@ def fingers_of(device, band, grid, path="<netlist>"):
     if count is None:
         size = f"w={device.w:g}u" + (f" times m={device.m}" if device.m > 1 else "")
         if least > MAX_FINGERS:
-            reason = f"needs {least} fingers to fit its {band} nm band, above the row cell's maximum of {MAX_FINGERS}"
+            reason = (f"needs {least} fingers to fit its {band} nm band, above the row cell's maximum of {MAX_FINGERS}, "
+                      f"so the widest {device.kind.upper()} this row holds is {MAX_FINGERS * band / 1000:g} um")
         else:
             reason = f"does not split into {least} to {MAX_FINGERS} equal fingers on the {grid} nm grid"
         raise SourceError(path, device.line, f"{device.name}: {size} {reason}")

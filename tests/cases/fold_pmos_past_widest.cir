@@ -1,0 +1,7 @@
+* fold_pmos_past_widest: a PMOS one grid step wider than the committed row template holds
+.subckt fold_pmos_past_widest Y A VDD VSS
+* one step past 16 fingers of the 1.135u PMOS band
+XP0 Y A VDD VDD sg13_lv_pmos w=18.165u l=0.13u ng=1 m=1
+* 16 fingers of the 0.76u NMOS band
+XN0 Y A VSS VSS sg13_lv_nmos w=12.16u l=0.13u ng=1 m=1
+.ends fold_pmos_past_widest
