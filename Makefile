@@ -15,13 +15,17 @@ all: cells extract
 
 env: $(VENV)/.done
 
-# requirements.lock is generated from requirements.in by the command in its header
+# requirements.lock is generated from requirements.in by the command in its header. The environment's
+# bytecode is compiled once here, because PYTHONDONTWRITEBYTECODE keeps every later import from
+# writing it, and gdsfactory with ihp-gdsfactory then takes twice as long to import.
+UV_INSTALL := $(VENV)/bin/uv pip install --quiet --compile-bytecode --python $(PYTHON)
+
 $(VENV)/.done: pyproject.toml requirements.lock
 	python3.12 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet uv==0.13.15
-	$(VENV)/bin/uv pip sync --quiet --python $(PYTHON) requirements.lock
-	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
-	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) --no-deps -e .
+	$(VENV)/bin/uv pip sync --quiet --compile-bytecode --python $(PYTHON) requirements.lock
+	$(UV_INSTALL) --no-deps ihp-gdsfactory==2.0.1
+	$(UV_INSTALL) --no-deps -e .
 	touch $@
 
 # generated from the kit; commit the result
@@ -56,7 +60,7 @@ test: env
 	$(VENV)/bin/pytest -q
 
 check: env
-	@$(STAGE) tests $(VENV)/bin/pytest -q
+	@$(STAGE) tests $(VENV)/bin/pytest -q --durations=10
 	@$(STAGE) cells $(MAKE) --no-print-directory cells
 	@$(STAGE) extraction signoff extract $(CONFIG)
 	@$(STAGE) signoff signoff run $(CONFIG)
