@@ -23,11 +23,11 @@ First review
      - CI overruns 60 minutes on a 2-core machine once the library, its characterisation and the
        demonstrator are all in it.
      - high
-     - Budget set per stage for 2 cores in ``doc/ci_budget.rst``; gdsfactory is imported only by
+     - Budget set per stage for 2 cores in the CI budget document; gdsfactory is imported only by
        the draw stage and all cells are built in one process; the demonstrator and the shuttle
        run are make targets of their own.
      - ``.ci/run`` prints each stage's minutes; timed under ``taskset -c 0,1`` with an empty
-       HOME (``doc/ci_budget.rst``).
+       HOME (CI budget).
    * - 2
      - Characterising every side state gives ifx_gdimux4_1 64 decks a corner, about twice the
        characterisation budget.
@@ -306,7 +306,7 @@ missed, the row says so and ``signoff/pending`` holds it.
      - ``tests/test_search.py``: the bound on placements routed, Metal2 only after two
        sites, the choice by width, Metal2 segments and Metal1 length in both orders, the
        candidates carried on, one or four workers giving the same cell. Synthesis seconds per
-       cell are in ``doc/figures.rst``.
+       cell are in the synthesis figures document.
    * - 17
      - Snapping alone breaks DRC for an odd width: M1.a = 0.165 gives a 0.160 wire, or a 0.175
        space with the mesh unchanged.
@@ -353,7 +353,7 @@ the review. Its findings, and what we did:
        placements, most of them Metal1 attempts that can't remove a crossing.
      - high
      - None yet. The budget of 40 core-seconds a cell is a listed miss.
-     - ``doc/figures.rst``; row ``ifmux:figure:synthesis_seconds``
+     - Synthesis figures; row ``ifmux:figure:synthesis_seconds``
    * - S4
      - The search gave up supply and output contacts (VDD and Z of ifx_einvn_1) to reach the
        least width, which the plan allows only on pass nets.
@@ -394,7 +394,7 @@ The rest of the first five
 --------------------------
 
 Drawing ifx_fsf2_1, ifx_gdimux2_1 and ifx_ebufn_2 found these cases. Figures are from ``make cells``
-on commit 5899dc6 (``doc/figures.rst``), and for the builds that came before a fix, from one
+on commit 5899dc6 (Synthesis figures), and for the builds that came before a fix, from one
 ``ifmux-forge synth`` run of that build.
 
 .. list-table::
@@ -643,3 +643,79 @@ names the file and line, or the argument.
        on one core, timed on the working tree that became bff98d5).
      - ``tests/test_netlist.py``, cases ``netlist_cell_fingers_64.cir`` and
        ``netlist_cell_fingers_65.cir``
+
+Bad-input probes of d60d806
+---------------------------
+
+A round of 92 bad-input probes on commit d60d806 found every limit of the README's refusal table
+refused one step past it and accepted at it, and concurrent writes to one ``--out`` whole. The rows
+below are what it found wrong, with two points of the environment and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A SIGINT after ``OUT/gds`` appeared left empty ``gds``, ``lef`` and ``cdl`` folders. A
+       SIGTERM in the same window, as from an expiring ``timeout``, left the same and printed
+       nothing, because the output folders are made before the GDS writer spends seconds
+       importing gdsfactory.
+     - medium
+     - SIGTERM is raised as an interrupt and ends with ``ifmux-forge: terminated`` and exit 143.
+       The folders are made with both signals held and recorded, and every folder the run made
+       that is still empty is removed when it ends. Route workers take SIGTERM at its default,
+       so closing the pool stays quiet. Two runs on one ``--out`` can now race in one narrow
+       case: a run that fails or is stopped may remove a folder that another run has just
+       found and not yet written in, and that run then reports its cell not written.
+     - ``tests/test_cli.py``: a real SIGINT and a real SIGTERM to a child process in its write
+       stage leave no folder and print one line; an interrupt keeps a folder that was there
+       before
+   * - P2
+     - ``function = "A &&& )( ~~"`` was accepted, and so were a function of pins that the
+       netlist lacks and ``three_state = "EN"`` with no port EN.
+     - high
+     - The catalogue reads ``function`` and ``three_state`` as Liberty functions when it loads,
+       and refuses a pin that is not an input port at the entry's line.
+     - ``tests/test_function.py``; ``tests/test_catalogue.py``, the ``catalogue_function_*`` and
+       ``catalogue_three_state_*`` cases
+   * - P3
+     - Refusal lines with two places (a catalogue fault prefixed by the netlist, the kit's
+       refusals inside a catalogue message, the kit's LEF path twice), kit refusals with no
+       place, and garbled TOML with its line inside the message.
+     - low
+     - A refusal about a file carries its place, and a run of several netlists adds the
+       netlist's path only to a message that has none. The kit's refusals name PDK_ROOT, the
+       kit's folder or the file they read. The README lists the three forms.
+     - ``tests/test_cli.py``: one case of each kind through the command line, checked against
+       the form
+   * - P4
+     - The README refused w times m above 20 um, but the committed template's PMOS band holds
+       16 fingers of 1.135 um, so a PMOS from 18.165 to 20 um was refused with another message.
+     - low
+     - The fold refusal states the widest device of the band, and the README gives both limits
+       of the committed template (18.16 um PMOS, 12.16 um NMOS).
+     - ``tests/test_fold.py``, cases ``fold_widest.cir``, ``fold_pmos_past_widest.cir`` and
+       ``fold_nmos_past_widest.cir``
+   * - P5
+     - ``make env`` installed without bytecode, and this machine sets
+       ``PYTHONDONTWRITEBYTECODE``, so every process compiled gdsfactory again.
+     - medium
+     - uv compiles the environment's bytecode as it installs.
+     - CI budget, the runs before and after
+   * - P6
+     - The tests stage grew from 1.2 to 5.0 minutes between c5f9e57 and d60d806.
+     - low
+     - The tests stage prints pytest's ten slowest tests, and the CI budget says where the time
+       goes.
+     - CI budget
+   * - P7
+     - ``ifmux-forge views``, ``make lib``, ``make block`` and the datasheet view had no row in
+       the pending list.
+     - low
+     - A row each in ``signoff/pending`` until the issue that builds it lands.
+     - ``signoff/pending``

@@ -55,7 +55,16 @@ rounded outward, so a table with M1.a = 0.165 draws 0.170 wires at a 0.350 pitch
 
 ### What synth refuses
 
-Every refusal is one `ifmux-forge: FILE[:LINE]: ...` line and exit 1.
+Every refusal is one line and exit 1, in one of these forms:
+
+| Form | For |
+|---|---|
+| `ifmux-forge: FILE:LINE: ...` | a line of an input file: a netlist, the catalogue, a rule table or a row template, a garbled TOML file included |
+| `ifmux-forge: PATH: ...` | a file or folder as a whole: an input, an output folder, or the kit's LEF, GDS or deck folder; the kit's folder is `$PDK_ROOT/KIT`, also for a kit name this tool does not serve (`--from-kit nokit`) |
+| `ifmux-forge: PDK_ROOT: ...` | the variable is unset or empty |
+
+A run of several netlists prints one such line for each cell that fails. SIGINT stops a run with
+`ifmux-forge: interrupted` and exit 130, and SIGTERM with `ifmux-forge: terminated` and exit 143.
 
 | Input | Refused when |
 |---|---|
@@ -65,7 +74,8 @@ Every refusal is one `ifmux-forge: FILE[:LINE]: ...` line and exit 1.
 | netlist | a line outside the comments holds a character other than printable ASCII and tab; SPICE separates tokens with spaces and tabs alone, and lines end at a newline (a byte-order mark at the start is dropped) |
 | netlist | a subcircuit name is not an ASCII letter or `_` followed by letters, digits and `_`; a device name is not X followed by those; a node name holds anything but ASCII letters, digits and `_ . [ ] < >`, or is `0`, SPICE's ground; a name is longer than 64 characters |
 | netlist | l is below Gat.a, a finger is narrower than Act.a, w or l is off the grid, or a value is not a plain SPICE number (digits, an exponent and at most one scale suffix such as u or meg) |
-| netlist | w times m is above 20 um, ng times m or the folded finger count is above 16, no count up to 16 splits w into equal fingers on the grid, or l is above 1 um (the kit's largest cell, sg13g2_buf_16, has w = 17.92u and ng = 16) |
+| netlist | w times m is above 20 um, ng times m is above 16, or l is above 1 um (the kit's largest cell, sg13g2_buf_16, has w = 17.92u and ng = 16) |
+| netlist and row template | w times m needs more than 16 fingers of the template's diffusion band, or no count up to 16 splits it into equal fingers on the grid; with the committed template the widest device is 18.16 um for PMOS (16 fingers of 1.135 um) and 12.16 um for NMOS (16 of 0.76 um) |
 | netlist | it lists more than 24 devices (the largest planned cell, ifx_gdimux4_1, has 22), folds into more than 64 fingers (the kit's sg13g2_sdfrbp_2 has 50), or has two gate lengths |
 | netlist | a device's drain and source are one net, its channel joins VDD and VSS, or its gate is on a supply |
 | netlist | an inner net reaches only gates, or only one device terminal |
@@ -73,6 +83,7 @@ Every refusal is one `ifmux-forge: FILE[:LINE]: ...` line and exit 1.
 | netlist and catalogue | the output is a supply or a diffusion input or reaches no source or drain, or a net meets only inputs and supplies across its channels |
 | netlist | a column's PMOS and NMOS gates are different nets and the channel between their bands can't hold a contact for each |
 | catalogue | the file is not UTF-8 TOML, a field has the wrong type, an output, diffusion pin or inner node does not fit the netlist, the kit neighbour is no cell of the kit's LEF, or two entries' sources share a file name and the netlist's path does not tell them apart; an inner node must reach a contact, not only a stack |
+| catalogue | `function` or `three_state` does not parse as a Liberty function, or names a pin that is not an input port of the netlist (the output and the supplies are not inputs) |
 | rule table given to `synth` as a `Rules` object | anything `Rules.load` refuses in a file, with the same message |
 | a run of several netlists | a cell is given twice |
 | `--out` | it or one of its `gds`, `lef` and `cdl` folders can't be made or written in |
@@ -83,7 +94,8 @@ as it routes, and reports every one that fails. The checks that need a placement
 channel and the inner-node contacts) come at the start of each cell's search. The output folders
 are made only when the first cell is written, so a refused netlist leaves nothing under `--out`.
 Each cell's GDS, LEF and CDL are written under hidden temporary names and renamed together, so an
-error or Ctrl-C leaves all three files of a cell or none, and the cells written before it stay.
+error, SIGINT or SIGTERM leaves all three files of a cell or none, and the cells written before it
+stay. The folders that a run made and left empty are removed when it ends.
 
 ## Cells
 
@@ -97,6 +109,11 @@ error or Ctrl-C leaves all three files of a cell or none, and the cells written 
 
 `cells/catalogue.toml` holds each cell's function, three-state condition, diffusion pins, inner
 nodes and kit neighbour. The plan's other cells are listed in `signoff/pending` until they are drawn.
+The function and the three-state condition are written in Liberty's function syntax: pins named by
+letters, digits and `_`, the constants `0` and `1`, `!` and a trailing `'` for NOT, `^` for XOR,
+`&`, `*` or a space for AND, `|` or `+` for OR, and parentheses, binding in that order. A small
+parser of our own reads them (`src/ifmux_forge/function.py`), because liberty-parser reads whole
+Liberty files and not a bare expression.
 
 ## Use
 
@@ -114,7 +131,7 @@ gaps between the gate stripes of each stack with the least GatPoly space across 
 `make cases` does the same for the synthesiser's own pass-gate cases in `tests/cases/` (a
 transmission-gate pair, the GDI multiplexer core and a folded output stage) into `build/cases`,
 and runs drc, lvs, lef and abutment on them with `signoff/cases.toml`. The cases are test inputs
-and never library cells. `doc/figures.rst` keeps the figures of both. One cell can be built alone:
+and never library cells. The synthesis figures document keeps the figures of both. One cell can be built alone:
 
 ```
 ifmux-forge synth cells/fsf1_1.cir --rules rules/sg13g2.toml --out build/
@@ -151,7 +168,9 @@ offsets (`ROWS=1`), and expect that one pin to fail and the other 15 to pass.
 The environment is made with `python3.12` from pyenv (the Makefile sets `PYENV_VERSION=3.12.1`)
 and filled by uv from `requirements.lock`, which pins every package of gdsfactory 9.51, gplugins,
 pdk-schema, scikit-rf, liberty-parser and pytest to one version, and then with
-`ihp-gdsfactory==2.0.1` without its dependencies. The lock is compiled from `requirements.in` by
+`ihp-gdsfactory==2.0.1` without its dependencies. uv compiles the environment's bytecode as it
+installs, because this machine sets `PYTHONDONTWRITEBYTECODE` and every process would otherwise
+compile gdsfactory afresh. The lock is compiled from `requirements.in` by
 the uv command named in its header, so a rebuilt environment holds the same versions on any
 machine. Every package was served at the version asked for. The IHP SG13G2 kit must be under
 `$PDK_ROOT`. The variable `PDK` may name another kit, so the draw stage activates the IHP PDK
