@@ -106,3 +106,17 @@ def test_odd_width_metal1_wires_and_gaps(odd_cell):
     for index, net in enumerate(names):
         for other in names[index + 1:]:
             assert nets[net].separation_check(nets[other], 180, False, db.Metrics.Euclidian).is_empty(), (net, other)
+
+
+def test_routing_grid_on_the_grid_beside_a_stack():
+    # the einvn stacks put their gates 395 nm apart, so the middle of each stack is off the 5 nm grid
+    rules = Rules.load(ROOT / "rules/sg13g2.toml")
+    subckt, entry, rules, row = synthesis.inputs(ROOT / "cells/einvn_1.cir", rules, ROW, ROOT / "cells/catalogue.toml")
+    geometry, fingers = synthesis.folded(subckt, rules, row)
+    passing = synthesis.pass_nets(subckt, entry)
+    placement = synthesis.candidates(subckt, entry, fingers, geometry, passing)[0][4]
+    stacks = [junction.x for row in placement.junctions.values() for junction in row if junction.kind == "stacked"]
+    assert any(x % geometry.grid for x in stacks)
+    xs, ys, _ = synthesis.grid_of(placement, geometry)
+    assert all(x % geometry.grid == 0 for x in xs)
+    assert all(y % geometry.grid == 0 for y in ys)

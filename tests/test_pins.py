@@ -6,7 +6,7 @@ import pytest
 
 from ifmux_forge.errors import ForgeError
 from ifmux_forge.geometry import Rect
-from ifmux_forge.pins import access_points, check_pins, metal1_of
+from ifmux_forge.pins import access_points, check_pins, clear_points, clearances_of, metal1_of
 from ifmux_forge.place import Shape
 from ifmux_forge.rules import Rules
 
@@ -96,6 +96,48 @@ def test_rules_on_cell_are_used():
     cell.row_pitch = 400
     with pytest.raises(ForgeError, match="480 x 400 nm grid"):
         check_pins(cell)
+
+
+# Metal2 and Via1 of other nets
+
+def with_other_net(cell, layer, rect, net="B"):
+    cell.shapes.append(Shape(layer, rect, net, "wire"))
+    return cell
+
+
+@pytest.mark.parametrize("left, clear", [(790, 2), (785, 1)])
+def test_other_metal2_beside_a_landing(left, clear):
+    # the narrow landing at (480, 420) ends at x = 580, and Mn.b is 210 nm
+    cell = with_other_net(one_pin_cell(VERTICAL), "Metal2", Rect(left, 300, left + 200, 540))
+    points = access_points(metal1_of(cell, "A"))
+    assert len(clear_points(cell, "A", points)) == clear
+    if clear == 2:
+        check_pins(cell)
+    else:
+        with pytest.raises(ForgeError, match=r"pin A has 1 Via1 access points .* \(1 more too near other nets' Metal2"):
+            check_pins(cell)
+
+
+@pytest.mark.parametrize("left, clear", [(795, 2), (790, 1)])
+def test_other_via_beside_a_landing(left, clear):
+    # the cut at (480, 420) ends at x = 575, and V1.b is 220 nm
+    cell = with_other_net(one_pin_cell(VERTICAL), "Via1", Rect(left, 325, left + 190, 515))
+    assert len(clear_points(cell, "A", access_points(metal1_of(cell, "A")))) == clear
+
+
+def test_other_metal2_over_the_pin_leaves_none():
+    cell = with_other_net(one_pin_cell(VERTICAL), "Metal2", Rect(380, 200, 580, 1100))
+    with pytest.raises(ForgeError, match=r"pin A has 0 Via1 access points .* \(2 more"):
+        check_pins(cell)
+
+
+def test_own_metal2_over_the_pin_is_no_obstacle():
+    check_pins(with_other_net(one_pin_cell(VERTICAL), "Metal2", Rect(380, 200, 580, 1100), net="A"))
+
+
+def test_clearances_from_the_rule_table():
+    rules = Rules.load(ROOT / "rules/sg13g2.toml")
+    assert clearances_of(rules) == clearances_of()
 
 
 # Real cells

@@ -289,3 +289,26 @@ def test_metal2_turns_once_between_offset_pads(rules, monkeypatch, bend):
         assert segments > 2
     else:
         assert segments == 2
+
+
+# Pin access
+
+@pytest.mark.parametrize("left, clash", [(1345 + 210, False), (1345 + 205, True)])
+def test_other_metal2_keeps_clear_of_a_pin_access_landing(rules, left, clash):
+    # the landings are squares of 145 nm half width on (1200, 400) and (1200, 800), and the Metal2 space is 210 nm
+    made, groups = router(rules)
+    bar = Rect(1095, 255, 1305, 945)
+    keepouts = [Rect.around(1200, 400, 145), Rect.around(1200, 800, 145)]
+    route = made.route("N", groups, set(), [(bar, made.nodes_on(METAL1, bar, "N"), keepouts)], {POLY, METAL1})
+    assert route.pin == bar
+    assert not any(made.conflicts().values())
+    assert not any(shape.role == "access" for shape in route.shapes)
+
+    wire = Shape("Metal2", Rect(left, 300, left + 200, 500), "M", "wire")
+    made.routes["M"] = Route("M", [wire])
+    made.enter(wire)
+    found = made.conflicts()
+    assert bool(found.get("N")) == clash
+    assert bool(found.get("M")) == clash
+    made.unroute("N")
+    assert not any(made.conflicts().values())

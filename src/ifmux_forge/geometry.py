@@ -94,3 +94,16 @@ def centred(x, y, size, grid):
     """A square cut of exactly this size on a grid point; an odd count of grid steps puts the extra step above and right."""
     low = low_half(size, grid)
     return Rect(x - low, y - low, x - low + size, y - low + size)
+
+
+def too_close(rect, other, space):
+    """Whether two rectangles are nearer than space, by the Euclidean measure the deck uses."""
+    dx = max(other.left - rect.right, rect.left - other.right)
+    if dx >= space:
+        return False
+    dy = max(other.bottom - rect.top, rect.bottom - other.top)
+    if dy >= space:
+        return False
+    if dx <= 0 or dy <= 0:
+        return True
+    return dx * dx + dy * dy < space * space

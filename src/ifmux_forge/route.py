@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .errors import ForgeError
-from .geometry import Rect, centred, half_up
+from .geometry import Rect, centred, half_up, too_close
 from .place import Shape
 
 LAYERS = ("GatPoly", "Metal1", "Metal2")
@@ -123,19 +123,6 @@ class Index:
             self.bins[key] = [item for item in self.bins[key] if item[1] != net]
 
 
-def too_close(rect, other, space):
-    """Whether two rectangles are nearer than space, by the Euclidean measure the deck uses."""
-    dx = max(other.left - rect.right, rect.left - other.right)
-    if dx >= space:
-        return False
-    dy = max(other.bottom - rect.top, rect.bottom - other.top)
-    if dy >= space:
-        return False
-    if dx <= 0 or dy <= 0:
-        return True
-    return dx * dx + dy * dy < space * space
-
-
 def union_area(rects, space):
     return merged_region(rects, space).area()
 
@@ -230,6 +217,9 @@ class Router:
         self.diffusion = Index()
         self.routed = [Index(), Index(), Index()]
         self.routed_cuts = {"Cont": Index(), "Via1": Index()}
+        # Metal2 landings of a block's Via1 on each chosen pin, which other nets' Metal2 must clear
+        self.access = Index()
+        self.keepouts = {}
         self.cache, self.moves = {}, {}
         self.counts = {}
         self.reach = max(rules.space + (rules.wide_space, rules.contact_space, rules.via_space, rules.poly_to_diffusion,
@@ -306,7 +296,10 @@ class Router:
                 space = wide_space
         left, bottom, right, top = rect.left, rect.bottom, rect.right, rect.top
         found = 0
-        for other, owner in self.routed[layer].near(rect, self.reach):
+        nearby = self.routed[layer].near(rect, self.reach)
+        if layer == METAL2:
+            nearby = list(nearby) + list(self.access.near(rect, self.reach))
+        for other, owner in nearby:
             if owner == net:
                 continue
             limit = space
@@ -325,6 +318,12 @@ class Router:
             if dx <= 0 or dy <= 0 or dx * dx + dy * dy < limit * limit:
                 found += 1
         return found
+
+    def access_clash(self, keepout, net):
+        """How many Metal2 shapes of other routed nets come nearer a pin's access landing than the Metal2 space."""
+        space = self.rules.space[METAL2]
+        return sum(1 for other, owner in self.routed[METAL2].near(keepout, self.reach)
+                   if owner != net and too_close(keepout, other, space))
 
     def cut_clash(self, kind, cut, net):
         """(same net too close, other nets too close) among routed cuts of one kind."""
@@ -556,9 +555,11 @@ class Router:
             tree |= set(path) | reached
             self.lay(route, path, sites)
         if pins:
-            targets, cost, bar_of = set(), {}, {}
-            for bar, nodes in pins:
-                price = self.penalty(("pin", bar), self.soft(METAL1, bar, net))
+            targets, cost, bar_of, keepouts_of = set(), {}, {}, {}
+            for bar, nodes, keepouts in pins:
+                keepouts_of[bar] = keepouts
+                clashes = self.soft(METAL1, bar, net) + sum(self.access_clash(keepout, net) for keepout in keepouts)
+                price = self.penalty(("pin", bar), clashes)
                 for node in nodes:
                     if node not in cost or price < cost[node]:
                         cost[node], bar_of[node] = price, bar
@@ -571,6 +572,10 @@ class Router:
             shape = Shape("Metal1", route.pin, net, "pin")
             route.shapes.append(shape)
             self.enter(shape)
+            self.keepouts[net] = keepouts_of[route.pin]
+            for keepout in self.keepouts[net]:
+                self.access.add(keepout, net)
+            self.changed(net)
         route.nodes |= tree
         self.routes[net] = route
         return route
@@ -597,8 +602,9 @@ class Router:
         route.nodes |= set(path)
 
     def unroute(self, net):
-        for index in self.routed + list(self.routed_cuts.values()):
+        for index in self.routed + list(self.routed_cuts.values()) + [self.access]:
             index.remove_net(net)
+        self.keepouts.pop(net, None)
         self.changed(net)
         self.routes.pop(net, None)
 
@@ -612,6 +618,9 @@ class Router:
                         found[net].append(shape)
                 elif shape.layer in self.routed_cuts and self.cut_clash(shape.layer, shape.rect, net)[1]:
                     found[net].append(shape)
+            for keepout in self.keepouts.get(net, ()):
+                if self.access_clash(keepout, net):
+                    found[net].append(Shape("Metal2", keepout, net, "access"))
         return found
 
     def settle(self):

@@ -130,6 +130,9 @@ def grid_of(placement, geometry):
     area = [Rect(edge, -10_000, width - edge, height + 10_000) for edge in margin]
     for layer in (POLY, METAL2):
         area[layer] = Rect(margin[layer], margin[layer], width - margin[layer], height - margin[layer])
+    # The middle of a stack, or of a landing an odd count of grid steps wide, lies between two grid points.
+    xs = {snap(x, geometry.grid) for x in xs}
+    ys = {snap(y, geometry.grid) for y in ys}
     return sorted(xs), sorted(y for y in ys if 0 <= y <= height), area
 
 
@@ -176,14 +179,22 @@ def pin_candidates(placement, geometry):
     return candidates
 
 
+def access_keepouts(bar, geometry):
+    """The Metal2 landing of a Via1 on each access grid point of a pin bar, square so that either orientation fits."""
+    half = half_up(geometry.v1_a, geometry.grid) + geometry.m2_c1
+    return [Rect(x - half, y - half, x + half, y + half)
+            for x in range(-(-bar.left // geometry.site) * geometry.site, bar.right + 1, geometry.site)
+            for y in range(-(-bar.bottom // TRACK_Y) * TRACK_Y, bar.top + 1, TRACK_Y)]
+
+
 def pin_options(router, placement, geometry, net):
-    """Every legal pin bar of a net, with the grid nodes on it."""
+    """Every legal pin bar of a net, with the grid nodes on it and the Metal2 landings that other nets must clear."""
     options = []
     for bar in pin_candidates(placement, geometry):
         if router.hard(METAL1, bar, net):
             nodes = router.nodes_on(METAL1, bar, net)
             if nodes:
-                options.append((bar, nodes))
+                options.append((bar, nodes, access_keepouts(bar, geometry)))
     if not options:
         raise RouteError(net, "no legal pin position on the 0.48 x 0.42 access grid")
     return options
