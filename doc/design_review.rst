@@ -649,7 +649,8 @@ Bad-input probes of d60d806
 
 A round of 92 bad-input probes on commit d60d806 found every limit of the README's refusal table
 refused one step past it and accepted at it, and concurrent writes to one ``--out`` whole. The rows
-below are what it found wrong, with two points of the environment and the pending list.
+below are what it found wrong, with two points of the environment and the pending list, and the
+pin access of ifx_ebufn_2 (P8), which the routing repair asks for.
 
 .. list-table::
    :header-rows: 1
@@ -719,3 +720,19 @@ below are what it found wrong, with two points of the environment and the pendin
      - low
      - A row each in ``signoff/pending`` until the issue that builds it lands.
      - ``signoff/pending``
+   * - P8
+     - OpenROAD found no access point on pin A of ifx_ebufn_2 at any placement, because the cell's
+       own TE_B Metal2 ran over and beside A's bar, and the pin check counted Metal1 landings alone.
+       Drawing the fix also put a Via1 off the 5 nm grid, at the middle of a stack whose gates are
+       395 nm apart, which the routing grid took as a column.
+     - high
+     - Each chosen pin bar holds a square Metal2 landing on each of its access points, and other
+       nets' Metal2 that comes within Mn.b of one counts as a conflict of both nets. The pin check
+       counts only the points where a Via1 keeps V1.b to other nets' Via1 and its Metal2 landing
+       keeps Mn.b to their Metal2. Every column and row of the routing grid is snapped to the grid.
+       On the platform's tracks four of 112 placements of ifx_ebufn_2 still find no combination of
+       access points for its three pins (``DRT-0085``); on the kit's pitches every pin passes.
+     - ``tests/test_pins.py``: other nets' Metal2 and Via1 one grid step either side of the space;
+       ``tests/test_route.py``: a Metal2 wire one step either side of a landing's space;
+       ``tests/test_grid.py``: the grid beside an einvn stack; ``scripts/pin_access.sh`` on the
+       views of d7b8e06, row ``ifmux:figure:ebufn_2_pin_access``

@@ -20,6 +20,14 @@ cost of a Metal2 turn. The other four were timed on 5899dc6. The slowest of thre
 46 % longer than the fastest (ifx_gdimux2_1, whose first run shared the machine with a CI run), and
 up to 20 % for the others. The figures are kept here and never asserted in a test.
 
+Commit d7b8e06 keeps other nets' Metal2 off the Via1 landings of every pin, so the cells and cases
+with Metal2 were drawn again. The rows of ifx_gdimux2_1, ifx_ebufn_2 and every case come from one
+``make cells`` and one ``make cases`` on that commit, on four to six cores of this machine, and all
+of them passed drc, lvs, lef and abutment (the cells also pex, original and rebuilt). The LEF views
+of the three cells without Metal2 came out byte for byte as before. ifx_gdimux2_1 and ifx_ebufn_2
+were timed again on d7b8e06 in the same way as above, while other jobs ran on the machine; the cases
+were not.
+
 Library cells
 -------------
 
@@ -75,18 +83,18 @@ Library cells
      - 6
      - none
      - 16 in 42
-     - A0 1, A1 2, xg 2
-     - 478
+     - A0 2, A1 1, xg 2
+     - 550
    * - ifx_ebufn_2
      - 8
      - 14.515
      - sg13g2_ebufn_2
      - 0.80
-     - 18
+     - 6
      - 265 / 180
-     - 6 in 32
+     - 6 in 42
      - none
-     - 53
+     - 199
 
 Cases
 -----
@@ -114,23 +122,23 @@ Cases
      - none
      - 20
    * - case_gdimux_core
-     - 6
-     - 10.886
+     - 7
+     - 12.701
      - sg13g2_mux2_1
-     - 0.60
-     - 2
-     - 16 in 26
-     - A0 1, mid 1
-     - 183
+     - 0.70
+     - 7
+     - 18 in 42
+     - A0 1, A1 1, mid 1
+     - 183 on 5899dc6
    * - case_tg_pair
-     - 6
-     - 10.886
+     - 7
+     - 12.701
      - sg13g2_mux2_1
-     - 0.60
+     - 0.70
      - 4
-     - 16 in 26
-     - A1 1, Y 1
-     - 193
+     - 18 in 42
+     - Y 1
+     - 193 on 5899dc6
    * - case_a21oi
      - 7
      - 12.701
@@ -154,7 +162,7 @@ Cases
      - 9.072
      - sg13g2_nand2b_1
      - 1.00
-     - 2
+     - 3
      - 2 in 14
      - none
      - not timed
@@ -190,16 +198,17 @@ Cases
      - 14.515
      - sg13g2_xor2_1
      - 1.00
-     - 11
-     - 16 in 30
+     - 7
+     - 16 in 38
      - none
      - not timed
 
-The seven static cases were added on commit 8923c51 and drawn by ``make cases`` on that commit in
-a clean clone, pinned to two cores, where all ten cases passed drc, lvs, lef and abutment. Their
-synthesis was not timed on one core. Each carries the device widths of its kit neighbour, and
-case_nor3 folds each NMOS device into two fingers, because the kit's 0.77 um NMOS is wider than
-the row template's NMOS band.
+The seven static cases were added on commit 8923c51. Their synthesis was not timed on one core.
+Against 5899dc6 and 8923c51, the pin landings made the transmission-gate case and the GDI core a
+site wider, the GDI core went from 2 Metal2 segments to 7, case_nand2b from 2 to 3 and case_xor2
+from 11 to 7, and the other six cases kept their sites and segments. Each carries the device widths
+of its kit neighbour, and case_nor3 folds each NMOS device into two fingers, because the kit's 0.77
+um NMOS is wider than the row template's NMOS band.
 
 Against the figures asked
 -------------------------
@@ -221,14 +230,14 @@ Against the figures asked
    * - GatPoly and Metal1 only
      - ifx_einvn_1, ifx_fsf1_1, ifx_fsf2_1, ifx_ebufn_2 (review finding 14), the static and the
        transmission-gate cases
-     - all but ifx_ebufn_2 (18 Metal2 segments) and the transmission-gate case (4), both missed
+     - all but ifx_ebufn_2 (6 Metal2 segments) and the transmission-gate case (4), both missed
    * - Metal2 in pass-gate cells
      - only where it saves area
-     - ifx_gdimux2_1 (6 segments) and the GDI core (2): nothing routes on GatPoly and Metal1 at
+     - ifx_gdimux2_1 (6 segments) and the GDI core (7): nothing routes on GatPoly and Metal1 at
        their width
    * - GDI multiplexer core
      - at most 7 sites and 2 Metal2 segments
-     - 6 sites and 2 segments (met)
+     - 7 sites and 7 segments (missed; 6 and 2 before the pin landings)
    * - stacks
      - gates in a stack at the GatPoly space Gat.b
      - the least GatPoly space across every stack is Gat.b; the stripes are 265 nm apart, because
@@ -236,7 +245,7 @@ Against the figures asked
    * - static cases
      - the kit neighbour's width on GatPoly and Metal1 alone
      - case_nor3 has no Metal2 but is 3 sites wider than sg13g2_nor3_1, case_nand2b and case_xor2
-       are as wide as their neighbours but have 2 and 11 Metal2 segments, and the other four are 1
+       are as wide as their neighbours but have 3 and 7 Metal2 segments, and the other four are 1
        or 2 sites wider with Metal2 (all missed)
    * - synthesis time
      - under 40 s on one core each

@@ -15,8 +15,8 @@ Each cell goes through these stages:
 | order | finds diffusion chains by Euler trails, pairs the PMOS and NMOS gate columns, and hands over every arrangement of least cost among a bounded count of alignments |
 | place | turns an arrangement into gate and contact positions, looking every space up by rule name, and draws the gate contacts of split columns and the contact columns of the junctions |
 | search | places each arrangement at its least width and routes the narrowest candidates in worker processes, widening one site at a time |
-| route | joins the nets on GatPoly and Metal1, and on Metal2 where nothing routes without it at the same width in a pass-gate cell, or within two sites of the least width in any other cell; a turn on Metal2 costs a wire width of it, so Metal2 wires turn once where they can; then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
-| pins | gives each signal pin a Metal1 bar over two points of the 0.48 x 0.42 um access grid |
+| route | joins the nets on GatPoly and Metal1, and on Metal2 where nothing routes without it at the same width in a pass-gate cell, or within two sites of the least width in any other cell; a turn on Metal2 costs a wire width of it, so Metal2 wires turn once where they can; other nets' Metal2 keeps its space to the Via1 landings on each chosen pin bar; then patches the corners where a net meets itself in a neck or notch and grows every island to its area rule |
+| pins | gives each signal pin a Metal1 bar over two points of the 0.48 x 0.42 um access grid, and checks that a Via1 on each point keeps V1.b to the other nets' Via1 and that its Metal2 landing, in one orientation or the other, keeps Mn.b to their Metal2 |
 | draw | writes the GDS through gdsfactory with the ihp-gdsfactory layer map, and the LEF and CDL |
 
 Rule values come from `rules/sg13g2.toml`, which `ifmux-forge rules --from-kit` parses out of the
@@ -158,10 +158,19 @@ built cells, on the platform's Metal2 to Metal5 tracks, before a block exists to
 script places each cell at every offset to the tracks, flipped and not (112 instances a cell), runs
 `pin_access` on one thread, and then does the same for the kit cells that the catalogue names as
 neighbours, as a control. It exits 1 when a pin has no access point and 2 when it can't run or the
-control fails. Run on the committed views of 5fe2087, it finds access on every pin except pin A
-of ifx_ebufn_2, whose Metal1 bar lies under and beside the cell's own TE_B Metal2, and the control
-passes. The unit tests run it on copies of those views in `tests/cases/pin_access`, on one row of
-offsets (`ROWS=1`), and expect that one pin to fail and the other 15 to pass.
+control fails. Run on the committed views of 5fe2087, it found access on every pin except pin A
+of ifx_ebufn_2, whose Metal1 bar lay under and beside the cell's own TE_B Metal2. The unit tests
+run it on copies of those views in `tests/cases/pin_access`, on one row of offsets (`ROWS=1`), and
+expect that one pin to fail and the other 15 to pass.
+
+Since d7b8e06 the router keeps other nets' Metal2 off the Via1 landings of each pin. On the views of
+that commit every pin of the five cells has access points at all 112 placements, but at four
+placements of ifx_ebufn_2 (rows 3 and 6 of the plan, in both orientations) the router finds no
+combination of them for the cell's three pins (`DRT-0085`), and the script stops there. Those
+tracks are the platform's own, with Metal2 every 0.42 um in x and Metal1 and Metal3 every 0.48 um
+in y. With the kit's pitches instead (`TRACKS_TCL` naming a copy with Metal2 every 0.48 um in x and
+Metal1 and Metal3 every 0.42 um in y, the tracks that cellmix is planned with), every pin of the
+five cells and of the control passes.
 
 ## Tools
 
