@@ -7,6 +7,9 @@ from conftest import ROOT
 SCRIPT = ROOT / "scripts/pin_access.tcl"
 # the LEF views committed at 5fe2087
 VIEWS = ROOT / "tests/cases/pin_access"
+# On the kit's pitches the track offsets repeat every site and row, so each cell stands twice
+# instead of 14 times a row and the run takes seconds instead of minutes.
+KIT_TRACKS = ROOT / "scripts/kit_tracks.tcl"
 
 
 def run(tmp_path, **settings):
@@ -18,7 +21,8 @@ def run(tmp_path, **settings):
 
 
 def test_views_of_5fe2087(tmp_path):
-    code, log = run(tmp_path, LEF_DIR=str(VIEWS), ROWS="1")
+    code, log = run(tmp_path, LEF_DIR=str(VIEWS), ROWS="1", TRACKS_TCL=str(KIT_TRACKS))
+    assert "track offsets repeat every 1 sites and 1 rows" in log
     assert code == 1, log
     with open(tmp_path / "out/pin_access.tsv") as stream:
         results = {(row["cell"], row["pin"]): row for row in csv.DictReader(stream, delimiter="\t")}

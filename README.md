@@ -160,16 +160,16 @@ script places each cell at every offset to the tracks, flipped and not (112 inst
 neighbours, as a control. It exits 1 when a pin has no access point and 2 when it can't run or the
 control fails. Run on the committed views of 5fe2087, it found access on every pin except pin A
 of ifx_ebufn_2, whose Metal1 bar lay under and beside the cell's own TE_B Metal2. The unit tests
-run it on copies of those views in `tests/cases/pin_access`, on one row of offsets (`ROWS=1`), and
-expect that one pin to fail and the other 15 to pass.
+run it on copies of those views in `tests/cases/pin_access`, with the tracks of
+`scripts/kit_tracks.tcl`, and expect that one pin to fail and the other 15 to pass.
 
 Since d7b8e06 the router keeps other nets' Metal2 off the Via1 landings of each pin. On the views of
 that commit every pin of the five cells has access points at all 112 placements, but at four
 placements of ifx_ebufn_2 (rows 3 and 6 of the plan, in both orientations) the router finds no
 combination of them for the cell's three pins (`DRT-0085`), and the script stops there. Those
 tracks are the platform's own, with Metal2 every 0.42 um in x and Metal1 and Metal3 every 0.48 um
-in y. With the kit's pitches instead (`TRACKS_TCL` naming a copy with Metal2 every 0.48 um in x and
-Metal1 and Metal3 every 0.42 um in y, the tracks that cellmix is planned with), every pin of the
+in y. With `TRACKS_TCL=scripts/kit_tracks.tcl`, the pitches of the kit's tech LEF that cellmix is
+planned with (Metal2 every 0.48 um in x, Metal1 and Metal3 every 0.42 um in y), every pin of the
 five cells and of the control passes.
 
 ## Tools
