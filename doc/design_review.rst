@@ -669,13 +669,15 @@ pin access of ifx_ebufn_2 (P8), which the routing repair asks for.
      - medium
      - SIGTERM is raised as an interrupt and ends with ``ifmux-forge: terminated`` and exit 143.
        The folders are made with both signals held and recorded, and every folder the run made
-       that is still empty is removed when it ends. Route workers take SIGTERM at its default,
-       so closing the pool stays quiet. Two runs on one ``--out`` can now race in one narrow
+       that is still empty is removed when it ends. Python drops an exception raised in a weakref
+       callback, and a SIGINT once landed in one of importlib's during a CI run, so the build
+       raises each noted signal again before it renames a cell's files and before each cell.
+       Route workers take SIGTERM at its default, so closing the pool stays quiet. Two runs on one ``--out`` can now race in one narrow
        case: a run that fails or is stopped may remove a folder that another run has just
        found and not yet written in, and that run then reports its cell not written.
      - ``tests/test_cli.py``: a real SIGINT and a real SIGTERM to a child process in its write
        stage leave no folder and print one line; an interrupt keeps a folder that was there
-       before
+       before; a SIGINT raised in a weakref callback still stops the build
    * - P2
      - ``function = "A &&& )( ~~"`` was accepted, and so were a function of pins that the
        netlist lacks and ``three_state = "EN"`` with no port EN.

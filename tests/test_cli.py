@@ -7,6 +7,7 @@ import signal
 import subprocess
 import sys
 import time
+import weakref
 from dataclasses import replace
 from pathlib import Path
 
@@ -124,6 +125,26 @@ def test_interrupt_turned_into_another_exception(einvn, tmp_path, capsys, monkey
     code, error = run_synth(capsys, EINVN, "--out", tmp_path)
     assert (code, error) == (130, "ifmux-forge: interrupted\n")
     assert files(tmp_path) == set()
+
+
+def test_interrupt_dropped_in_a_weakref_callback(einvn, tmp_path, capsys, monkeypatch, sigint_default):
+    # Python prints an exception raised in a weakref callback and goes on, as it did once in the
+    # real-signal test below when the signal landed in importlib's cache.
+    class Holder:
+        pass
+
+    def dropping_writer(cell, path):
+        stand_in_gds(cell, path)
+        holder = Holder()
+        watch = weakref.ref(holder, lambda reference: os.kill(os.getpid(), signal.SIGINT))
+        del holder
+        assert watch() is None
+
+    monkeypatch.setattr(synthesis, "synthesise", lambda *arguments, **options: einvn)
+    monkeypatch.setattr(Cell, "write_gds", dropping_writer)
+    code, error = run_synth(capsys, EINVN, "--out", tmp_path / "build")
+    assert (code, error) == (130, "ifmux-forge: interrupted\n")
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_os_error_naming_a_file(tmp_path, capsys, monkeypatch):

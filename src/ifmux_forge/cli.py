@@ -4,15 +4,12 @@ import sys
 import threading
 from pathlib import Path
 
+from . import output
 from .errors import ForgeError
-
+from .output import Terminated
 
 DEFAULTS = {signal.SIGINT: signal.default_int_handler, signal.SIGTERM: signal.SIG_DFL}
 STOPPED = {signal.SIGINT: ("interrupted", 130), signal.SIGTERM: ("terminated", 143)}
-
-
-class Terminated(KeyboardInterrupt):
-    """SIGTERM, raised as an interrupt so that every cleanup an interrupt runs also runs for it."""
 
 
 def stopped(number):
@@ -70,19 +67,29 @@ def main(argv=None):
 
     # A signal that lands inside a third-party import can come out as another exception (seen in
     # shapely under gdsfactory's import), so the handler notes every one it turns into an exception.
-    interrupts = []
+    interrupts = output.received
+    interrupts.clear()
 
     def interrupt(number, frame):
         interrupts.append(number)
         raise KeyboardInterrupt if number == signal.SIGINT else Terminated
 
-    previous = {}
+    # Python only prints an exception raised in a weakref callback, and the write stage stops at its
+    # next check instead, so the print is dropped.
+    def unraisable(report):
+        if not (interrupts and issubclass(report.exc_type, KeyboardInterrupt)):
+            hook(report)
+
+    previous, hook = {}, sys.unraisablehook
     if threading.current_thread() is threading.main_thread():
         for number, default in DEFAULTS.items():
             if signal.getsignal(number) is default:
                 previous[number] = signal.signal(number, interrupt)
+        sys.unraisablehook = unraisable
     try:
         args.run(args)
+        if interrupts:
+            return stopped(interrupts[0])
     except ForgeError as error:
         # split at newlines alone, because a message may quote a form feed or other line break in a name
         for line in str(error).split("\n"):
@@ -102,6 +109,7 @@ def main(argv=None):
     finally:
         for number, handler in previous.items():
             signal.signal(number, handler)
+        sys.unraisablehook = hook
     return 0
 
 

@@ -12,6 +12,19 @@ from .errors import ForgeError
 KINDS = ("gds", "lef", "cdl")
 HELD = {signal.SIGINT, signal.SIGTERM}
 
+# SIGINT and SIGTERM that the command line has taken, in order
+received = []
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, raised as an interrupt so that every cleanup an interrupt runs also runs for it."""
+
+
+def stop_if_received():
+    """Raise the first signal taken again, because Python drops an exception raised in a weakref callback or a finaliser."""
+    if received:
+        raise KeyboardInterrupt if received[0] == signal.SIGINT else Terminated
+
 
 def check(out):
     """Refuse an output folder that could not be made or written in, without making anything."""
@@ -125,6 +138,7 @@ def write_cell(cell, out):
     try:
         for writer, path in zip(writers, partials):
             writer(path)
+        stop_if_received()
         with signals_held():
             for source, target in zip(partials, finals):
                 os.replace(source, target)

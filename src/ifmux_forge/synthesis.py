@@ -544,6 +544,7 @@ def build(paths, rules_path, template_path, out, catalogue_file="cells/catalogue
     try:
         with Workers(len(os.sched_getaffinity(0))) as pool:
             for index, path, arguments in checked:
+                output.stop_if_received()
                 try:
                     cell = synthesise(*arguments, log=sys.stderr, pool=pool)
                 except ForgeError as error:
