@@ -171,3 +171,13 @@ def test_leftmost_fault_is_reported():
 def test_function_error_is_value_error():
     with pytest.raises(ValueError):
         parse("A & ~")
+
+
+def test_pin_names_as_netlist_nodes_spell_them():
+    # bus bits and other node names that the netlist reader takes
+    function = parse("D[0] & !S<1> | a.b")
+    assert function.pins == frozenset({"D[0]", "S<1>", "a.b"})
+    assert function.evaluate({"D[0]": True, "S<1>": False, "a.b": False})
+    assert not function.evaluate({"D[0]": True, "S<1>": True, "a.b": False})
+    with pytest.raises(FunctionError, match=r"unknown character '\[' at column 2"):
+        parse("0[1] & A")

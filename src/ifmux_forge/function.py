@@ -5,6 +5,8 @@ from collections import namedtuple
 
 # Lexical classes
 WORD = re.compile(r"[A-Za-z0-9_]+")
+# after its first letter a pin name may hold the other characters of a netlist node, as a bus bit A[0] does
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.\[\]<>]*")
 SPACE = " \t\n\r\f\v"
 OPERATORS = "!'^&*|+()"
 BINARY = ("^", "&", "*", "|", "+")
@@ -52,12 +54,14 @@ def scan(text):
         elif character in OPERATORS:
             yield Token(character, character, column)
             position += 1
-        elif character.isascii() and (character.isalnum() or character == "_"):
+        elif character.isascii() and (character.isalpha() or character == "_"):
+            word = NAME.match(text, position).group()
+            position += len(word)
+            yield Token("name", word, column)
+        elif character.isascii() and character.isdigit():
             word = WORD.match(text, position).group()
             position += len(word)
-            if not word[0].isdigit():
-                yield Token("name", word, column)
-            elif word in ("0", "1"):
+            if word in ("0", "1"):
                 yield Token("constant", word, column)
             elif word.isdigit():
                 raise FunctionError(f"constant {word!r} is neither 0 nor 1", column)

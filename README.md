@@ -108,12 +108,13 @@ stay. The folders that a run made and left empty are removed when it ends.
 | ifx_ebufn_2 | Z = A, off while TE_B is high | none | sg13g2_ebufn_2 |
 
 `cells/catalogue.toml` holds each cell's function, three-state condition, diffusion pins, inner
-nodes and kit neighbour. The plan's other cells are listed in `signoff/pending` until they are drawn.
-The function and the three-state condition are written in Liberty's function syntax: pins named by
-letters, digits and `_`, the constants `0` and `1`, `!` and a trailing `'` for NOT, `^` for XOR,
-`&`, `*` or a space for AND, `|` or `+` for OR, and parentheses, binding in that order. A small
-parser of our own reads them (`src/ifmux_forge/function.py`), because liberty-parser reads whole
-Liberty files and not a bare expression.
+nodes and kit neighbour. The plan's other cells are listed in `signoff/pending` until they are
+drawn. The function and the three-state condition are written in Liberty's function syntax: pins
+named as the netlist names its nodes, starting with a letter or `_` (a bus bit such as `D[0]`
+included), the constants `0` and `1`, `!` and a trailing `'` for NOT, `^` for XOR, `&`, `*` or a
+space for AND, `|` or `+` for OR, and parentheses, binding in that order. A small parser of our own
+reads them (`src/ifmux_forge/function.py`), because liberty-parser reads whole Liberty files and not
+a bare expression.
 
 ## Use
 
