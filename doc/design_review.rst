@@ -738,3 +738,12 @@ pin access of ifx_ebufn_2 (P8), which the routing repair asks for.
        ``tests/test_route.py``: a Metal2 wire one step either side of a landing's space;
        ``tests/test_grid.py``: the grid beside an einvn stack; ``scripts/pin_access.sh`` on the
        views of d7b8e06, row ``ifmux:figure:ebufn_2_pin_access``
+   * - P9
+     - A routed placement whose pins failed their check ended the whole cell with an error instead
+       of giving way to the next placement. With the pin landings of P8 switched off as a trial,
+       both pass-gate cases failed so.
+     - medium
+     - The search finishes each routed outcome of a batch in its order of preference and takes the
+       first whose pins pass; the others count as not routed, with the check's message.
+     - ``tests/test_search.py``: a failing first outcome gives way to the second, and a cell whose
+       every outcome fails reports the pin check's message

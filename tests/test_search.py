@@ -189,3 +189,36 @@ def test_poly_and_metal2_stay_inside_the_cell():
         assert (area[layer].left, area[layer].bottom, area[layer].right, area[layer].top) == (
             edge, edge, placement.width - edge, placement.height - edge)
     assert area[METAL1].bottom < 0 and area[METAL1].top > placement.height
+
+
+def test_pin_check_failure_moves_on_to_the_next_outcome(monkeypatch):
+    # the outcome with less Metal1 comes first but fails its pin check, so the other one is taken
+    import ifmux_forge.finish
+
+    monkeypatch.setattr(ifmux_forge.finish, "finish", lambda subckt, entry, placement, *rest: SimpleNamespace(chosen=placement))
+
+    def pins(cell, **options):
+        if cell.chosen == "short":
+            raise ForgeError("ifx_fsf1_1: pin A has 1 Via1 access points")
+
+    monkeypatch.setattr(synthesis, "check_pins", pins)
+    scripted(monkeypatch, lambda number, job: {**routed("short" if number == 0 else "long", 100 if number == 0 else 200),
+                                               "width": 0} if number < 2 else failed(number, job))
+    subckt, entry = inputs("fsf1_1")
+    cell = synthesis.synthesise(subckt, entry, RULES, ROW, workers=1)
+    assert cell.chosen == "long"
+
+
+def test_pin_check_failure_everywhere_is_reported(monkeypatch):
+    import ifmux_forge.finish
+
+    monkeypatch.setattr(ifmux_forge.finish, "finish", lambda subckt, entry, placement, *rest: SimpleNamespace(chosen=placement))
+
+    def pins(cell, **options):
+        raise ForgeError("ifx_fsf1_1: pin A has 1 Via1 access points")
+
+    monkeypatch.setattr(synthesis, "check_pins", pins)
+    scripted(monkeypatch, lambda number, job: {**routed(number, 100), "width": 0})
+    subckt, entry = inputs("fsf1_1")
+    with pytest.raises(ForgeError, match="does not route after .* placements; first: ifx_fsf1_1: pin A has 1"):
+        synthesis.synthesise(subckt, entry, RULES, ROW, workers=1)

@@ -357,6 +357,8 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None, pool=None):
         with Workers(workers or len(os.sched_getaffinity(0))) as pool:
             return synthesise(subckt, entry, rules, row, log, pool=pool)
 
+    from .finish import finish
+
     geometry, fingers = folded(subckt, rules, row)
     directions = directions_of(subckt, entry)
     passing = pass_nets(subckt, entry)
@@ -367,21 +369,36 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None, pool=None):
     tried, failing = [], {}
 
     def route(batch, layers):
-        """Route a batch of (key, slack) in parallel: the outcome with the fewest Metal2 segments, then the shortest
-        Metal1, then the first, and its job; or None."""
+        """Route a batch of (key, slack) in parallel: the finished cell whose pins pass their check, of the outcome
+        with the fewest Metal2 segments, then the shortest Metal1, then the first; or None."""
         jobs = [(subckt.name, arrangements_of[key], fingers, subckt.ports, geometry, slack, key[1], layers, passing)
                 for key, slack in batch]
         outcomes = pool.map(jobs)
         tried.extend(zip([key for key, _ in batch], outcomes))
+
+        def refused(key, slack, outcome):
+            failing.setdefault(key, outcome)
+            if log:
+                print(f"{subckt.name}: {outcome['error']} (arrangement {key[0]}, variant {key[1]}, slack {slack or 'none'}"
+                      f"{', Metal2 allowed' if METAL2 in layers else ''})", file=log)
+
         for (key, slack), outcome in zip(batch, outcomes):
             if not outcome["routed"]:
-                failing.setdefault(key, outcome)
-                if log:
-                    print(f"{subckt.name}: {outcome['error']} (arrangement {key[0]}, variant {key[1]}, slack {slack or 'none'}"
-                          f"{', Metal2 allowed' if METAL2 in layers else ''})", file=log)
-        routed = [(outcome["metal2"], outcome["metal1"], index, outcome, job)
-                  for index, (outcome, job) in enumerate(zip(outcomes, jobs)) if outcome["routed"]]
-        return min(routed, key=lambda item: item[:3])[3:] if routed else None
+                refused(key, slack, outcome)
+        routed = sorted((outcome["metal2"], outcome["metal1"], index) for index, outcome in enumerate(outcomes) if outcome["routed"])
+        for _, _, index in routed:
+            outcome, job, (key, slack) = outcomes[index], jobs[index], batch[index]
+            cell = finish(subckt, entry, outcome["placement"], geometry, outcome["routes"], directions, job[1])
+            try:
+                check_pins(cell, rules=rules, row_pitch_nm=TRACK_Y)
+            except ForgeError as error:
+                outcome = {"routed": False, "net": None, "error": str(error), "width": outcome["width"],
+                           "conflicts": len(subckt.ports) + 1}
+                tried[len(tried) - len(batch) + index] = (key, outcome)
+                refused(key, slack, outcome)
+                continue
+            return cell
+        return None
 
     def places(key, room):
         return rooms(placements[key], failing[key]["net"] if key in failing else None, room, geometry.grid)
@@ -421,13 +438,9 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None, pool=None):
         first = next(outcome["error"] for _, outcome in tried)
         raise ForgeError(f"{subckt.path}: {subckt.name} does not route after {len(tried)} placements; first: {first}")
 
-    outcome, job = result
-    from .finish import finish
-
-    cell = finish(subckt, entry, outcome["placement"], geometry, outcome["routes"], directions, job[1])
+    cell = result
     cell.attempts = len(tried)
     cell.arrangements = len({key[0] for key, _ in tried})
-    check_pins(cell, rules=rules, row_pitch_nm=TRACK_Y)
     return cell
 
 

@@ -43,7 +43,8 @@ each. The two that left the fewest conflicting nets are carried on: with the spa
 cell's ends moved to a gap between gates or to either end, and then one and two sites wider,
 beside the first two candidates whose own least width is that wide. The first of
 these steps that routes wins, and within it the fewest Metal2 segments, the shortest Metal1 and
-then the order stage's order, so a rebuild gives the same cell with any number of workers. A cell
+then the order stage's order, so a rebuild gives the same cell with any number of workers. A
+routed placement whose pins fail their check counts as not routed, and the next one is taken. A cell
 without diffusion inputs runs the same steps with Metal2 only when all of that fails. A pass-gate
 cell (one with a diffusion input) accepts Metal2 where it saves area, so each of its widths is
 tried with Metal2 before the next width. No junction off the pass nets ever gives up a contact,
