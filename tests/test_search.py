@@ -191,12 +191,8 @@ def test_poly_and_metal2_stay_inside_the_cell():
     assert area[METAL1].bottom < 0 and area[METAL1].top > placement.height
 
 
-def test_pin_check_failure_moves_on_to_the_next_outcome(monkeypatch):
+def test_pin_check_failure_moves_on_to_the_next_outcome(monkeypatch, finished):
     # the outcome with less Metal1 comes first but fails its pin check, so the other one is taken
-    import ifmux_forge.finish
-
-    monkeypatch.setattr(ifmux_forge.finish, "finish", lambda subckt, entry, placement, *rest: SimpleNamespace(chosen=placement))
-
     def pins(cell, **options):
         if cell.chosen == "short":
             raise ForgeError("ifx_fsf1_1: pin A has 1 Via1 access points")
@@ -209,11 +205,7 @@ def test_pin_check_failure_moves_on_to_the_next_outcome(monkeypatch):
     assert cell.chosen == "long"
 
 
-def test_pin_check_failure_everywhere_is_reported(monkeypatch):
-    import ifmux_forge.finish
-
-    monkeypatch.setattr(ifmux_forge.finish, "finish", lambda subckt, entry, placement, *rest: SimpleNamespace(chosen=placement))
-
+def test_pin_check_failure_everywhere_is_reported(monkeypatch, finished):
     def pins(cell, **options):
         raise ForgeError("ifx_fsf1_1: pin A has 1 Via1 access points")
 
