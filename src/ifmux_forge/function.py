@@ -10,6 +10,7 @@ NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.\[\]<>]*")
 SPACE = " \t\n\r\f\v"
 OPERATORS = "!'^&*|+()"
 BINARY = ("^", "&", "*", "|", "+")
+VERILOG = {"and": " & ", "or": " | ", "xor": " ^ "}
 OPERAND_STARTS = ("name", "constant", "(", "!")
 # Brackets are the parser's only recursion; a deeper text fails as a FunctionError, not a RecursionError.
 MAX_DEPTH = 64
@@ -35,6 +36,10 @@ class Function:
     def evaluate(self, values):
         """The output for a dict from pin name to bool; every pin of the function must be in it."""
         return value(self._tree, values)
+
+    def verilog(self, name=str):
+        """The function as a Verilog expression; name turns a pin name into its Verilog identifier."""
+        return verilog(self._tree, name, nested=False)
 
 
 def parse(text):
@@ -172,3 +177,16 @@ def value(tree, values):
     if kind == "or":
         return any(operands)
     return sum(operands) % 2 == 1
+
+
+def verilog(tree, name, nested=True):
+    # Liberty binds ^ tighter than &, and Verilog the other way round, so every inner operation is bracketed.
+    kind = tree[0]
+    if kind == "pin":
+        return name(tree[1])
+    if kind == "constant":
+        return "1'b1" if tree[1] else "1'b0"
+    if kind == "not":
+        return "~" + verilog(tree[1], name)
+    text = VERILOG[kind].join(verilog(operand, name) for operand in tree[1:])
+    return f"({text})" if nested else text
