@@ -8,10 +8,11 @@ FORGE := $(VENV)/bin/ifmux-forge
 STAGE := scripts/stage
 CONFIG := signoff/ifx.toml
 SOURCES := $(shell sed -n 's/^source = "\(.*\)"/\1/p' cells/catalogue.toml)
+CORNERS ?= typ slow
 
-.PHONY: all env rules template cells cases extract pin-access update test check clean
+.PHONY: all env rules template cells cases extract lib pin-access update test check clean
 
-all: cells extract
+all: cells extract lib
 
 env: $(VENV)/.done
 
@@ -47,14 +48,21 @@ cases: env
 extract: cells
 	signoff extract $(CONFIG)
 
+# characterises what the last extraction wrote, then writes the Verilog and datasheets from the Liberty
+lib: env
+	$(FORGE) lib --corners $(CORNERS) --config $(CONFIG)
+
 # OpenROAD's pin access on every built cell, beside the kit's neighbours as a control; 3 to 15 minutes
 pin-access: cells
 	LEF_DIR=build/lef OUT=build/pin_access scripts/pin_access.sh
 
 # the only target that writes the committed views
 update:
-	mkdir -p lef
+	mkdir -p lef lib verilog doc/datasheets
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/doc/*.md doc/datasheets/
 
 test: env
 	$(VENV)/bin/pytest -q
@@ -63,6 +71,7 @@ check: env
 	@$(STAGE) tests $(VENV)/bin/pytest -q --durations=10
 	@$(STAGE) cells $(MAKE) --no-print-directory cells
 	@$(STAGE) extraction signoff extract $(CONFIG)
+	@$(STAGE) lib $(MAKE) --no-print-directory lib
 	@$(STAGE) signoff signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d;s/^/  /'

@@ -116,7 +116,7 @@ Second review
 
 These cases held when simulated at schematic level at the slow corner (ss, 1.08 V, 125 C), and
 case 3 also at the fast corner (ff, 1.32 V, -40 C), with ``make -C benches/review``. The figures
-come from that run. None of the parts that answer them is built yet, so each is planned and has an
+come from that run. The characterisation answers R3 and R4; R1 and R2 are planned and have an
 ``ifmux:review`` row in ``signoff/pending``.
 
 .. list-table::
@@ -148,18 +148,23 @@ come from that run. None of the parts that answer them is built yet, so each is 
        A largest-value library makes an inv_1 driving ten of them 4.4 times slower than it is with
        B low, so hold checks pass falsely.
      - medium
-     - The hold library keeps the least delay, transition and pin capacitance over the side
-       states; largest values stay for setup.
-     - Planned with the fast corner; ``benches/review/cap_fsf1_fast.cir`` shows the case.
+     - The Liberty gives each input's rise and fall capacitance range over the side states, and
+       the record of each cell and corner keeps every state (A of ifx_fsf1_1 spans 2.04 to
+       7.44 fF at the typical corner). The largest values stay in the tables for setup. A hold
+       library at the fast corner, once a block needs one, takes the least values from the same
+       records.
+     - ``signoff run``: liberty and arcs (capacitance items); the datasheets list each state.
    * - R4
      - Held diffusion inputs deliver charge that a VDD-only bench never sees: 43 % of the
        switching energy of ifx_fsf2_1 with A high, 35 % of ifx_gdimux2_1 with A1 high and A0 low,
        and 20 % to 37 % of their leakage.
      - medium
-     - Energy and leakage count the charge of every pin, and the demonstrator drives diffusion
-       inputs from real cells on the measured supply.
-     - Planned with characterisation; ``benches/review/energy_fsf2.cir`` and
-       ``energy_gdimux2.cir`` show the case.
+     - Energy and leakage count the charge of every source of the cell, held inputs included.
+       signoff's energy item counts the supplies only, so the one item where that differs past its
+       factor of 1.35 is a ``tool:`` row of ``signoff/pending``.
+     - ``tests/test_characterise.py``: energy of each source worked by hand;
+       ``tests/test_characterise_sim.py``: energy against a second simulation; ``signoff run``:
+       leakage items, which count every source.
 
 The review decks also showed that SPICE reads an inner node ``x`` and the output ``X`` as one net,
 so the multiplexer and XOR cells must name their inner nodes otherwise.
@@ -747,3 +752,60 @@ pin access of ifx_ebufn_2 (P8), which the routing repair asks for.
        first whose pins pass; the others count as not routed, with the check's message.
      - ``tests/test_search.py``: a failing first outcome gives way to the second, and a cell whose
        every outcome fails reports the pin check's message
+
+Characterisation
+----------------
+
+Building ``make lib`` and running ``signoff run --only liberty,arcs,logic`` on its Liberty found
+these cases. A helper wrote tests for the package, and three of them failed at first (C6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - With ngspice's default tolerances and a 50 ps step limit, a 40 ps output transition came out
+       44.45 ps where signoff's own run gave 41.76 ps (B to Y of ifx_fsf1_1, slow corner).
+     - high
+     - ``reltol=1e-5`` and ``trtol=1``. Against a run with a 1 ps step limit, the delays and
+       transitions of that deck then agree within 0.7 ps.
+     - ``tests/test_characterise_sim.py``: a delay of each edge against a second simulation;
+       ``signoff run``: arcs
+   * - C2
+     - The deck loop kept the one-load axis of a disable deck for the enable deck after it, so the
+       enable rise of ifx_ebufn_2 read -1.6 ps where signoff found 568 ps.
+     - high
+     - Each deck group takes its own load axis.
+     - ``signoff run``: arcs, every enable item
+   * - C3
+     - signoff reads a three-state group's sense by the edge that enables or disables the driver.
+       Senses taken from the output edge made it report the enable arc to a low output missing.
+     - medium
+     - Enable and disable are written as ``three_state_enable_rise`` and ``_fall`` and
+       ``three_state_disable_rise`` and ``_fall``, each with the sense of its enabling edge.
+     - ``signoff run``: liberty (senses, complete)
+   * - C4
+     - signoff doesn't simulate disable arcs, so nothing but our own bench checks them.
+     - medium
+     - The disable method of the specification document, with one value read by hand from the
+       probe current (0.1005 ns against 0.1004 ns in the table).
+     - The specification document, Three-state arcs
+   * - C5
+     - The select swap fault, as first written, changed only the netlist. The synthesiser then
+       refused it, because the catalogue still listed A0, which no longer reaches a source or
+       drain, as a diffusion input, and a refused build catches nothing.
+     - medium
+     - The patch also lists S in place of A0 as a diffusion input. The function is unchanged, so
+       the logic check judges the exchanged cell.
+     - ``signoff run``: faults
+   * - C6
+     - A corner without ``vdd`` ended in ``KeyError``; a transition already past 2.5074 ns at the
+       first load gave a negative top load; a run that printed no measures ended in ``KeyError``.
+     - medium
+     - Each is a ForgeError that names the corner, the transition or the deck and its measures.
+     - ``tests/test_characterise.py``

@@ -41,6 +41,20 @@ def synth_command(args):
                     catalogue_file=Path(args.catalogue))
 
 
+def lib_command(args):
+    from . import library
+
+    for path in library.make_lib(args.corners, args.cells or None, out=args.out, config=args.config):
+        print(f"wrote {path}")
+
+
+def views_command(args):
+    from . import library
+
+    for path in library.make_views(args.cell, out=args.out, config=args.config):
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ifmux-forge")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,6 +76,19 @@ def main(argv=None):
     command.add_argument("--catalogue", default="cells/catalogue.toml")
     command.add_argument("--out", default="build")
     command.set_defaults(run=synth_command)
+
+    command = commands.add_parser("lib", help="characterise the built cells and write their Liberty, Verilog and datasheets")
+    command.add_argument("cells", nargs="*", help="cells to characterise (default: every cell of the configuration)")
+    command.add_argument("--corners", nargs="+", help="corners by first word, such as typ slow (default: all)")
+    command.add_argument("--config", default="signoff/ifx.toml")
+    command.add_argument("--out", default="build")
+    command.set_defaults(run=lib_command)
+
+    command = commands.add_parser("views", help="write one cell's LEF, Liberty, Verilog and datasheet")
+    command.add_argument("cell", help="cell name, such as gdimux2_1")
+    command.add_argument("--config", default="signoff/ifx.toml")
+    command.add_argument("--out", default="build")
+    command.set_defaults(run=views_command)
 
     args = parser.parse_args(argv)
 

@@ -122,8 +122,8 @@ a bare expression.
 Two commands do everything on a fresh machine:
 
 ```
-make          # Python 3.12 environment, every cell built under build/, netlists extracted
-make check    # unit tests, a rebuild from source, and the library sign-off
+make          # Python 3.12 environment, every cell built under build/, extracted and characterised
+make check    # unit tests, a rebuild from source, characterisation and the library sign-off
 ```
 
 `make cells` builds every cell of the catalogue into `build/gds`, `build/lef` and `build/cdl`, one
@@ -152,8 +152,32 @@ cell.write_gds("build/fsf1_1.gds")
 and the catalogue are the project's own, found from the package's source folder whatever the working
 folder is. Errors are `ifmux_forge.errors.ForgeError` exceptions naming the file and line.
 
-Builds write only under `build/`. `make update` alone copies the built LEF into `lef/`, and
-sign-off compares the committed copy with the one just built.
+Builds write only under `build/`. `make update` alone copies the built LEF, Liberty, Verilog and
+datasheets into `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, and sign-off compares each
+committed LEF, Liberty and Verilog file with the one just built.
+
+### Characterisation and views
+
+`make lib CORNERS="typ slow"` characterises every cell of `signoff/ifx.toml` on the netlist that
+`signoff extract` last wrote to `build/extracted/`, with the kit's ngspice models, at the corners of
+the limits file whose names start with the words given (both by default). It writes
+`build/lib/ifx_typ_1p20V_25C.lib` and `build/lib/ifx_slow_1p08V_125C.lib`, a record of each cell
+and corner under `build/char/`, and then the Verilog models under `build/verilog/` and the
+datasheets under `build/doc/`. The decks run on one ngspice thread each, one worker process a core,
+each worker in its own folder under `build/char/runs/`. The methods, corners and conditions are in
+the specification document.
+
+```
+ifmux-forge views gdimux2_1
+```
+
+writes one cell's views. It needs the cell's layout and LEF from `synth`, extracts the cell with
+`signoff extract` where its netlist is missing or older than the layout, characterises it where its
+record of a corner is missing or older than the netlist, and then rewrites the Liberty of each
+corner from every record there, the cell's Verilog and its datasheet. Each Verilog model takes its
+`specify` delays from the typical Liberty, at the fourth input transition and the fourth load of
+each table, and its logic from the catalogue's function. A datasheet is written once both corners
+are characterised.
 
 `make pin-access` asks OpenROAD's detailed router for an access point on every signal pin of the
 built cells, on the platform's Metal2 to Metal5 tracks, before a block exists to route them. Its
@@ -190,8 +214,11 @@ object itself.
 `make pin-access` needs `openroad` and the OpenROAD flow's IHP SG13G2 platform, whose track file
 it reads from `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl` (or `TRACKS_TCL`).
 
+Characterisation needs `ngspice` (45 here) with the kit's PSP model library, which each run folder
+loads through its own `.spiceinit`. The Liberty files are read back with liberty-parser.
+
 The project needs the `signoff` command, which judges what the flow builds: DRC and LVS in the
-kit's decks, parasitic extraction, LEF, abutment, originality and, as they arrive, Liberty, logic,
-arcs and the specification rows. `make check` runs `signoff run signoff/ifx.toml` whole. Only a
+kit's decks, parasitic extraction, LEF, abutment, originality, Liberty, logic and arcs, and, as they
+arrive, the specification rows. `make check` runs `signoff run signoff/ifx.toml` whole. Only a
 last line of `SIGNOFF PASS` means the library is signed off. Items that are not met yet are listed
 with their reasons in `signoff/pending`, which CI prints.
