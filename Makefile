@@ -36,9 +36,14 @@ rules: env
 template: env
 	$(FORGE) template --from-kit
 
-# every cell in one process, because gdsfactory with ihp-gdsfactory takes long to import
+# Every stale cell in one process, because gdsfactory with ihp-gdsfactory takes long to import. A cell
+# is stale when its views are missing or its inputs hash otherwise than when it was built, so a
+# planted fault rebuilds only the cells it touches.
 cells: env
-	$(FORGE) synth $(SOURCES) --rules rules/sg13g2.toml --template templates/sg13g2_row.toml --out build
+	@stale="$$($(PYTHON) scripts/stale_cells build $(SOURCES))"; \
+	if [ -z "$$stale" ]; then echo "cells: every cell is built from its present inputs"; \
+	else $(FORGE) synth $$stale --rules rules/sg13g2.toml --template templates/sg13g2_row.toml --out build && \
+	$(PYTHON) scripts/stale_cells --stamp build $$stale; fi
 
 # synthesiser cases from tests/cases, built and judged apart from the library
 cases: env

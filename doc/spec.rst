@@ -39,9 +39,9 @@ The load axis follows the kit's pattern for the cell's drive: 0.001 pF, then 0.0
 0.36, 0.6 and 1.0 times a top load of 0.3 pF for each unit of drive (the ``_1`` or ``_2`` of the
 name). Where the slowest output transition at that top load and the slowest input would pass
 2.5074 ns, the top is lowered to the load at which it reaches 2.5074 ns, less 2 %, so the tables
-never reach past their own last input index. ``max_capacitance`` is the top load. In the run of
-``make lib`` recorded in the closing note of the characterisation change, this lowered the top of
-ifx_einvn_1 to 0.186 pF and that of ifx_ebufn_2 to 0.375 pF at the slow corner.
+never reach past their own last input index. ``max_capacitance`` is the top load. In the Liberty
+that ``make lib`` wrote for commit 91a30d7, this lowered the top of ifx_einvn_1 to 0.186 pF and
+that of ifx_ebufn_2 to 0.375 pF at the slow corner.
 
 An arc with several side states is first run at the four corner points of its table (fastest and
 slowest input, least and top load), one instance each. Only the side states that are slowest at

@@ -129,7 +129,11 @@ make check    # unit tests, a rebuild from source, characterisation and the libr
 `make cells` builds every cell of the catalogue into `build/gds`, `build/lef` and `build/cdl`, one
 cell at a time with its placements routed on every core, and prints each cell's sites, area
 against its kit neighbour, placements tried, any contacts given up, every Metal2 segment, and the
-gaps between the gate stripes of each stack with the least GatPoly space across it.
+gaps between the gate stripes of each stack with the least GatPoly space across it. It rebuilds
+only the stale cells: those whose views are missing, or whose netlist, catalogue entry, rule table,
+row template, environment lock or layout code hashes otherwise than when they were built
+(`scripts/stale_cells`, which keeps the hashes under `build/stamps/`). A planted fault then
+rebuilds only the cells it touches.
 `make cases` does the same for the synthesiser's own pass-gate cases in `tests/cases/` (a
 transmission-gate pair, the GDI multiplexer core and a folded output stage) into `build/cases`,
 and runs drc, lvs, lef and abutment on them with `signoff/cases.toml`. The cases are test inputs
