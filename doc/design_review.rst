@@ -809,3 +809,17 @@ these cases. A helper wrote tests for the package, and three of them failed at f
      - medium
      - Each is a ForgeError that names the corner, the transition or the deck and its measures.
      - ``tests/test_characterise.py``
+   * - C7
+     - The SR fault, written as the removal of the restoring transistor alone, leaves the input
+       inverter's output B_n unread, and the netlist reader refuses a net that nothing reads.
+     - medium
+     - The patch also removes the input inverter, which only fed the restoring device, and says so
+       in its first lines.
+     - ``signoff run``: faults (fsf1_no_restore caught by spec:fsf1_1_inner_swing)
+   * - C8
+     - An unrestored inner node keeps climbing after the 5 ns step (67 % of VDD after 5 ns and 92 %
+       after 200 ns at schematic level and the typical corner), so a longer step would report a
+       better swing than the cell has at speed.
+     - low
+     - The specification document fixes the step at 5 ns as part of the figure.
+     - ``tests/test_swing_sim.py``: the bench's swing against a second deck at the same step

@@ -26,6 +26,24 @@ drawn layout, with the kit's models, never from the schematic.
 
 A fast corner (ff, 1.32 V, -40 C) will be added once a block needs hold checks.
 
+Swing
+-----
+
+Every inner GDI node must swing at least 95 % of VDD and every output at least 98 %, at both
+corners. A three-state output is judged only in the states in which its driver is on. The bench
+``swing_NAME`` of each cell applies every input vector, counting in binary over the cell's input
+pins, and enters each one from a vector that holds the output and every inner node at the other
+level. Each vector is held for 5 ns, with 20 ps edges and the output loaded with 0.001 pF, and the
+levels are read 10 ps before the next step. The swing of a group of nodes is the lowest level
+read where a node should be high, less the highest level read where one should be low, in percent
+of VDD. An inner node's level follows the output through the chain of inverters that drives it (in
+ifx_fsf1_1, ``x`` is the complement of Y, and in ifx_gdimux2_1, ``xg`` equals X).
+
+The step length is part of the figure. Without its restoring device, ``x`` of ifx_fsf1_1 keeps
+climbing through the pass device's leakage after the step. In the swing simulation test's netlist
+at schematic level and the typical corner, it reaches 67 % of VDD after 5 ns, and 92 % in a run of
+the same deck held for 200 ns.
+
 Delay and transition tables
 ---------------------------
 

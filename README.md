@@ -183,6 +183,14 @@ corner from every record there, the cell's Verilog and its datasheet. Each Veril
 each table, and its logic from the catalogue's function. A datasheet is written once both corners
 are characterised.
 
+### Benches
+
+`signoff run` runs the benches of `signoff/ifx.toml` on the extracted cells at both corners. Each
+`swing_NAME` bench (`python -m ifmux_forge.benches.swing ifx_NAME`) applies every input vector
+from the opposite level of the output and of each inner node, and prints `inner_swing_pct` and
+`out_swing_pct`, which the specification rows judge. Run on its own from the project folder, the
+same module prints both figures at every corner from the netlists under `build/extracted/`.
+
 `make pin-access` asks OpenROAD's detailed router for an access point on every signal pin of the
 built cells, on the platform's Metal2 to Metal5 tracks, before a block exists to route them. Its
 script places each cell at every offset to the tracks, flipped and not (112 instances a cell), runs
