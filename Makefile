@@ -10,7 +10,7 @@ CONFIG := signoff/ifx.toml
 SOURCES := $(shell sed -n 's/^source = "\(.*\)"/\1/p' cells/catalogue.toml)
 CORNERS ?= typ slow
 
-.PHONY: all env rules template cells cases extract lib pin-access update test check clean
+.PHONY: all env rules template cells cases extract lib compare pin-access update test check clean
 
 all: cells extract lib
 
@@ -56,6 +56,10 @@ extract: cells
 # characterises what the last extraction wrote, then writes the Verilog and datasheets from the Liberty
 lib: env
 	$(FORGE) lib --corners $(CORNERS) --config $(CONFIG)
+
+# the kit neighbours through our own testbenches, beside the records of make lib; writes doc/compare.rst
+compare: lib
+	$(PYTHON) -m ifmux_forge.compare --config $(CONFIG)
 
 # OpenROAD's pin access on every built cell, beside the kit's neighbours as a control; 3 to 15 minutes
 pin-access: cells
