@@ -10,7 +10,7 @@ CONFIG := signoff/ifx.toml
 SOURCES := $(shell sed -n 's/^source = "\(.*\)"/\1/p' cells/catalogue.toml)
 CORNERS ?= typ slow
 
-.PHONY: all env rules template cells cases extract lib compare pin-access update test check clean
+.PHONY: all env rules template cells cases extract side lib compare pin-access update test check clean
 
 all: cells extract lib
 
@@ -50,11 +50,17 @@ cases: env
 	$(FORGE) synth tests/cases/generator_*.cir --catalogue tests/cases/generator_catalogue.toml --rules rules/sg13g2.toml --template templates/sg13g2_row.toml --out build/cases
 	signoff run signoff/cases.toml --only drc,lvs,lef,abutment
 
+# the library, and the kit inverter that the side-driver benches drive diffusion inputs with
 extract: cells
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) sg13g2_inv_1
+
+# side-driver penalties of the diffusion-input cells at both corners, into build/side for the datasheets
+side: env
+	$(PYTHON) -m ifmux_forge.benches.side --all
 
 # characterises what the last extraction wrote, then writes the Verilog and datasheets from the Liberty
-lib: env
+lib: env side
 	$(FORGE) lib --corners $(CORNERS) --config $(CONFIG)
 
 # the kit neighbours through our own testbenches, beside the records of make lib; writes doc/compare.rst
@@ -77,10 +83,10 @@ test: env
 	$(VENV)/bin/pytest -q
 
 check: env
-	@$(STAGE) tests $(VENV)/bin/pytest -q --durations=10
 	@$(STAGE) cells $(MAKE) --no-print-directory cells
-	@$(STAGE) extraction signoff extract $(CONFIG)
+	@$(STAGE) extraction sh -c 'signoff extract $(CONFIG) && signoff extract $(CONFIG) sg13g2_inv_1'
 	@$(STAGE) lib $(MAKE) --no-print-directory lib
+	@$(STAGE) tests $(VENV)/bin/pytest -q --durations=10
 	@$(STAGE) signoff signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d;s/^/  /'

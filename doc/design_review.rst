@@ -140,9 +140,12 @@ come from that run. The characterisation answers R3 and R4; R1 and R2 are planne
      - B to Y of ifx_fsf1_1 with A held by an inv_1 takes 88.9 ps against 65.4 ps with an ideal A
        (+36 %), so timing with an ideal-side Liberty is optimistic.
      - high
-     - A generated derate file for each corner, holding each cell's worst side penalty, delivered
-       with the Liberty and loaded by cellmix and the README's example.
-     - Planned with the side benches; ``benches/review/side_fsf1.cir`` shows the case.
+     - The bench ``side_NAME`` measures every gate-input arc with each diffusion input on an
+       inv_1, and the specification bounds the worst penalty of each cell (30 % for ifx_fsf1_1).
+       On the extracted netlists the arc of this case is 68.0 ps against 87.6 ps (+28.8 %) at a
+       20 ps slew. A generated derate file for each corner, loaded by cellmix, is still planned.
+     - ``signoff run``: spec rows ``NAME_side_penalty`` and ``NAME_side_excursion``;
+       ``tests/test_side.py``
    * - R3
      - Pin A of ifx_fsf1_1 loads 8.03 fF with B high and 1.26 fF with B low at the fast corner.
        A largest-value library makes an inv_1 driving ten of them 4.4 times slower than it is with
@@ -823,3 +826,14 @@ these cases. A helper wrote tests for the package, and three of them failed at f
      - low
      - The specification document fixes the step at 5 ns as part of the figure.
      - ``tests/test_swing_sim.py``: the bench's swing against a second deck at the same step
+   * - C9
+     - The side-driver issue quoted a review run of 54.8 ps against 73.8 ps for B to Y of
+       ifx_fsf1_1 at the slow corner. The review deck, run again unchanged, gives 65.4 ps against
+       88.9 ps with Y loaded by an inv_1 and a 20 ps ramp in full (row R2), and 52.2 ps against
+       71.8 ps with Y open; at a 20 ps slew (33.3 ps in full) the open output gives 55.6 ps against
+       74.5 ps, the nearest to the quoted pair, which is therefore an open-output figure.
+     - low
+     - The bench loads the output with an inv_1 and defines the input by its 20 % to 80 % slew.
+       Of the 4 ps between the loaded schematic and extracted runs at that slew, the ramp accounts
+       for none and the extracted cell and inverter for all.
+     - ``make side``; the specification document, Side drivers

@@ -107,3 +107,78 @@ the slow corner (18.6 ps, 0.001 pF, rise plus fall) it finds 5.859 fJ where our 
 12.76 fJ, and the difference is the 6.9 fJ that the held input A delivers. That item is listed in
 ``signoff/pending`` with a reason starting ``tool:``, and a unit test compares our energy with a
 second simulation instead.
+
+Side drivers
+------------
+
+A diffusion input reaches a source or drain, so the gate that drives it carries part of the current
+that switches the cell. The Liberty is timed with an ideal source on every input, and is therefore
+optimistic for the arcs of the gate inputs. The bench ``side_NAME`` of each cell with a diffusion
+input measures by how much. It times every arc of a gate input (B of ifx_fsf1_1 and ifx_fsf2_1, S
+of ifx_gdimux2_1) in every side state in which the arc moves the output, on two instances in one
+deck. In the first, every side input is held by an ideal source. In the second, each diffusion
+input is driven by an sg13g2_inv_1 whose input is tied to the opposite rail and which also drives
+one sg13g2_inv_1. Both outputs are loaded by one sg13g2_inv_1. The input is a straight ramp of 20 ps
+from 20 % to 80 % (33.3 ps in full), delays are taken between the 50 % crossings, and each edge has a
+window of 1 ns. The kit inverter is also taken from the layout, with
+``signoff extract signoff/ifx.toml sg13g2_inv_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``ARC_ideal_ps``, ``ARC_real_ps``
+     - Delay with the ideal source and with the inverter
+   * - ``ARC_penalty_pct``
+     - Delay with the inverter over delay with the ideal source, less 1, in %
+   * - ``ARC_PIN_excursion_mv``
+     - Largest distance of the driven net PIN from its rail within the edge's window
+   * - ``worst_penalty_pct``, ``worst_excursion_mv``
+     - Largest of each over the cell's arcs
+
+ARC names the input, its edge and the side state (``b_rise_a_low``, ``s_fall_a0_high_a1_low``).
+signoff runs the bench as a command on the netlist that it extracted itself, and
+``python -m ifmux_forge.benches.side --all`` runs every cell at both corners and writes
+``build/side/CORNER/NAME.json`` for the datasheets.
+
+The penalty depends on the edge. When B of ifx_fsf1_1 rises with A low, the inner node ``x``
+discharges through the pass devices into A, and the inverter that drives A has to sink that charge.
+At the slow corner A rises by 116 mV and B to Y takes 87.6 ps against 68.0 ps with an ideal A
+(+28.8 %). When B falls, ``x`` is charged from VDD through the pMOS whose gate is B. A then sees only
+coupling (36 mV), and the penalty stays under 1 %. The worst figures of each cell, from ``make side`` on commit bf82062, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Penalty typ (%)
+     - Penalty slow (%)
+     - Excursion typ (mV)
+     - Excursion slow (mV)
+   * - ifx_fsf1_1
+     - 25.0
+     - 28.8
+     - 136
+     - 116
+   * - ifx_fsf2_1
+     - 30.1
+     - 33.2
+     - 143
+     - 123
+   * - ifx_gdimux2_1
+     - 21.1
+     - 22.6
+     - 222
+     - 179
+
+These worst figures, rounded up, are the bounds of our specification, which the rows
+``NAME_side_penalty`` and ``NAME_side_excursion`` of the sign-off configuration hold at both
+corners: 30 % and 150 mV for ifx_fsf1_1, 35 % and 150 mV for ifx_fsf2_1, and 25 % and 250 mV for
+ifx_gdimux2_1. The datasheets list every arc.
+
+The design review's case R2 gave 65.4 ps against 88.9 ps (+36 %) for the same arc at schematic
+level, with a ramp of 20 ps in full (12 ps from 20 % to 80 %). At that ramp the extracted netlists
+give 64.5 ps against 84.8 ps (+31.4 %). The extracted A net carries 0.9 fF of wiring and the
+junctions of its devices, which the schematic lacks, so it rises 117 mV where the schematic's rose
+135 mV.

@@ -87,7 +87,7 @@ def test_leakage(sheet):
 
 def test_figures_still_to_come(sheet):
     assert row(sheet, "Side-driver penalty", "not measured yet")
-    assert row(sheet, "Kit neighbour sg13g2_nor2b_1", "not measured yet")
+    assert row(sheet, "Kit neighbour sg13g2_nor2b_1", "in the comparison document, not in this sheet yet")
 
 
 # Least leakage, with unequal values given in both orders

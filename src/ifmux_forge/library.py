@@ -30,6 +30,7 @@ def paths(out, name, corner=None):
     if corner is not None:
         found["figures"] = out / "char" / corner.name / f"{name}.json"
         found["liberty"] = out / "lib" / f"{corner.library}.lib"
+        found["drivers"] = out / "side" / corner.name / f"{name}.json"
     return found
 
 
@@ -45,9 +46,13 @@ def write_views(names, out="build", limits=LIMITS, log=sys.stderr):
             raise ForgeError(f"{source}: no Liberty of the {VERILOG_CORNER} corner, which the Verilog's specify delays come from")
         written.append(verilog.write(name, source, paths(out, name)["verilog"]))
         if all(files["liberty"].is_file() and files["figures"].is_file() for files in at.values()):
+            # the datasheet says the side-driver figures are still to come until the side bench has run
+            drivers = {corner: files["drivers"] for corner, files in at.items()}
+            if not all(path.is_file() for path in drivers.values()):
+                drivers = None
             written.append(datasheet.write(name, {corner: files["liberty"] for corner, files in at.items()},
                                            paths(out, name)["lef"], {corner: files["figures"] for corner, files in at.items()},
-                                           paths(out, name)["datasheet"]))
+                                           paths(out, name)["datasheet"], drivers=drivers))
         elif log:
             print(f"{name}: no datasheet, because only some corners are characterised", file=log)
     return written

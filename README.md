@@ -190,6 +190,11 @@ are characterised.
 from the opposite level of the output and of each inner node, and prints `inner_swing_pct` and
 `out_swing_pct`, which the specification rows judge. Run on its own from the project folder, the
 same module prints both figures at every corner from the netlists under `build/extracted/`.
+The `side_NAME` benches time each gate-input arc of a cell with diffusion inputs against the same
+arc with those inputs on an `sg13g2_inv_1`, whose extracted netlist `make extract` writes too.
+`make side` runs them at both corners into `build/side/`, and `make lib` runs it first so that the
+datasheets carry the figures. `make compare` puts the kit neighbours through the same
+characterisation and writes the comparison document.
 
 `make pin-access` asks OpenROAD's detailed router for an access point on every signal pin of the
 built cells, on the platform's Metal2 to Metal5 tracks, before a block exists to route them. Its

@@ -74,11 +74,14 @@ The least leakage is at A=1 TE_B=1 (57.4458 pW at typ_1p20V_25C) and at A=0 TE_B
 | TE_B | A=0 | 0.00340128 | 0.00325124 |
 | TE_B | A=1 | 0.00337941 | 0.00325531 |
 
+## Side drivers
+
+No input of ifx_einvn_1 reaches a source or drain, so the Liberty's delays hold whatever drives its inputs.
+
 ## Figures still to come
 
-The side-driver benches and the comparison with the kit's neighbour come with later work.
+The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
 
 | Figure | Value |
 |---|---|
-| Side-driver penalty | not measured yet |
-| Kit neighbour sg13g2_einvn_2 | not measured yet |
+| Kit neighbour sg13g2_einvn_2 | in the comparison document, not in this sheet yet |

@@ -64,11 +64,21 @@ A diffusion input (A) loads its driver through a channel, so its capacitance dep
 | B | A=0 | 0.00535955 | 0.00516446 |
 | B | A=1 | 0.00441442 | 0.00427239 |
 
+## Side drivers
+
+The tables are timed with A held by an ideal source, but in a design the gate that drives it also carries part of the current that switches the cell. Here each diffusion input is driven by an sg13g2_inv_1 that also drives one sg13g2_inv_1, with a 20 ps input transition and Y loaded by one sg13g2_inv_1. The penalty is the delay with the inverter over the delay with the ideal source, less 1. The excursion is how far the driven net moves from its rail while the output switches.
+
+| Arc | Side state | Corner | Ideal source (ps) | Inverter (ps) | Penalty (%) | Excursion (mV) |
+|---|---|---|---|---|---|---|
+| B rise to Y rise | A=0 | typ_1p20V_25C | 45.0 | 56.2 | 25.0 | A 136 |
+| B fall to Y fall | A=0 | typ_1p20V_25C | 56.0 | 56.4 | 0.8 | A 38 |
+| B rise to Y rise | A=0 | slow_1p08V_125C | 68.0 | 87.6 | 28.8 | A 116 |
+| B fall to Y fall | A=0 | slow_1p08V_125C | 85.1 | 85.7 | 0.7 | A 36 |
+
 ## Figures still to come
 
-The side-driver benches and the comparison with the kit's neighbour come with later work.
+The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
 
 | Figure | Value |
 |---|---|
-| Side-driver penalty | not measured yet |
-| Kit neighbour sg13g2_nor2b_1 | not measured yet |
+| Kit neighbour sg13g2_nor2b_1 | in the comparison document, not in this sheet yet |

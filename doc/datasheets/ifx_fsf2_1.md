@@ -64,11 +64,21 @@ A diffusion input (A) loads its driver through a channel, so its capacitance dep
 | B | A=0 | 0.00440678 | 0.0042574 |
 | B | A=1 | 0.00531957 | 0.00512781 |
 
+## Side drivers
+
+The tables are timed with A held by an ideal source, but in a design the gate that drives it also carries part of the current that switches the cell. Here each diffusion input is driven by an sg13g2_inv_1 that also drives one sg13g2_inv_1, with a 20 ps input transition and Y loaded by one sg13g2_inv_1. The penalty is the delay with the inverter over the delay with the ideal source, less 1. The excursion is how far the driven net moves from its rail while the output switches.
+
+| Arc | Side state | Corner | Ideal source (ps) | Inverter (ps) | Penalty (%) | Excursion (mV) |
+|---|---|---|---|---|---|---|
+| B rise to Y rise | A=1 | typ_1p20V_25C | 45.0 | 45.2 | 0.4 | A 61 |
+| B fall to Y fall | A=1 | typ_1p20V_25C | 56.0 | 72.8 | 30.1 | A 143 |
+| B rise to Y rise | A=1 | slow_1p08V_125C | 67.9 | 68.1 | 0.3 | A 54 |
+| B fall to Y fall | A=1 | slow_1p08V_125C | 85.1 | 113.3 | 33.2 | A 123 |
+
 ## Figures still to come
 
-The side-driver benches and the comparison with the kit's neighbour come with later work.
+The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
 
 | Figure | Value |
 |---|---|
-| Side-driver penalty | not measured yet |
-| Kit neighbour sg13g2_nand2b_1 | not measured yet |
+| Kit neighbour sg13g2_nand2b_1 | in the comparison document, not in this sheet yet |

@@ -81,11 +81,25 @@ A diffusion input (A0, A1) loads its driver through a channel, so its capacitanc
 | S | A0=1 A1=0 | 0.0054403 | 0.00525013 |
 | S | A0=1 A1=1 | 0.00458156 | 0.00444435 |
 
+## Side drivers
+
+The tables are timed with A0 and A1 held by an ideal source, but in a design the gate that drives them also carries part of the current that switches the cell. Here each diffusion input is driven by an sg13g2_inv_1 that also drives one sg13g2_inv_1, with a 20 ps input transition and X loaded by one sg13g2_inv_1. The penalty is the delay with the inverter over the delay with the ideal source, less 1. The excursion is how far the driven net moves from its rail while the output switches.
+
+| Arc | Side state | Corner | Ideal source (ps) | Inverter (ps) | Penalty (%) | Excursion (mV) |
+|---|---|---|---|---|---|---|
+| S rise to X rise | A0=0 A1=1 | typ_1p20V_25C | 108.3 | 129.4 | 19.5 | A0 53, A1 222 |
+| S fall to X fall | A0=0 A1=1 | typ_1p20V_25C | 107.1 | 118.9 | 11.1 | A0 125, A1 56 |
+| S rise to X fall | A0=1 A1=0 | typ_1p20V_25C | 78.9 | 92.0 | 16.7 | A0 65, A1 140 |
+| S fall to X rise | A0=1 A1=0 | typ_1p20V_25C | 89.1 | 108.0 | 21.1 | A0 126, A1 33 |
+| S rise to X rise | A0=0 A1=1 | slow_1p08V_125C | 171.8 | 205.3 | 19.5 | A0 58, A1 179 |
+| S fall to X fall | A0=0 A1=1 | slow_1p08V_125C | 167.1 | 186.9 | 11.9 | A0 108, A1 63 |
+| S rise to X fall | A0=1 A1=0 | slow_1p08V_125C | 122.3 | 145.0 | 18.5 | A0 55, A1 121 |
+| S fall to X rise | A0=1 A1=0 | slow_1p08V_125C | 139.2 | 170.7 | 22.6 | A0 108, A1 36 |
+
 ## Figures still to come
 
-The side-driver benches and the comparison with the kit's neighbour come with later work.
+The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
 
 | Figure | Value |
 |---|---|
-| Side-driver penalty | not measured yet |
-| Kit neighbour sg13g2_mux2_1 | not measured yet |
+| Kit neighbour sg13g2_mux2_1 | in the comparison document, not in this sheet yet |
