@@ -154,20 +154,34 @@ def test_gdimux2_deck_drives_both_data_inputs():
 
 # Netlists
 
+EXTRACTED = ROOT / "build/extracted"
+
+
+@pytest.fixture
+def signoff_cells(tmp_path):
+    """Netlists as signoff writes them for the bench, made from this checkout's extraction."""
+    cell = (EXTRACTED / "ifx_fsf1_1.spice").read_text()
+    inverter = (EXTRACTED / "sg13g2_inv_1.spice").read_text()
+    alone = tmp_path / "cells_fsf1_1.spice"
+    alone.write_text("* The cells of bench side_fsf1_1\n" + cell)
+    both = tmp_path / "cells_with_inverter.spice"
+    both.write_text("* The cells of bench side_fsf1_1, with the kit inverter\n" + cell + inverter)
+    return alone, both
+
 def test_missing_extracted_netlist_is_refused(tmp_path):
     with pytest.raises(ForgeError, match=r"no extracted netlist of ifx_fsf1_1; run 'signoff extract "
                                          r"signoff/ifx.toml ifx_fsf1_1'"):
         side.extracted_netlist("ifx_fsf1_1", tmp_path)
 
 
-def test_signoff_netlist_without_inverter_needs_the_extraction(tmp_path):
+def test_signoff_netlist_without_inverter_needs_the_extraction(tmp_path, signoff_cells):
     with pytest.raises(ForgeError, match=r"holds ifx_fsf1_1 and no sg13g2_inv_1; .*sg13g2_inv_1.spice: no extracted "
                                          r"netlist of sg13g2_inv_1"):
-        side.driver_netlist(CASES / "signoff_cells_fsf1_1.spice", tmp_path)
+        side.driver_netlist(signoff_cells[0], tmp_path)
 
 
-def test_signoff_netlist_with_inverter_is_used_as_it_is(tmp_path):
-    assert side.driver_netlist(CASES / "signoff_cells_with_inverter.spice", tmp_path) == (None, ["Y", "A", "VDD", "VSS"])
+def test_signoff_netlist_with_inverter_is_used_as_it_is(tmp_path, signoff_cells):
+    assert side.driver_netlist(signoff_cells[1], tmp_path) == (None, ["Y", "A", "VDD", "VSS"])
 
 
 def test_signoff_mode_names_missing_variables(monkeypatch):
@@ -242,7 +256,7 @@ def signoff_environment(tmp_path, header, netlist):
     return environment
 
 
-def test_signoff_bench_prints_figures(tmp_path):
+def test_signoff_bench_prints_figures(tmp_path, signoff_cells):
     spice.ngspice()
     kit_root = kit.root()
     (corner,) = run.corners(ROOT / "signoff/ifx.limits.toml", ["slow"])
@@ -250,7 +264,7 @@ def test_signoff_bench_prints_figures(tmp_path):
     header.write_text("\n".join(line for line in spice.header(corner, str(kit_root))
                                 if not line.startswith(".option")) + "\n")
     done = subprocess.run([sys.executable, "-m", "ifmux_forge.benches.side", "ifx_fsf1_1"], cwd=ROOT,
-                          env=signoff_environment(tmp_path, header, CASES / "signoff_cells_with_inverter.spice"),
+                          env=signoff_environment(tmp_path, header, signoff_cells[1]),
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     figures = dict(FIGURE.match(line).groups() for line in done.stdout.splitlines())
@@ -261,12 +275,12 @@ def test_signoff_bench_prints_figures(tmp_path):
     assert list(tmp_path.glob("side_ifx_fsf1_1_0.log"))
 
 
-def test_signoff_bench_fails_when_the_simulation_fails(tmp_path):
+def test_signoff_bench_fails_when_the_simulation_fails(tmp_path, signoff_cells):
     spice.ngspice()
     kit.root()
     done = subprocess.run([sys.executable, "-m", "ifmux_forge.benches.side", "ifx_fsf1_1"], cwd=ROOT,
                           env=signoff_environment(tmp_path, CASES / "header_nokit.spice",
-                                                  CASES / "signoff_cells_with_inverter.spice"),
+                                                  signoff_cells[1]),
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 1
     assert "ngspice failed" in done.stderr
