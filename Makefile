@@ -66,6 +66,7 @@ lib: env side
 # the kit neighbours through our own testbenches, beside the records of make lib; writes doc/compare.rst
 compare: lib
 	$(PYTHON) -m ifmux_forge.compare --config $(CONFIG)
+	$(FORGE) lib --views-only --config $(CONFIG)
 
 # OpenROAD's pin access on every built cell, beside the kit's neighbours as a control; 3 to 15 minutes
 pin-access: cells

@@ -182,3 +182,32 @@ def test_area_differs_from_lef(tmp_path):
 def test_missing_lef(tmp_path):
     with pytest.raises(ForgeError, match="LEF not found; make cells writes it"):
         datasheet.write("fsf1_1", LIBRARIES, tmp_path / "ifx_fsf1_1.lef", figures("fsf1_1"), tmp_path / "sheet.md", CATALOGUE)
+
+
+# The kit neighbour's section
+
+def neighbour_figures(delay, energy):
+    from ifmux_forge.compare import Figures
+
+    return Figures(area=9.072, delay=delay, transition=[0.2, 0.5], energy=energy, capacitance={"A": 0.003},
+                   leakage=120.0, least=("A=1 B_N=0", 88.5))
+
+
+def test_the_neighbour_section_gives_ratios(tmp_path):
+    mine = neighbour_figures([0.131, 0.347], 0.00383)
+    other = neighbour_figures([0.193, 0.517], 0.00469)
+    mine.area, mine.leakage = 12.701, 153.9
+    neighbour = {corner: ([0.0234, 0.0648], mine, other) for corner in datasheet.CORNERS}
+    path = datasheet.write("fsf1_1", LIBRARIES, CASES / "ifx_fsf1_1.lef", figures("fsf1_1"), tmp_path / "sheet.md",
+                           CATALOGUE, neighbour=neighbour)
+    text = path.read_text()
+    assert "## Kit neighbour" in text
+    assert row(text, "ifx_fsf1_1", TYPICAL, "12.701", "131.0", "347.0", "3.83", "153.9")
+    assert row(text, "ratio", TYPICAL, "1.40", "0.68", "0.67", "0.82", "1.28")
+
+
+def test_a_neighbour_without_one_corner_fails(tmp_path):
+    figures_one = neighbour_figures([0.1, 0.3], 0.004)
+    with pytest.raises(ForgeError, match=f"{SLOW} has none"):
+        datasheet.write("fsf1_1", LIBRARIES, CASES / "ifx_fsf1_1.lef", figures("fsf1_1"), tmp_path / "sheet.md",
+                        CATALOGUE, neighbour={TYPICAL: ([0.0234, 0.0648], figures_one, figures_one)})

@@ -44,7 +44,11 @@ def synth_command(args):
 def lib_command(args):
     from . import library
 
-    for path in library.make_lib(args.corners, args.cells or None, out=args.out, config=args.config):
+    if args.views_only:
+        written = library.write_views(args.cells or library.library_cells(args.config), out=args.out)
+    else:
+        written = library.make_lib(args.corners, args.cells or None, out=args.out, config=args.config)
+    for path in written:
         print(f"wrote {path}")
 
 
@@ -80,6 +84,8 @@ def main(argv=None):
     command = commands.add_parser("lib", help="characterise the built cells and write their Liberty, Verilog and datasheets")
     command.add_argument("cells", nargs="*", help="cells to characterise (default: every cell of the configuration)")
     command.add_argument("--corners", nargs="+", help="corners by first word, such as typ slow (default: all)")
+    command.add_argument("--views-only", action="store_true",
+                         help="only rewrite the Verilog, datasheets and pictures from the records there are")
     command.add_argument("--config", default="signoff/ifx.toml")
     command.add_argument("--out", default="build")
     command.set_defaults(run=lib_command)

@@ -26,7 +26,7 @@ def paths(out, name, corner=None):
     out = Path(out)
     found = {"gds": out / "gds" / f"{name}.gds", "lef": out / "lef" / f"{name}.lef",
              "extracted": out / "extracted" / f"{name}.spice", "verilog": out / "verilog" / f"{name}.v",
-             "datasheet": out / "doc" / f"{name}.md"}
+             "datasheet": out / "doc" / f"{name}.md", "picture": out / "doc" / f"{name}.png"}
     if corner is not None:
         found["figures"] = out / "char" / corner.name / f"{name}.json"
         found["liberty"] = out / "lib" / f"{corner.library}.lib"
@@ -52,10 +52,45 @@ def write_views(names, out="build", limits=LIMITS, log=sys.stderr):
                 drivers = None
             written.append(datasheet.write(name, {corner: files["liberty"] for corner, files in at.items()},
                                            paths(out, name)["lef"], {corner: files["figures"] for corner, files in at.items()},
-                                           paths(out, name)["datasheet"], drivers=drivers))
+                                           paths(out, name)["datasheet"], drivers=drivers,
+                                           neighbour=neighbour_figures(name, out, corners)))
         elif log:
             print(f"{name}: no datasheet, because only some corners are characterised", file=log)
+        written.append(picture(paths(out, name)["gds"], paths(out, name)["picture"]))
     return written
+
+
+def picture(gds, png):
+    """The layout as a PNG in the kit's layer colours, drawn by KLayout in batch mode."""
+    from . import kit
+
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise ForgeError("klayout is not on PATH; the views draw each layout's picture with it")
+    if not Path(gds).is_file():
+        raise ForgeError(f"{gds}: no layout to draw")
+    layers = kit.root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    script = Path(__file__).resolve().parents[2] / "scripts" / "layout_picture.py"
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([klayout, "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={png}",
+                           "-rd", f"lyp={layers}"], capture_output=True, text=True)
+    if done.returncode or not Path(png).is_file():
+        tail = (done.stdout + done.stderr).strip().splitlines()[-2:]
+        raise ForgeError(f"{png}: klayout drew no picture of {gds} ({' '.join(tail) or f'exit status {done.returncode}'})")
+    return Path(png)
+
+
+def neighbour_figures(name, out, corners):
+    """{corner: (loads, cell figures, kit figures)} where make compare has left the kit neighbour's records, else None."""
+    from . import compare
+
+    neighbour = catalogue_entry(name).neighbour
+    records = [Path(out) / "compare" / corner.name / f"{neighbour}.json" for corner in corners]
+    if not all(path.is_file() for path in records):
+        return None
+    areas = compare.areas_of([name], [neighbour], Path(out) / "lef")
+    return {corner.name: compare.pair_figures(name, neighbour, corner.name, Path(out) / "char", Path(out) / "compare", areas)
+            for corner in corners}
 
 
 def make_lib(chosen=None, cells=None, out="build", config=CONFIG, limits=LIMITS, workers=None, log=sys.stderr):

@@ -15,11 +15,12 @@ FIGURES = ("pin_capacitance_pf", "leakage_pw")
 DASH = "—"
 
 
-def write(cell, libraries, lef, figures, path=None, catalogue_file="cells/catalogue.toml", drivers=None):
+def write(cell, libraries, lef, figures, path=None, catalogue_file="cells/catalogue.toml", drivers=None, neighbour=None):
     """Write the datasheet of a cell (ifx_fsf1_1 or fsf1_1), doc/datasheets/ifx_fsf1_1.md unless given, and return its path.
 
     libraries maps each corner of CORNERS to its Liberty file or a Library already read, and figures maps it
-    to its JSON side file. drivers, where given, maps it to the side-driver bench's JSON file.
+    to its JSON side file. drivers, where given, maps it to the side-driver bench's JSON file, and neighbour
+    to the comparison's (loads, cell figures, kit figures) at that corner.
     """
     entry = catalogue_entry(cell, catalogue_file)
     for given, what in ((libraries, "Liberty file"), (figures, "side figures")):
@@ -42,7 +43,12 @@ def write(cell, libraries, lef, figures, path=None, catalogue_file="cells/catalo
                              f"{' and '.join(missing)} has none")
         drivers = {corner: side_drivers(drivers[corner], entry.name, corner) for corner in CORNERS}
     size = lef_size(lef, entry.name)
-    text = Sheet(entry, cells, side, size, Path(lef), drivers).text()
+    if neighbour is not None:
+        missing = [corner for corner in CORNERS if neighbour.get(corner) is None]
+        if missing:
+            raise ForgeError(f"{entry.name}: the datasheet needs the kit neighbour's figures for every corner, and "
+                             f"{' and '.join(missing)} has none")
+    text = Sheet(entry, cells, side, size, Path(lef), drivers, neighbour).text()
     return save(path or Path("doc/datasheets") / f"{entry.name}.md", text)
 
 
@@ -175,9 +181,9 @@ def table(header, rows):
 
 
 class Sheet:
-    def __init__(self, entry, cells, side, size, lef, drivers=None):
+    def __init__(self, entry, cells, side, size, lef, drivers=None, neighbour=None):
         self.entry, self.cells, self.side, self.size, self.lef = entry, cells, side, size, lef
-        self.drivers = drivers
+        self.drivers, self.neighbour = drivers, neighbour
         first = cells[CORNERS[0]][0]
         for corner in CORNERS[1:]:
             other = cells[corner][0]
@@ -198,7 +204,11 @@ class Sheet:
         sections = [self.design, self.pins, self.area, self.timing, self.energy_section, self.leakage, self.capacitance]
         if self.drivers is not None or not self.entry.diffusion:
             sections.append(self.side_driver_section)
-        for section in sections + [self.pending]:
+        if self.neighbour is not None:
+            sections.append(self.neighbour_section)
+        if self.neighbour is None or (self.drivers is None and self.entry.diffusion):
+            sections.append(self.pending)
+        for section in sections:
             lines += section() + [""]
         return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -442,6 +452,26 @@ class Sheet:
             f"transition and {self.entry.output} loaded by one {first['load']}. The penalty is the delay with the "
             "inverter over the delay with the ideal source, less 1. The excursion is how far the driven net moves "
             "from its rail while the output switches.", "", *table(header, rows)]
+
+    def neighbour_section(self):
+        name = self.entry.neighbour
+        rows = []
+        for corner in CORNERS:
+            loads, mine, other = self.neighbour[corner]
+            for cell, found in ((self.entry.name, mine), (name, other)):
+                rows.append([cell, corner, f"{found.area:.3f}", *(f"{value * 1000:.1f}" for value in found.delay),
+                             f"{found.energy * 1000:.2f}", f"{found.leakage:.1f}"])
+            rows.append(["ratio", corner, f"{mine.area / other.area:.2f}",
+                         *(f"{ours / theirs:.2f}" for ours, theirs in zip(mine.delay, other.delay)),
+                         f"{mine.energy / other.energy:.2f}", f"{mine.leakage / other.leakage:.2f}"])
+        loads = self.neighbour[CORNERS[0]][0]
+        header = ["Cell", "Corner", "Area (um2)", "Delay 1 (ps)", "Delay 2 (ps)", "Energy 2 (fJ)", "Mean leakage (pW)"]
+        return ["## Kit neighbour", "",
+                f"{name} was put through the same testbenches as this cell, on the netlist that signoff extracts from "
+                f"the kit's layout. Delay 1 is at an input transition of 0.0966 ns and delay 2 at 0.3294 ns, at this "
+                f"cell's loads of {loads[0] * 1000:g} and {loads[1] * 1000:g} fF at {CORNERS[0]}, each the slower "
+                f"output edge. Energy is a rising plus a falling output at the second point. The comparison "
+                f"document gives every figure.", "", *table(header, rows)]
 
     def pending(self):
         rows = [[f"Kit neighbour {self.entry.neighbour}", "in the comparison document, not in this sheet yet"]]

@@ -194,7 +194,10 @@ The `side_NAME` benches time each gate-input arc of a cell with diffusion inputs
 arc with those inputs on an `sg13g2_inv_1`, whose extracted netlist `make extract` writes too.
 `make side` runs them at both corners into `build/side/`, and `make lib` runs it first so that the
 datasheets carry the figures. `make compare` puts the kit neighbours through the same
-characterisation and writes the comparison document.
+characterisation, writes the comparison document, and then rewrites the datasheets
+(`ifmux-forge lib --views-only`) with a section on the kit neighbour. The views also include a
+picture of each layout, `build/doc/ifx_NAME.png`, drawn by `klayout -zz` in the kit's layer colours
+and never committed. The committed datasheets are those of `make compare` followed by `make update`.
 
 `make pin-access` asks OpenROAD's detailed router for an access point on every signal pin of the
 built cells, on the platform's Metal2 to Metal5 tracks, before a block exists to route them. Its

@@ -78,10 +78,15 @@ The least leakage is at A=0 TE_B=1 at both corners (109.457 pW at typ_1p20V_25C 
 
 No input of ifx_ebufn_2 reaches a source or drain, so the Liberty's delays hold whatever drives its inputs.
 
-## Figures still to come
+## Kit neighbour
 
-The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
+sg13g2_ebufn_2 was put through the same testbenches as this cell, on the netlist that signoff extracts from the kit's layout. Delay 1 is at an input transition of 0.0966 ns and delay 2 at 0.3294 ns, at this cell's loads of 46.8 and 129.6 fF at typ_1p20V_25C, each the slower output edge. Energy is a rising plus a falling output at the second point. The comparison document gives every figure.
 
-| Figure | Value |
-|---|---|
-| Kit neighbour sg13g2_ebufn_2 | in the comparison document, not in this sheet yet |
+| Cell | Corner | Area (um2) | Delay 1 (ps) | Delay 2 (ps) | Energy 2 (fJ) | Mean leakage (pW) |
+|---|---|---|---|---|---|---|
+| ifx_ebufn_2 | typ_1p20V_25C | 14.515 | 234.2 | 541.7 | 20.54 | 200.7 |
+| sg13g2_ebufn_2 | typ_1p20V_25C | 18.144 | 226.3 | 528.7 | 19.79 | 216.6 |
+| ratio | typ_1p20V_25C | 0.80 | 1.03 | 1.02 | 1.04 | 0.93 |
+| ifx_ebufn_2 | slow_1p08V_125C | 14.515 | 269.3 | 596.2 | 15.97 | 830.8 |
+| sg13g2_ebufn_2 | slow_1p08V_125C | 18.144 | 256.9 | 578.6 | 15.23 | 919.2 |
+| ratio | slow_1p08V_125C | 0.80 | 1.05 | 1.03 | 1.05 | 0.90 |

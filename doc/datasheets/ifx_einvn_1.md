@@ -78,10 +78,15 @@ The least leakage is at A=1 TE_B=1 (57.4458 pW at typ_1p20V_25C) and at A=0 TE_B
 
 No input of ifx_einvn_1 reaches a source or drain, so the Liberty's delays hold whatever drives its inputs.
 
-## Figures still to come
+## Kit neighbour
 
-The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
+sg13g2_einvn_2 was put through the same testbenches as this cell, on the netlist that signoff extracts from the kit's layout. Delay 1 is at an input transition of 0.0966 ns and delay 2 at 0.3294 ns, at this cell's loads of 23.4 and 64.8 fF at typ_1p20V_25C, each the slower output edge. Energy is a rising plus a falling output at the second point. The comparison document gives every figure.
 
-| Figure | Value |
-|---|---|
-| Kit neighbour sg13g2_einvn_2 | in the comparison document, not in this sheet yet |
+| Cell | Corner | Area (um2) | Delay 1 (ps) | Delay 2 (ps) | Energy 2 (fJ) | Mean leakage (pW) |
+|---|---|---|---|---|---|---|
+| ifx_einvn_1 | typ_1p20V_25C | 10.886 | 189.9 | 513.5 | 3.83 | 89.7 |
+| sg13g2_einvn_2 | typ_1p20V_25C | 16.330 | 113.1 | 324.4 | 6.35 | 147.2 |
+| ratio | typ_1p20V_25C | 0.67 | 1.68 | 1.58 | 0.60 | 0.61 |
+| ifx_einvn_1 | slow_1p08V_125C | 10.886 | 199.9 | 521.9 | 3.06 | 358.2 |
+| sg13g2_einvn_2 | slow_1p08V_125C | 16.330 | 124.7 | 334.4 | 4.80 | 551.2 |
+| ratio | slow_1p08V_125C | 0.67 | 1.60 | 1.56 | 0.64 | 0.65 |

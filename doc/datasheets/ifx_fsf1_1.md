@@ -75,10 +75,15 @@ The tables are timed with A held by an ideal source, but in a design the gate th
 | B rise to Y rise | A=0 | slow_1p08V_125C | 68.0 | 87.6 | 28.8 | A 116 |
 | B fall to Y fall | A=0 | slow_1p08V_125C | 85.1 | 85.7 | 0.7 | A 36 |
 
-## Figures still to come
+## Kit neighbour
 
-The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
+sg13g2_nor2b_1 was put through the same testbenches as this cell, on the netlist that signoff extracts from the kit's layout. Delay 1 is at an input transition of 0.0966 ns and delay 2 at 0.3294 ns, at this cell's loads of 23.4 and 64.8 fF at typ_1p20V_25C, each the slower output edge. Energy is a rising plus a falling output at the second point. The comparison document gives every figure.
 
-| Figure | Value |
-|---|---|
-| Kit neighbour sg13g2_nor2b_1 | in the comparison document, not in this sheet yet |
+| Cell | Corner | Area (um2) | Delay 1 (ps) | Delay 2 (ps) | Energy 2 (fJ) | Mean leakage (pW) |
+|---|---|---|---|---|---|---|
+| ifx_fsf1_1 | typ_1p20V_25C | 12.701 | 131.4 | 347.4 | 3.83 | 153.9 |
+| sg13g2_nor2b_1 | typ_1p20V_25C | 9.072 | 192.9 | 516.6 | 4.69 | 118.8 |
+| ratio | typ_1p20V_25C | 1.40 | 0.68 | 0.67 | 0.82 | 1.30 |
+| ifx_fsf1_1 | slow_1p08V_125C | 12.701 | 185.6 | 472.0 | 3.09 | 869.8 |
+| sg13g2_nor2b_1 | slow_1p08V_125C | 9.072 | 285.9 | 749.7 | 3.85 | 627.1 |
+| ratio | slow_1p08V_125C | 1.40 | 0.65 | 0.63 | 0.80 | 1.39 |

@@ -75,10 +75,15 @@ The tables are timed with A held by an ideal source, but in a design the gate th
 | B rise to Y rise | A=1 | slow_1p08V_125C | 67.9 | 68.1 | 0.3 | A 54 |
 | B fall to Y fall | A=1 | slow_1p08V_125C | 85.1 | 113.3 | 33.2 | A 123 |
 
-## Figures still to come
+## Kit neighbour
 
-The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
+sg13g2_nand2b_1 was put through the same testbenches as this cell, on the netlist that signoff extracts from the kit's layout. Delay 1 is at an input transition of 0.0966 ns and delay 2 at 0.3294 ns, at this cell's loads of 23.4 and 64.8 fF at typ_1p20V_25C, each the slower output edge. Energy is a rising plus a falling output at the second point. The comparison document gives every figure.
 
-| Figure | Value |
-|---|---|
-| Kit neighbour sg13g2_nand2b_1 | in the comparison document, not in this sheet yet |
+| Cell | Corner | Area (um2) | Delay 1 (ps) | Delay 2 (ps) | Energy 2 (fJ) | Mean leakage (pW) |
+|---|---|---|---|---|---|---|
+| ifx_fsf2_1 | typ_1p20V_25C | 12.701 | 137.3 | 352.7 | 3.91 | 129.1 |
+| sg13g2_nand2b_1 | typ_1p20V_25C | 9.072 | 154.4 | 408.1 | 5.93 | 116.6 |
+| ratio | typ_1p20V_25C | 1.40 | 0.89 | 0.86 | 0.66 | 1.11 |
+| ifx_fsf2_1 | slow_1p08V_125C | 12.701 | 196.3 | 481.6 | 3.16 | 675.5 |
+| sg13g2_nand2b_1 | slow_1p08V_125C | 9.072 | 235.1 | 605.7 | 4.82 | 534.2 |
+| ratio | slow_1p08V_125C | 1.40 | 0.84 | 0.80 | 0.65 | 1.26 |

@@ -96,10 +96,15 @@ The tables are timed with A0 and A1 held by an ideal source, but in a design the
 | S rise to X fall | A0=1 A1=0 | slow_1p08V_125C | 122.3 | 145.0 | 18.5 | A0 55, A1 121 |
 | S fall to X rise | A0=1 A1=0 | slow_1p08V_125C | 139.2 | 170.7 | 22.6 | A0 108, A1 36 |
 
-## Figures still to come
+## Kit neighbour
 
-The kit neighbour's figures, measured with the same testbenches, are in the comparison document.
+sg13g2_mux2_1 was put through the same testbenches as this cell, on the netlist that signoff extracts from the kit's layout. Delay 1 is at an input transition of 0.0966 ns and delay 2 at 0.3294 ns, at this cell's loads of 23.4 and 64.8 fF at typ_1p20V_25C, each the slower output edge. Energy is a rising plus a falling output at the second point. The comparison document gives every figure.
 
-| Figure | Value |
-|---|---|
-| Kit neighbour sg13g2_mux2_1 | in the comparison document, not in this sheet yet |
+| Cell | Corner | Area (um2) | Delay 1 (ps) | Delay 2 (ps) | Energy 2 (fJ) | Mean leakage (pW) |
+|---|---|---|---|---|---|---|
+| ifx_gdimux2_1 | typ_1p20V_25C | 16.330 | 171.5 | 364.1 | 13.15 | 194.4 |
+| sg13g2_mux2_1 | typ_1p20V_25C | 18.144 | 191.9 | 360.1 | 18.25 | 224.5 |
+| ratio | typ_1p20V_25C | 0.90 | 0.89 | 1.01 | 0.72 | 0.87 |
+| ifx_gdimux2_1 | slow_1p08V_125C | 16.330 | 250.5 | 531.6 | 10.51 | 1128.7 |
+| sg13g2_mux2_1 | slow_1p08V_125C | 18.144 | 290.4 | 533.9 | 13.64 | 1044.0 |
+| ratio | slow_1p08V_125C | 0.90 | 0.86 | 1.00 | 0.77 | 1.08 |
