@@ -760,7 +760,7 @@ Characterisation
 ----------------
 
 Building ``make lib`` and running ``signoff run --only liberty,arcs,logic`` on its Liberty found
-these cases. A helper wrote tests for the package, and three of them failed at first (C6).
+these cases. Three of the package's own tests failed when they were first run (C6).
 
 .. list-table::
    :header-rows: 1

@@ -131,8 +131,7 @@ def test_three_state_specify_equals_liberty(tmp_path):
 def test_three_state_goes_to_z(tmp_path):
     path, text = write(tmp_path, "einvn_1")
     assert "  assign Z = TE_B ? 1'bz : (~A);\n" in text
-    if IVERILOG is None:
-        return
+    assert IVERILOG, "iverilog is not on PATH; the model tests simulate with it"
     bench = """`timescale 1ns/1ps
 module bench;
   reg A, TE_B;
@@ -149,8 +148,8 @@ endmodule
     assert simulate(tmp_path, path, bench).split("\n")[:4] == ["01 z", "11 z", "10 0", "00 1"]
 
 
-@pytest.mark.skipif(IVERILOG is None, reason="iverilog is not on this machine")
 def test_function_in_simulation(tmp_path):
+    assert IVERILOG, "iverilog is not on PATH; the model tests simulate with it"
     path, _ = write(tmp_path, "fsf1_1")
     bench = """`timescale 1ns/1ps
 module bench;
@@ -172,14 +171,11 @@ endmodule
 @pytest.mark.parametrize("name", ["fsf1_1", "einvn_1"])
 def test_tools_read_the_model(tmp_path, name):
     path, _ = write(tmp_path, name)
-    if IVERILOG is None and YOSYS is None:
-        pytest.skip("neither iverilog nor yosys is on this machine")
-    if IVERILOG:
-        run = subprocess.run([IVERILOG, "-gspecify", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True)
-        assert run.returncode == 0, run.stderr
-    if YOSYS:
-        run = subprocess.run([YOSYS, "-q", "-p", f"read_verilog -specify {path}"], capture_output=True, text=True)
-        assert run.returncode == 0, run.stderr
+    assert IVERILOG and YOSYS, "iverilog and yosys must both be on PATH; the model tests read the models with them"
+    run = subprocess.run([IVERILOG, "-gspecify", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    run = subprocess.run([YOSYS, "-q", "-p", f"read_verilog -specify {path}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
 
 
 # Competing timing groups of one related pin
@@ -244,10 +240,10 @@ def test_largest_entry_of_select_groups(tmp_path, first, second):
     for *_, rise, fall in edges:
         assert (float(rise), float(fall)) == (0.25, 0.31)
     assert "(S => X)" not in text
-    if IVERILOG:
-        run = subprocess.run([IVERILOG, "-gspecify", "-o", str(tmp_path / "mux.vvp"), str(tmp_path / "ifx_gdimux2_1.v")],
-                             capture_output=True, text=True)
-        assert run.returncode == 0, run.stderr
+    assert IVERILOG, "iverilog is not on PATH; the model tests compile with it"
+    run = subprocess.run([IVERILOG, "-gspecify", "-o", str(tmp_path / "mux.vvp"), str(tmp_path / "ifx_gdimux2_1.v")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
 
 
 # Refusals
