@@ -298,7 +298,7 @@ def fake_values(name, text):
     return found
 
 
-def fake_flow(tmp_path, monkeypatch, answer):
+def fake_flow(tmp_path, monkeypatch, answer, written=None):
     """A run of characterise over the catalogue without ngspice; returns the decks each cell wrote."""
     models = tmp_path / "kit/libs.tech/ngspice/models"
     models.mkdir(parents=True)
@@ -309,7 +309,7 @@ def fake_flow(tmp_path, monkeypatch, answer):
         line = next(line for line in (ROOT / entry.source).read_text().splitlines() if line.lower().startswith(".subckt"))
         (extracted / f"{name}.spice").write_text(f"{line}\n.ends {name}\n")
 
-    written = {}
+    written = {} if written is None else written
 
     def fake_map(self, decks):
         for name, _ in decks:
@@ -330,11 +330,26 @@ def test_deck_bound_is_150_a_corner(name):
 
 def test_decks_written_meet_the_bound(tmp_path, monkeypatch):
     # counted in a full run of characterise with Runner.map replaced; the fake measures keep every side
-    # state and push the top load down in every round, so each cell writes its most decks
-    records, written = fake_flow(tmp_path, monkeypatch, fake_values)
+    # state and push the top load down in every round, so each cell writes its most full decks, and the
+    # run then fails before the two decks of pin charge and leakage
+    written = {}
+    with pytest.raises(ForgeError, match=r"still 3 ns after 3 rounds, past the last input index of 2.5074 ns"):
+        fake_flow(tmp_path, monkeypatch, fake_values, written)
+    for name, entry in ENTRIES.items():
+        assert written[name] == tables.deck_bound(entry, 1.2) - 2, name
+
+
+def test_a_top_load_that_fits_ends_the_rounds(tmp_path, monkeypatch):
+    def fitting(name, text):
+        found = fake_values(name, text)
+        return {key: min(value, 2e-9) if key.startswith("s") else value for key, value in found.items()}
+
+    written = {}
+    records, _ = fake_flow(tmp_path, monkeypatch, fitting, written)
     assert set(records) == set(ENTRIES)
     for name, entry in ENTRIES.items():
-        assert written[name] == tables.deck_bound(entry, 1.2), name
+        groups = len(tables.deck_groups(entry, 1.2))
+        assert written[name] == groups * 2 + groups * len(tables.SLEWS) + 2, name
 
 
 def test_run_without_measures_fails_the_flow(tmp_path, monkeypatch):

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .characterise import run
-from .errors import ForgeError, load_toml
+from .errors import ForgeError
 from .views import catalogue_entry, datasheet, verilog
 
 CONFIG = "signoff/ifx.toml"
@@ -16,10 +16,7 @@ VERILOG_CORNER = "typ"
 
 
 def library_cells(config=CONFIG):
-    cells = load_toml(config, "sign-off configuration").get("library", {}).get("cells")
-    if not cells:
-        raise ForgeError(f"{config}: [library] cells names no cell")
-    return list(cells)
+    return run.library_cells(config)
 
 
 def paths(out, name, corner=None):

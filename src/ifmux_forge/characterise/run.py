@@ -179,7 +179,11 @@ def characterise(names, corner, entries, extracted, runner, log=None):
         for name, found in built.items():
             worst = max((value for table in found.values() if table.transition for value in
                          [table.transition[-1][-1]] if value is not None), default=0.0)
-            if worst > LIMIT_SLEW and round_number < AXIS_ROUNDS - 1:
+            if worst > LIMIT_SLEW:
+                if round_number == AXIS_ROUNDS - 1:
+                    raise ForgeError(f"{name} at {corner.name}: the slowest output transition at the top load of "
+                                     f"{plans[name]['top']} pF is still {worst:.4g} ns after {AXIS_ROUNDS} rounds, "
+                                     f"past the last input index of {LIMIT_SLEW} ns")
                 plans[name]["top"] = int(plans[name]["top"] * LIMIT_SLEW / worst * AXIS_MARGIN * 1000) / 1000
                 continue
             tables[name] = found
@@ -266,11 +270,10 @@ def write_json(data, path):
 
 
 def library_cells(config):
-    data = load_toml(config, "sign-off configuration")
-    cells = data.get("library", {}).get("cells")
+    cells = load_toml(config, "sign-off configuration").get("library", {}).get("cells")
     if not cells:
-        raise ForgeError(f"{config}: [library] cells is empty")
-    return cells
+        raise ForgeError(f"{config}: [library] cells names no cell")
+    return list(cells)
 
 
 def main(names, chosen, out="build", extracted="build/extracted", limits="signoff/ifx.limits.toml",
