@@ -10,7 +10,7 @@ CONFIG := signoff/ifx.toml
 SOURCES := $(shell sed -n 's/^source = "\(.*\)"/\1/p' cells/catalogue.toml)
 CORNERS ?= typ slow
 
-.PHONY: all env rules template cells cases extract side lib compare pin-access update test check clean
+.PHONY: all env rules template cells cases extract side lib compare cellmix block pin-access update test check clean
 
 all: cells extract lib
 
@@ -68,6 +68,21 @@ compare: lib
 	$(PYTHON) -m ifmux_forge.compare --config $(CONFIG)
 	$(FORGE) lib --views-only --config $(CONFIG)
 
+CELLMIX := build/block/cellmix
+
+# The flow does not merge the GDS again when only a cell's GDS has changed, so every run starts
+# from an empty folder. It reads build/lef, build/gds and build/lib as make cells and make lib left them.
+cellmix: env
+	rm -rf $(CELLMIX) && mkdir -p $(CELLMIX)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/cellmix/config.mk \
+		PROJECT_DIR=$(CURDIR) WORK_HOME=$(CURDIR)/$(CELLMIX) > $(CELLMIX)/flow.log 2>&1 || \
+		{ tail -n 40 $(CELLMIX)/flow.log; exit 1; }
+	@awk '/^Log +Elapsed/ { table = "" } { table = table $$0 "\n" } END { printf "%s", table }' $(CELLMIX)/flow.log
+	$(PYTHON) scripts/copy_pin_datatype.py $(CELLMIX)/results/ihp-sg13g2/cellmix/base/6_final.gds $(CELLMIX)/6_final.gds
+
+# the routed blocks; the demonstrator's two variants join cellmix once they exist
+block: cellmix
+
 # OpenROAD's pin access on every built cell, beside the kit's neighbours as a control; 3 to 15 minutes
 pin-access: cells
 	LEF_DIR=build/lef OUT=build/pin_access scripts/pin_access.sh
@@ -87,6 +102,7 @@ check: env
 	@$(STAGE) cells $(MAKE) --no-print-directory cells
 	@$(STAGE) extraction sh -c 'signoff extract $(CONFIG) && signoff extract $(CONFIG) sg13g2_inv_1'
 	@$(STAGE) lib $(MAKE) --no-print-directory lib
+	@$(STAGE) cellmix $(MAKE) --no-print-directory cellmix
 	@$(STAGE) tests $(VENV)/bin/pytest -q --durations=10
 	@$(STAGE) signoff signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
