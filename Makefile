@@ -12,7 +12,7 @@ CORNERS ?= typ slow
 
 .PHONY: all env rules template cells cases extract side lib compare cellmix block pin-access update test check clean
 
-all: cells extract lib
+all: cells extract lib block
 
 env: $(VENV)/.done
 

@@ -122,7 +122,7 @@ a bare expression.
 Two commands do everything on a fresh machine:
 
 ```
-make          # Python 3.12 environment, every cell built under build/, extracted and characterised
+make          # Python 3.12 environment, every cell built, extracted and characterised, the block routed
 make check    # unit tests, a rebuild from source, characterisation and the library sign-off
 ```
 
@@ -182,6 +182,22 @@ corner from every record there, the cell's Verilog and its datasheet. Each Veril
 `specify` delays from the typical Liberty, at the fourth input transition and the fourth load of
 each table, and its logic from the catalogue's function. A datasheet is written once both corners
 are characterised.
+
+### The routed block
+
+`make block` places and routes the library's test block with the OpenROAD flow from `$FLOW_HOME`,
+under `build/block/` (only `make cellmix` so far; the demonstrator's two variants will join it).
+`block/cellmix/cellmix.v` places every row cell twice, with its inputs on input pins and its output
+on an output pin. Two buses are each driven by an ifx_einvn_1 and an ifx_ebufn_2 whose enables are
+a select input and its inverse, made by a kit inverter, so one driver is on at any time. The flow
+reads our LEF, GDS and typical Liberty from `build/`, routes on the kit's track pitches
+(`scripts/kit_tracks.tcl`: Metal2 every 0.48 um, Metal1 and Metal3 every 0.42 um), fills the rows
+with fill cells alone because the kit's decap cells break M1.b, and takes its seed and core count
+from the configuration. Our cells are marked dont_touch, so no buffer is put in front of them. The
+pin shapes of the final GDS are then copied to the kit's pin datatype where the flow left them on
+datatype 16 (`scripts/copy_pin_datatype.py`; this platform already writes datatype 2, so it copies
+none today). `signoff run` judges the result as the library's routed block: every cell as drawn,
+DRC and LVS.
 
 ### Benches
 
