@@ -57,17 +57,34 @@ class Cell:
         return self.width * self.height / 1e6
 
     def write_gds(self, path):
+        import gdsfactory as gf
+
         from .draw import write_gds
 
-        write_gds(self, Path(path))
+        # gdsfactory keeps every cell it has made and refuses a second of the same name, so we drop an
+        # earlier drawing of this cell (a written one, or one whose write failed) before drawing it again.
+        earlier = gf.kcl.layout_cell(self.name)
+        if earlier is not None:
+            gf.kcl.delete_cell(earlier.cell_index())
+        # KLayout's writer raises RuntimeError for a path it can't open or whose suffix names no format
+        self.write_file(lambda target: write_gds(self, target), path, "GDS", (OSError, RuntimeError))
 
     def write_lef(self, path):
         from .lef import write_lef
 
-        write_lef(self, Path(path))
+        self.write_file(lambda target: write_lef(self, target), path, "LEF")
 
     def write_cdl(self, path):
-        netlist.write_cdl(self.subckt, Path(path), self.directions)
+        self.write_file(lambda target: netlist.write_cdl(self.subckt, target, self.directions), path, "CDL netlist")
+
+    @staticmethod
+    def write_file(writer, path, what, failures=OSError):
+        try:
+            writer(Path(path))
+        except failures as error:
+            where = getattr(error, "filename", None) or path
+            reason = getattr(error, "strerror", None) or error
+            raise SourceError(where, None, f"can't write the {what} ({reason})") from None
 
     def figures(self):
         return {"cell": self.name, "width_sites": self.width // self.site, "width_um": self.width / 1000, "area_um2": self.area_um2,
@@ -373,6 +390,9 @@ def synthesise(subckt, entry, rules, row, log=None, workers=None, pool=None):
         with the fewest Metal2 segments, then the shortest Metal1, then the first; or None."""
         jobs = [(subckt.name, arrangements_of[key], fingers, subckt.ports, geometry, slack, key[1], layers, passing)
                 for key, slack in batch]
+        if log:
+            print(f"{subckt.name}: routing {len(jobs)} placements{', Metal2 allowed' if METAL2 in layers else ''}",
+                  file=log, flush=True)
         outcomes = pool.map(jobs)
         tried.extend(zip([key for key, _ in batch], outcomes))
 

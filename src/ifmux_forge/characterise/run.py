@@ -113,6 +113,8 @@ def characterise(names, corner, entries, extracted, runner, log=None):
                             f"{name} {corner.name} corner points of {group.pin}")
                 jobs.append((f"{name}_{corner.name}_corner_{number}_{slew}", made.text(header)))
                 keys.append((name, number, slew, made))
+    if log:
+        print(f"characterise {corner.name}: {len(jobs)} decks at the corner points of the tables", file=log, flush=True)
     outcome = runner.map(jobs)
     corner_points = {name: {} for name in names}
     thresholds = {name: {} for name in names}
@@ -161,6 +163,8 @@ def characterise(names, corner, entries, extracted, runner, log=None):
                     keys.append((name, number, i, made))
         if not jobs:
             break
+        if log:
+            print(f"characterise {corner.name}: round {round_number + 1}, {len(jobs)} full decks", file=log, flush=True)
         outcome = runner.map(jobs)
         built = {}
         for (name, number, i, made), values in zip(keys, outcome):
@@ -187,8 +191,6 @@ def characterise(names, corner, entries, extracted, runner, log=None):
                 plans[name]["top"] = int(plans[name]["top"] * LIMIT_SLEW / worst * AXIS_MARGIN * 1000) / 1000
                 continue
             tables[name] = found
-        if log:
-            print(f"characterise {corner.name}: round {round_number + 1}, {len(jobs)} decks", file=log, flush=True)
 
     # pin charge and leakage, one deck each per cell
     jobs, keys = [], []
@@ -213,6 +215,8 @@ def characterise(names, corner, entries, extracted, runner, log=None):
         text, sources = leakage_deck(cell, vdd, header, states)
         jobs.append((f"{name}_{corner.name}_leakage", text))
         keys.append(("leakage", name, (states, sources)))
+    if log:
+        print(f"characterise {corner.name}: {len(jobs)} decks of pin charge and leakage", file=log, flush=True)
     outcome = runner.map(jobs)
     statics = {name: {} for name in names}
     for (kind, name, detail), values in zip(keys, outcome):

@@ -137,22 +137,32 @@ rebuilds only the cells it touches.
 `make cases` does the same for the synthesiser's own pass-gate cases in `tests/cases/` (a
 transmission-gate pair, the GDI multiplexer core and a folded output stage) into `build/cases`,
 and runs drc, lvs, lef and abutment on them with `signoff/cases.toml`. The cases are test inputs
-and never library cells. The synthesis figures document keeps the figures of both. One cell can be built alone:
+and never library cells. The synthesis figures document keeps the figures of both.
+
+A new user goes through the steps one at a time with these commands. The rule table is parsed
+from the kit's deck, one cell is built, its views are written (the cell is extracted and
+characterised on the way), and then the library is characterised and the block routed:
 
 ```
-ifmux-forge synth cells/fsf1_1.cir --rules rules/sg13g2.toml --out build/
+ifmux-forge rules --from-kit
+ifmux-forge synth cells/gdimux2_1.cir --rules rules/sg13g2.toml --out build/
+ifmux-forge views gdimux2_1
+make lib CORNERS="typ slow" && make block
 ```
 
-The same from Python:
+The same cell from Python:
 
 ```python
 from ifmux_forge import Rules, synth
 
-cell = synth("cells/fsf1_1.cir", Rules.load("rules/sg13g2.toml"))
-cell.write_gds("build/fsf1_1.gds")
+cell = synth("cells/gdimux2_1.cir", Rules.from_kit())
+cell.write_gds("build/gdimux2_1.gds")
+cell.write_lef("build/gdimux2_1.lef")
+print(cell.figures()["width_sites"], cell.figures()["metal2_segments"])
 ```
 
-`synth` also takes the path of a rule table as `rules`. Left out, the rule table, the row template
+`Rules.from_kit()` parses the kit's deck as the rules command does, and `Rules.load(path)` reads a
+table. `synth` also takes the path of a rule table as `rules`. Left out, the rule table, the row template
 and the catalogue are the project's own, found from the package's source folder whatever the working
 folder is. Errors are `ifmux_forge.errors.ForgeError` exceptions naming the file and line.
 
