@@ -837,3 +837,55 @@ these cases. Three of the package's own tests failed when they were first run (C
        Of the 4 ps between the loaded schematic and extracted runs at that slew, the ramp accounts
        for none and the extracted cell and inverter for all.
      - ``make side``; the specification document, Side drivers
+
+Block, views and commands
+-------------------------
+
+Routing cellmix, running the README's commands on a copy of the project, and timing the long runs
+found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - A cell's ``write_gds`` called a second time, or after a write that failed, raised
+       gdsfactory's "Cellname already exists"; a path below a plain file came out as a bare
+       ``OSError`` or KLayout's ``RuntimeError``.
+     - medium
+     - The earlier drawing is dropped before a cell is drawn again, and a failed write of a GDS,
+       LEF or CDL is a ForgeError naming the path.
+     - ``tests/test_api.py``
+   * - K2
+     - Marked dont_touch so that the flow can't resize or swap them, our cells lost their rails,
+       because the flow's global connection skips dont_touch instances, and the flow put no buffer
+       at any port, because every port meets one of our cells.
+     - high
+     - The rails are connected before the cells are marked, and port buffering is off, so every
+       input of an ifx cell, diffusion inputs included, comes straight from a block pin.
+     - ``signoff run``: routed (LVS, 88 devices)
+   * - K3
+     - The plan expected the flow to write pins on datatype 16 only. This platform already writes
+       them on the kit's pin datatype, so the copy finds nothing to copy.
+     - low
+     - The copy stays, because another platform version may write datatype 16, and it reports the
+       count it copied.
+     - ``make cellmix`` (0 shapes copied)
+   * - K4
+     - ``synth`` of ifx_gdimux2_1 was silent for up to 149 s and ``make lib`` for up to 160 s on
+       2 cores, because each printed only when a batch had ended.
+     - low
+     - Each batch of placements and each batch of decks is announced when it starts.
+     - ``make check`` log
+   * - K5
+     - The README's commands name ifx_gdimux2_1, which takes about five minutes to route on 2 cores.
+     - low
+     - The README test runs the same commands on ifx_einvn_1 in a copy of the project cut down to
+       that cell. ``make lib`` and ``make block`` are left out of it, because in a copy their
+       ``env`` target would build a second environment, and CI runs both in ``make check``.
+     - ``tests/test_readme.py``
