@@ -81,24 +81,30 @@ def lef_size(path, name):
     raise SourceError(path, None, f"no SIZE for a macro {name}")
 
 
-def side_figures(path, cell, corner):
-    """The JSON side file of one corner, checked for the cell, the corner and both figures."""
-    path = Path(path)
-    plain_file(path, "side figures")
+def json_of(path, what, writer, cell, corner):
+    """A JSON file of one cell and corner; every way it can't be read, or names another, fails naming it."""
+    plain_file(path, what)
     try:
         data = json.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
-        raise SourceError(path, None, "side figures not found; the characterisation writes them with the Liberty") from None
+        raise SourceError(path, None, f"{what} not found; {writer} writes them") from None
     except json.JSONDecodeError as error:
         raise SourceError(path, error.lineno, f"garbled JSON: {error.msg} at column {error.colno}") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise SourceError(path, None, f"cannot read the side figures ({error})") from None
+        raise SourceError(path, None, f"cannot read the {what} ({error})") from None
 
     if not isinstance(data, dict):
-        raise SourceError(path, None, "the side figures must be one JSON object")
+        raise SourceError(path, None, f"the {what} must be one JSON object")
     for key, expected in (("cell", cell), ("corner", corner)):
         if data.get(key) != expected:
             raise SourceError(path, None, f"{key} is {data.get(key)!r}, where the datasheet of {cell} at {corner} needs {expected!r}")
+    return data
+
+
+def side_figures(path, cell, corner):
+    """The JSON side file of one corner, checked for the cell, the corner and both figures."""
+    path = Path(path)
+    data = json_of(path, "side figures", "the characterisation, with the Liberty,", cell, corner)
     for key in FIGURES:
         if key not in data:
             raise SourceError(path, None, f"no {key}, so the datasheet would have a blank section")
@@ -114,22 +120,9 @@ def side_figures(path, cell, corner):
 def side_drivers(path, cell, corner):
     """The side-driver bench's JSON file of one corner, checked for the cell, the corner and its arcs."""
     path = Path(path)
-    plain_file(path, "side-driver figures")
-    try:
-        data = json.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise SourceError(path, None, "side-driver figures not found; python -m ifmux_forge.benches.side --all "
-                                      "writes them") from None
-    except json.JSONDecodeError as error:
-        raise SourceError(path, error.lineno, f"garbled JSON: {error.msg} at column {error.colno}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SourceError(path, None, f"cannot read the side-driver figures ({error})") from None
-
-    if not isinstance(data, dict) or not isinstance(data.get("arcs"), list):
+    data = json_of(path, "side-driver figures", "python -m ifmux_forge.benches.side --all", cell, corner)
+    if not isinstance(data.get("arcs"), list):
         raise SourceError(path, None, "the side-driver figures must be one JSON object with a list of arcs")
-    for key, expected in (("cell", cell), ("corner", corner)):
-        if data.get(key) != expected:
-            raise SourceError(path, None, f"{key} is {data.get(key)!r}, where the datasheet of {cell} at {corner} needs {expected!r}")
     for number, arc in enumerate(data["arcs"]):
         values = [arc.get(key) for key in ("ideal_ps", "real_ps", "penalty_pct")] if isinstance(arc, dict) else [None]
         values += list(arc.get("excursion_mv", {}).values()) if isinstance(arc, dict) else []
