@@ -69,6 +69,7 @@ def picture(gds, png):
     layers = kit.root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     script = Path(__file__).resolve().parents[2] / "scripts" / "layout_picture.py"
     Path(png).parent.mkdir(parents=True, exist_ok=True)
+    Path(png).unlink(missing_ok=True)
     done = subprocess.run([klayout, "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={png}",
                            "-rd", f"lyp={layers}"], capture_output=True, text=True)
     if done.returncode or not Path(png).is_file():
