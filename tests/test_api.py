@@ -1,12 +1,14 @@
+import json
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from ifmux_forge import Rules, synth
-from ifmux_forge.draw import layer_of
 from ifmux_forge.errors import ForgeError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +24,39 @@ def size_of(lef):
 @pytest.fixture(scope="module")
 def einvn():
     return synth(ROOT / "cells/einvn_1.cir", Rules.from_kit())
+
+
+# Drawing imports gdsfactory, whose JAX threads make every later fork of this test process unsafe,
+# so the GDS is written by a process of its own.
+DRAW = """
+import json, sys
+from pathlib import Path
+from ifmux_forge import Rules, synth
+from ifmux_forge.draw import layer_of
+from ifmux_forge.errors import ForgeError
+
+folder = Path(sys.argv[1])
+cell = synth(sys.argv[2], Rules.from_kit())
+cell.write_gds(folder / "first.gds")
+cell.write_gds(folder / "second.gds")
+(folder / "blocker").write_text("")
+try:
+    cell.write_gds(folder / "blocker" / "ifx_einvn_1.gds")
+    refusal = None
+except ForgeError as error:
+    refusal = str(error)
+(folder / "drawn.json").write_text(json.dumps({"width_um": cell.figures()["width_um"], "refusal": refusal,
+                                               "boundary": list(layer_of("prBoundary"))}))
+"""
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drawn")
+    done = subprocess.run([sys.executable, "-c", DRAW, str(folder), str(ROOT / "cells/einvn_1.cir")],
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    return folder, json.loads((folder / "drawn.json").read_text())
 
 
 # Refusals
@@ -73,27 +108,29 @@ def test_lef_size(einvn, tmp_path):
     assert (width, height) == size_of(ROOT / "lef/ifx_einvn_1.lef")
 
 
-def test_gds_top_cell(einvn, tmp_path):
-    gds = tmp_path / "ifx_einvn_1.gds"
-    einvn.write_gds(gds)
+def test_gds_top_cell(drawn):
+    folder, figures = drawn
     layout = db.Layout()
-    layout.read(str(gds))
+    layout.read(str(folder / "first.gds"))
     assert [cell.name for cell in layout.top_cells()] == ["ifx_einvn_1"]
-    boundary = layout.find_layer(*layer_of("prBoundary"))
+    boundary = layout.find_layer(*figures["boundary"])
     assert boundary is not None, "no prBoundary in the GDS"
     box = layout.top_cells()[0].dbbox(boundary)
-    assert (box.width(), box.height()) == pytest.approx((einvn.figures()["width_um"], 3.78))
+    assert (box.width(), box.height()) == pytest.approx((figures["width_um"], 3.78))
 
 
-def test_gds_written_twice(einvn, tmp_path):
+def test_gds_written_twice(drawn):
     # gdsfactory keeps the first drawing and refuses a second cell of its name unless write_gds drops it
-    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
-    einvn.write_gds(first)
-    einvn.write_gds(second)
-    assert first.read_bytes() == second.read_bytes()
+    folder, _ = drawn
+    assert (folder / "first.gds").read_bytes() == (folder / "second.gds").read_bytes()
 
 
-@pytest.mark.parametrize("kind", ["gds", "lef", "cdl"])
+def test_gds_refused_below_a_file(drawn):
+    folder, figures = drawn
+    assert figures["refusal"] is not None and figures["refusal"].startswith(f"{folder / 'blocker'}: can't write the GDS")
+
+
+@pytest.mark.parametrize("kind", ["lef", "cdl"])
 def test_write_refused_below_a_file(einvn, tmp_path, kind):
     blocker = tmp_path / "blocker"
     blocker.write_text("")
