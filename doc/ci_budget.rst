@@ -5,10 +5,11 @@ CI must end within 60 minutes on a machine with 2 cores, so every stage has a bu
 cores. ``.ci/run`` prints the minutes of each stage as it ends, and every change that adds work
 to CI is timed again with ``taskset -c 0,1`` before it lands.
 
-The measured column is one run of ``.ci/run`` on a clean clone of commit 37b3a29, with an empty
-HOME, under ``taskset -c 0,1`` and with nothing else running on the machine. It ran 673 unit
-tests (and one expected failure that stands for a listed miss), built the five first cells,
-caught the poly space fault and took 29.9 minutes in all.
+The measured column is one run of ``.ci/run`` on a clean clone of commit 52d1ebe, with an empty
+HOME, under ``taskset -c 0,1``, while other work ran on the machine's other cores. It built the five
+cells, extracted them with the kit inverter, characterised them at both corners, routed cellmix,
+ran 941 unit tests (and one expected failure that stands for a listed miss), caught the three
+faults and took 50.0 minutes in all. The stages run in the order of the table.
 
 .. list-table::
    :header-rows: 1
@@ -19,27 +20,36 @@ caught the poly space fault and took 29.9 minutes in all.
      - Measured (min)
    * - environment and unit tests
      - 5
-     - 1.1 + 2.8
+     - 1.5 + 6.4 (over)
    * - cells and extraction
      - 4
-     - 10.4 + 0.1 (over)
-   * - Liberty at two corners, views
+     - 11.0 + 0.1 (over)
+   * - Liberty at two corners, side benches, views
      - 20
-     - not built yet
+     - 4.5
    * - cellmix through ORFS
      - 8
-     - not built yet
+     - 1.5
    * - signoff run of the library, with its faults
      - 20
-     - 15.5
+     - 25.0 (over)
    * - total
      - 57
-     - 29.9
+     - 50.0
+
+Three stages are over their budgets while the total is within it. The cells stage is the maze
+router's (``ifmux:figure:synthesis_seconds``). The signoff stage is mostly its three faults (1,400
+of its 1,500 s), which signoff runs side by side: the poly space fault rebuilds all five cells,
+the select swap fault rebuilds ifx_gdimux2_1 and the SR fault ifx_fsf1_1. Without
+``scripts/stale_cells`` the last two would rebuild all five as well. The unit tests grew by the
+README test, which runs the README's commands in a copy of the project.
 
 Unit tests
 ----------
 
-The tests stage prints pytest's ten slowest tests. In the measured run these took most of it:
+The unit tests run after the build, because the side-driver and README tests read the extracted
+netlists and the committed views. The stage prints pytest's ten slowest tests. In the measured run
+these took most of it:
 
 .. list-table::
    :header-rows: 1
@@ -47,36 +57,35 @@ The tests stage prints pytest's ten slowest tests. In the measured run these too
 
    * - Test and what it spends the time on
      - Seconds
+   * - ``test_readme.py``, the README's commands on ifx_einvn_1 in a copy, ``views`` included
+     - 112.4
    * - ``test_contacts.py``, first user of the shared ifx_fsf1_1, which it synthesises
-     - 61.3
+     - 90.7
    * - ``test_search.py``, the folded output case with one and with four workers
-     - 31.4
-   * - ``test_pin_access.py``, OpenROAD on the views of 5fe2087
-     - 17.3
+     - 34.5
    * - ``test_cli.py``, first user of the shared ifx_einvn_1, which it synthesises
-     - 11.0
+     - 17.2
+   * - ``test_pin_access.py``, OpenROAD on the views of 5fe2087
+     - 16.9
+   * - ``test_api.py``, ifx_einvn_1 through the Python API, and its GDS drawn in a process of its own
+     - 14.9 + 13.6
    * - ``test_grid.py``, ifx_einvn_1 again with M1.a = 0.165
-     - 9.6
-   * - ``test_split.py``, every split-column layout of the library's arrangements
-     - 5.7
+     - 14.5
 
-Every other test takes under two seconds. ``tests/test_pin_access.py`` runs OpenROAD on the
+Every other test takes under eight seconds. ``tests/test_pin_access.py`` runs OpenROAD on the
 tracks of ``scripts/kit_tracks.tcl``, whose offsets repeat every site and row, so each cell is
 placed twice; on the platform's tracks it placed each cell 14 times and took 172 s in the run of
-d8ad951 below. The unit tests synthesise ifx_einvn_1 and ifx_fsf1_1 once per run, ifx_einvn_1
-once more with M1.a = 0.165, and the folded output case twice (with one and with four workers).
+d8ad951 below.
 
-Cells and sign-off
-------------------
+Cells, characterisation and the block
+-------------------------------------
 
 ``make cells`` builds one cell at a time, routing its candidate placements on one worker process
 per core, and draws each cell as soon as it routes in the one main process, so gdsfactory is
 imported once. The workers are forked once, before the first cell is drawn. The placement search
-is most of the stage: on one core the five cells take 27, 138, 172, 550 and 199 s (Synthesis
-figures), so the stage misses its 4 minutes on 2 cores (``ifmux:figure:synthesis_seconds`` in
-``signoff/pending``). Since d7b8e06 ifx_gdimux2_1 and ifx_ebufn_2 route around the Via1 landings
-of their pins, which made them slower. The signoff stage is mostly the poly space fault (14.8 of its 15.5
-minutes), whose build runs ``make cells`` again in a copy of the project.
+is most of the stage (Synthesis figures). ``make lib`` runs the side benches (a few seconds) and
+then 366 ngspice decks for the five cells at two corners, one thread each on one worker per core.
+cellmix runs the OpenROAD flow with our cells marked dont_touch and no synthesis, so it is short.
 
 Bytecode of the environment
 ---------------------------
