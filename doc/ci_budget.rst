@@ -9,7 +9,8 @@ The measured column is one run of ``.ci/run`` on a clean clone of commit 52d1ebe
 HOME, under ``taskset -c 0,1``, while other work ran on the machine's other cores. It built the five
 cells, extracted them with the kit inverter, characterised them at both corners, routed cellmix,
 ran 941 unit tests (and one expected failure that stands for a listed miss), caught the three
-faults and took 50.0 minutes in all. The stages run in the order of the table.
+faults and took 50.0 minutes in all. The stages run in the order of the table, except that the
+unit tests come after cellmix.
 
 .. list-table::
    :header-rows: 1
