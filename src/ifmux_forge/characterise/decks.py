@@ -83,10 +83,7 @@ class TransitionDeck:
         for index, load in enumerate(self.loads):
             nodes = {"VDD": f"vdd{index}", "VSS": "vss", self.pin: "in", cell.output: f"out{index}"}
             lines.append(f"VDD{index} vdd{index} 0 {vdd:.6g}")
-            for name, high in sorted(self.side.items()):
-                nodes[name] = f"h{index}_{name.lower()}"
-                lines.append(f"VH{index}_{name.lower()} {nodes[name]} 0 {vdd if high else 0:.6g}")
-            lines.append(f"X{index} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}")
+            lines += held_instance(cell, vdd, str(index), nodes, self.side)
             lines.append(f"C{index} out{index} 0 {load:.6g}p")
             if self.initial is not None:
                 lines.append(f".ic v(out{index})={self.initial:.6g}")
@@ -96,10 +93,7 @@ class TransitionDeck:
             if edge.arc.kind == "disable":
                 nodes = {"VDD": f"vddm{number}", "VSS": "vss", self.pin: "in", cell.output: f"outm{number}"}
                 lines.append(f"VDDM{number} vddm{number} 0 {vdd:.6g}")
-                for name, high in sorted(self.side.items()):
-                    nodes[name] = f"hm{number}_{name.lower()}"
-                    lines.append(f"VHM{number}_{name.lower()} {nodes[name]} 0 {vdd if high else 0:.6g}")
-                lines.append(f"XM{number} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}")
+                lines += held_instance(cell, vdd, f"M{number}", nodes, self.side)
                 lines.append(f"VM{number} outm{number} 0 {vdd / 2:.6g}")
 
         stop = self.edges[-1].end + 0.05
@@ -177,6 +171,19 @@ class TransitionDeck:
         return found
 
 
+def held_instance(cell, vdd, tag, nodes, side):
+    """An instance X<tag> whose side inputs each sit on a source of their own, VH<tag>_<pin>.
+
+    nodes maps the other ports already and gains the side inputs' nodes.
+    """
+    lines = []
+    for name, level in sorted(side.items()):
+        nodes[name] = f"h{tag.lower()}_{name.lower()}"
+        lines.append(f"VH{tag}_{name.lower()} {nodes[name]} 0 {vdd if level else 0:.6g}")
+    lines.append(f"X{tag} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}")
+    return lines
+
+
 def charge_deck(cell, vdd, header, cases, load):
     """One instance for each (pin, side state, edge): the charge its pin's source delivers over a full swing."""
     lines = [f"* {cell.name} pin charge", *header, f".include {cell.netlist}", "VSS vss 0 0"]
@@ -188,10 +195,7 @@ def charge_deck(cell, vdd, header, cases, load):
             nodes[cell.output] = f"out{index}"
         lines.append(f"VDD{index} vdd{index} 0 {vdd:.6g}")
         lines.append(f"VP{index} p{index} 0 PWL(0n {low:.6g} {START_NS:.6g}n {low:.6g} {START_NS + ramp:.6g}n {high:.6g})")
-        for name, level in sorted(side.items()):
-            nodes[name] = f"h{index}_{name.lower()}"
-            lines.append(f"VH{index}_{name.lower()} {nodes[name]} 0 {vdd if level else 0:.6g}")
-        lines.append(f"X{index} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}")
+        lines += held_instance(cell, vdd, str(index), nodes, side)
         if pin != cell.output:
             lines.append(f"C{index} out{index} 0 {load:.6g}p")
         lines.append(f".meas tran q{index} integ i(vp{index}) from=0n to={stop:.6g}n")
@@ -218,12 +222,8 @@ def leakage_deck(cell, vdd, header, states):
         nodes = {"VDD": f"vdd{index}", "VSS": "vss", cell.output: f"out{index}"}
         lines.append(f"VDD{index} vdd{index} 0 {vdd:.6g}")
         names.append((index, f"vdd{index}", vdd))
-        for name, level in sorted(state.items()):
-            nodes[name] = f"h{index}_{name.lower()}"
-            lines.append(f"VH{index}_{name.lower()} {nodes[name]} 0 {vdd if level else 0:.6g}")
-            if level:
-                names.append((index, f"vh{index}_{name.lower()}", vdd))
-        lines.append(f"X{index} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}")
+        names += [(index, f"vh{index}_{name.lower()}", vdd) for name, level in sorted(state.items()) if level]
+        lines += held_instance(cell, vdd, str(index), nodes, state)
     for index, source, _ in names:
         lines.append(f".meas tran l_{source} find i({source}) at={LEAKAGE_NS:.6g}n")
     lines += [f".tran 0.01n {LEAKAGE_NS:.6g}n", ".end"]
