@@ -32,10 +32,11 @@ First review
      - Characterising every side state gives ifx_gdimux4_1 64 decks a corner, about twice the
        characterisation budget.
      - high
-     - State search at the four table corners; full decks only for the slowest states; decks
-       split by slew.
-     - Planned: a unit test bounding the deck count of every catalogue cell; a timed
-       ``make lib``.
+     - Decks are split by slew. Every side state in which an arc moves the output gets the full
+       table (C10), which keeps the five cells within 150 decks a corner. For ifx_gdimux4_1 this
+       is still open, because its 64 side states would need about 1,470.
+     - ``tests/test_characterise.py`` bounds the deck count of every catalogue cell; the lib
+       stage of the CI budget.
    * - 3
      - The SR fault redraws the layout, and a bench may then probe only labelled nets, so a probe
        of the inner node voids the run instead of failing the swing row.
@@ -837,6 +838,12 @@ these cases. Three of the package's own tests failed when they were first run (C
        Of the 4 ps between the loaded schematic and extracted runs at that slew, the ramp accounts
        for none and the extracted cell and inverter for all.
      - ``make side``; the specification document, Side drivers
+   * - C10
+     - S to X tables of ifx_gdimux2_1 held only A0=0 A1=1, the state of longer delay. A0=1 A1=0
+       has transitions up to 13 ps longer.
+     - high
+     - Every side state that moves the output gets the full table.
+     - ``tests/test_side_states_sim.py``
 
 Block, views and commands
 -------------------------

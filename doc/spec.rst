@@ -61,9 +61,12 @@ never reach past their own last input index. ``max_capacitance`` is the top load
 that ``make lib`` wrote for commit 91a30d7, this lowered the top of ifx_einvn_1 to 0.186 pF and
 that of ifx_ebufn_2 to 0.375 pF at the slow corner.
 
-An arc with several side states is first run at the four corner points of its table (fastest and
-slowest input, least and top load), one instance each. Only the side states that are slowest at
-some corner point get the full table, and each entry keeps the largest value over those states.
+Every side state in which an arc moves the output gets the full table, and each delay, transition
+and energy entry keeps the largest value over those states. The state with the longer delay need
+not have the longer transition. In ifx_gdimux2_1, S to X is slower with A0=0 A1=1, while A0=1 A1=0
+has the longer output transitions at slow inputs and the larger rise energy. Before the full
+tables, each side state is run at the four corner points of its table (fastest and slowest input,
+least and top load), one instance each, to set the top load and the settling time.
 
 Three-state arcs
 ----------------

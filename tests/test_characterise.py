@@ -196,40 +196,42 @@ def test_sense(name, pin, expected):
     assert arcs.sense(found) == expected
 
 
-# Side states kept
+# Side states
 
-def mux_sides():
-    """The two side states of A0 rise of the mux, with their deck group numbers."""
-    first, second = [arc for arc in arcs.arcs_of(ENTRIES["ifx_gdimux2_1"]) if arc.pin == "A0" and arc.edge == "rise"]
-    return (0, first), (1, second)
-
-
-@pytest.mark.parametrize("order", ["slower first", "slower second"])
-def test_slower_side_is_kept(order):
-    (fast, fast_arc), (slow, slow_arc) = mux_sides()
-    items = [((fast, fast_arc, 0.0186, 1), Point(0.08, 0.05, 0.002)),
-             ((slow, slow_arc, 0.0186, 1), Point(0.11, 0.05, 0.001))]
-    if order == "slower first":
-        items.reverse()
-    assert tables.slowest_sides(dict(items)) == {("A0", "combinational", "rise"): {slow}}
+@pytest.mark.parametrize("order", ["slower delay first", "slower delay second"])
+def test_each_entry_keeps_its_own_largest_in_either_order(order):
+    # the state with the shorter delay has the longer transition and the larger energy
+    first, second = Point(0.41, 0.018, 0.0155), Point(0.37, 0.030, 0.0172)
+    if order == "slower delay second":
+        first, second = second, first
+    table = tables.Table("S", "combinational", "rise", list(tables.SLEWS), [0.001])
+    table.keep(6, 0, first)
+    table.keep(6, 0, second)
+    assert (table.delay[6][0], table.transition[6][0], table.energy[6][0]) == (0.41, 0.030, 0.0172)
 
 
-def test_sides_slower_at_different_points_are_both_kept():
-    (first, first_arc), (second, second_arc) = mux_sides()
-    results = {
-        (first, first_arc, 0.0186, 0): Point(0.05, 0.02, 0.001),
-        (second, second_arc, 0.0186, 0): Point(0.04, 0.02, 0.001),
-        (first, first_arc, 2.5074, 1): Point(0.60, 0.90, 0.001),
-        (second, second_arc, 2.5074, 1): Point(0.70, 0.90, 0.001),
-    }
-    assert tables.slowest_sides(results) == {("A0", "combinational", "rise"): {first, second}}
+def test_every_side_state_gets_the_full_table(tmp_path, monkeypatch):
+    # odd deck groups are slower, even ones have the longer transitions
+    def crossed(name, text):
+        found = fake_values(name, text)
+        group = re.search(r"_(?:corner|full)_(\d+)_", name)
+        if group is None:
+            return found
+        group = int(group.group(1))
+        for key in found:
+            if key.startswith("d"):
+                found[key] = 2e-10 if group % 2 else 1e-10
+            elif key.startswith("s"):
+                found[key] = 1e-9 if group % 2 else 2e-9
+        return found
 
-
-def test_disable_side_is_judged_by_energy():
-    disable = [arc for arc in arcs.arcs_of(ENTRIES["ifx_einvn_1"]) if arc.kind == "disable"]
-    results = {(1, disable[0], 0.0186, 0): Point(None, None, 0.004),
-               (3, disable[1], 0.0186, 0): Point(None, None, 0.003)}
-    assert tables.slowest_sides(results) == {("TE_B", "disable", "fall"): {1}, ("TE_B", "disable", "rise"): {3}}
+    records, _ = fake_flow(tmp_path, monkeypatch, crossed)
+    found = {(table["pin"], table["output"]): table for table in records["ifx_gdimux2_1"]["tables"]}
+    assert sorted(found[("S", "rise")]["sides"]) == ["A0=0 A1=1", "A0=1 A1=0"]
+    for table in found.values():
+        assert len(table["sides"]) == 2
+        assert {value for row in table["delay"] for value in row} == {0.2}
+        assert {value for row in table["transition"] for value in row} == {2.0}
 
 
 # Load axis

@@ -223,7 +223,7 @@ index 3. The load indices are those of the ifx cell's own axis. The kit neighbou
 (the axis of a cell of drive 2 reaches twice as far, and the slow corner can shorten either), so its
 table is interpolated straight along the load at the same absolute load as the ifx cell's. Each
 delay and transition is the slower of the two output edges, and each is already the largest over the
-side states that the characterisation keeps. Energy is the internal energy of a rising plus a
+side states in which the arc moves the output. Energy is the internal energy of a rising plus a
 falling output at point 2. Pin capacitance is the largest over edges and side states, as in the
 Liberty's ``capacitance``. Leakage is given as the mean over every input state (the Liberty's
 ``cell_leakage_power``) and as the input vector of least leakage with its value.

@@ -12,7 +12,7 @@ from . import arcs as arcs_module
 from . import spice
 from .decks import Cell, capacitances, charge_deck, leakage_deck, leakages
 from .tables import (AXIS_MARGIN, AXIS_ROUNDS, DISABLE_SHARE, FIRST_LOAD, FIRST_SETTLE_NS, LEAST_SETTLE_NS, SETTLE_FACTOR, SLEWS,
-                     Point, Table, deck, deck_groups, first_top, fit_top, load_axis, slowest_sides)
+                     Point, Table, deck, deck_groups, first_top, fit_top, load_axis)
 
 LIMIT_SLEW = SLEWS[-1]
 
@@ -125,7 +125,7 @@ def characterise(names, corner, entries, extracted, runner, log=None):
             arc = groups[name][number].arcs[edge]
             corner_points[name][(number, arc, slew, index)] = point
 
-    # load axis and side states of each cell
+    # load axis and settling time of each cell
     plans = {}
     for name in names:
         found = corner_points[name]
@@ -138,9 +138,7 @@ def characterise(names, corner, entries, extracted, runner, log=None):
             point.delay + point.transition for point in found.values() if point.delay is not None))
         if all(point.delay is None for point in found.values()):
             settle = FIRST_SETTLE_NS
-        kept = slowest_sides({(number, arc, slew, index): point for (number, arc, slew, index), point in found.items()})
-        numbers = sorted({number for keys_kept in kept.values() for number in keys_kept})
-        plans[name] = {"top": top, "settle": settle, "numbers": numbers, "kept": kept}
+        plans[name] = {"top": top, "settle": settle}
 
     # full decks, the top load shrunk while the slowest transition passes the last input index
     tables = {}
@@ -150,8 +148,7 @@ def characterise(names, corner, entries, extracted, runner, log=None):
             if name in tables:
                 continue
             plan = plans[name]
-            for number in plan["numbers"]:
-                group = groups[name][number]
+            for number, group in enumerate(groups[name]):
                 loads = load_axis(plan["top"])
                 # a disable delay comes from the probe, so only the energy needs a load
                 if all(arc.kind == "disable" for arc in group.arcs):
@@ -168,11 +165,8 @@ def characterise(names, corner, entries, extracted, runner, log=None):
         outcome = runner.map(jobs)
         built = {}
         for (name, number, i, made), values in zip(keys, outcome):
-            plan = plans[name]
             for (edge, j), point in points(made, values).items():
                 arc = groups[name][number].arcs[edge]
-                if number not in plan["kept"].get((arc.pin, arc.kind, arc.output), ()):
-                    continue
                 table_key = (arc.pin, arc.kind, arc.output)
                 table = built.setdefault(name, {}).setdefault(table_key, Table(
                     arc.pin, arc.kind, arc.output, list(SLEWS), list(made.loads)))

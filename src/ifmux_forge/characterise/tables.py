@@ -1,4 +1,4 @@
-"""Delay, transition and energy tables: the side-state search at the table's corners, the load axis, full decks."""
+"""Delay, transition and energy tables: the corner points, the load axis, full decks of every side state."""
 
 import re
 from dataclasses import dataclass, field
@@ -108,7 +108,7 @@ class Point:
 
 @dataclass
 class Table:
-    """One arc kind of one pin and output edge: values[slew][load] as the largest over the side states kept."""
+    """One arc kind of one pin and output edge: values[slew][load] as the largest over every side state."""
     pin: str
     kind: str
     output: str
@@ -128,20 +128,3 @@ class Table:
             value = getattr(point, name)
             if value is not None and (grid[i][j] is None or value > grid[i][j]):
                 grid[i][j] = value
-
-
-def slowest_sides(results):
-    """Side states kept for each (pin, kind, output): those with the longest delay at any corner point.
-
-    results maps (group key, arc index, slew, load) to a Point; a disable arc is judged by its energy.
-    """
-    best = {}
-    for (key, arc, slew, load), point in results.items():
-        figure = point.delay if point.delay is not None else point.energy
-        name = (arc.pin, arc.kind, arc.output, slew, load)
-        if name not in best or figure > best[name][0]:
-            best[name] = (figure, key)
-    kept = {}
-    for (pin, kind, output, _, _), (_, key) in sorted(best.items(), key=lambda item: str(item[0])):
-        kept.setdefault((pin, kind, output), set()).add(key)
-    return kept
