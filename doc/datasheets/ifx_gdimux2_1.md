@@ -30,7 +30,7 @@ Every figure is read at the specify point, the fourth input transition and the f
 | A1 to X | combinational | — | typ_1p20V_25C | 0.3294 | 0.0648 | 0.36681 | 0.322209 | 0.269342 | 0.202906 |
 | A1 to X | combinational | — | slow_1p08V_125C | 0.3294 | 0.0648 | 0.53558 | 0.48228 | 0.416534 | 0.334877 |
 | S to X | combinational | — | typ_1p20V_25C | 0.3294 | 0.0648 | 0.380953 | 0.337884 | 0.268996 | 0.201952 |
-| S to X | combinational | — | slow_1p08V_125C | 0.3294 | 0.0648 | 0.571005 | 0.52047 | 0.416416 | 0.334852 |
+| S to X | combinational | — | slow_1p08V_125C | 0.3294 | 0.0648 | 0.571005 | 0.52047 | 0.416501 | 0.334852 |
 
 ## Internal energy
 
@@ -38,12 +38,12 @@ Energy drawn for each transition, at the specify point. Rows with the output unc
 
 | Arc | When | Corner | Input transition (ns) | Load (pF) | Rise energy (pJ) | Fall energy (pJ) |
 |---|---|---|---|---|---|---|
-| A0 to X | — | typ_1p20V_25C | 0.3294 | 0.0648 | 0.00134204 | 0.0118095 |
+| A0 to X | — | typ_1p20V_25C | 0.3294 | 0.0648 | 0.00134204 | 0.0122776 |
 | A0 to X | — | slow_1p08V_125C | 0.3294 | 0.0648 | 0.000839789 | 0.00967093 |
 | A1 to X | — | typ_1p20V_25C | 0.3294 | 0.0648 | 0.0013708 | 0.0126203 |
 | A1 to X | — | slow_1p08V_125C | 0.3294 | 0.0648 | 0.000863785 | 0.00994874 |
-| S to X | — | typ_1p20V_25C | 0.3294 | 0.0648 | 0.0154813 | 0.0195176 |
-| S to X | — | slow_1p08V_125C | 0.3294 | 0.0648 | 0.0119288 | 0.0151381 |
+| S to X | — | typ_1p20V_25C | 0.3294 | 0.0648 | 0.0171647 | 0.0195176 |
+| S to X | — | slow_1p08V_125C | 0.3294 | 0.0648 | 0.0131994 | 0.0151381 |
 
 ## Leakage
 
@@ -102,9 +102,9 @@ sg13g2_mux2_1 was put through the same testbenches as this cell, on the netlist 
 
 | Cell | Corner | Area (um2) | Delay 1 (ps) | Delay 2 (ps) | Energy 2 (fJ) | Mean leakage (pW) |
 |---|---|---|---|---|---|---|
-| ifx_gdimux2_1 | typ_1p20V_25C | 16.330 | 171.5 | 364.1 | 13.15 | 194.4 |
+| ifx_gdimux2_1 | typ_1p20V_25C | 16.330 | 171.5 | 364.1 | 13.62 | 194.4 |
 | sg13g2_mux2_1 | typ_1p20V_25C | 18.144 | 191.9 | 360.1 | 18.25 | 224.5 |
-| ratio | typ_1p20V_25C | 0.90 | 0.89 | 1.01 | 0.72 | 0.87 |
+| ratio | typ_1p20V_25C | 0.90 | 0.89 | 1.01 | 0.75 | 0.87 |
 | ifx_gdimux2_1 | slow_1p08V_125C | 16.330 | 250.5 | 531.6 | 10.51 | 1128.7 |
-| sg13g2_mux2_1 | slow_1p08V_125C | 18.144 | 290.4 | 533.9 | 13.64 | 1044.0 |
-| ratio | slow_1p08V_125C | 0.90 | 0.86 | 1.00 | 0.77 | 1.08 |
+| sg13g2_mux2_1 | slow_1p08V_125C | 18.144 | 290.4 | 533.9 | 14.31 | 1044.0 |
+| ratio | slow_1p08V_125C | 0.90 | 0.86 | 1.00 | 0.73 | 1.08 |
