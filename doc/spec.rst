@@ -66,7 +66,8 @@ and energy entry keeps the largest value over those states. The state with the l
 not have the longer transition. In ifx_gdimux2_1, S to X is slower with A0=0 A1=1, while A0=1 A1=0
 has the longer output transitions at slow inputs and the larger rise energy. Before the full
 tables, each side state is run at the four corner points of its table (fastest and slowest input,
-least and top load), one instance each, to set the top load and the settling time.
+least and top load), one instance each, to set the top load, the settling time and the disable
+probe's threshold.
 
 Three-state arcs
 ----------------
